@@ -1,0 +1,44 @@
+* The whole macro with its sequencer, supplies and output loads, shared by the macro benches
+
+* ACCURACY
+* The whole macro runs at the default reltol: 1e-4 took three times the time points (1227
+* against 413 over two cycles at tt) with no change of function, and the checkerboard must
+* fit its CPU budget.
+.options reltol=1e-3
+
+* SUPPLY
+vsup sup 0 {vdd}
+rsup sup vdd 1
+vsupa supa 0 {vdd}
+rsupa supa vdda 1
+
+* MACRO
+xmem clk addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 we nbl0 nbl1
++ dout0 dout1 dout2 dout3 ready vdd vdda 0 wakram
+.include netlists/wakram.sp
+.include netlists/array.sp
+.include build/sequencer.sp
+.include build/stdcells.sp
+
+* OUTPUT LOADS
+* each output drives the hub's input register and 50 um of wire
+xcd0 dout0 0 cparasitic c=10f
+xcd1 dout1 0 cparasitic c=10f
+xcd2 dout2 0 cparasitic c=10f
+xcd3 dout3 0 cparasitic c=10f
+xcrdy ready 0 cparasitic c=10f
+
+* NBL CODE PINS
+.param nbl0_level = {nbl_code == 1 || nbl_code == 3 ? vdd : 0}
+.param nbl1_level = {nbl_code > 1 ? vdd : 0}
+vnbl0 nbl0_s 0 {nbl0_level}
+rnbl0 nbl0_s nbl0 200
+vnbl1 nbl1_s 0 {nbl1_level}
+rnbl1 nbl1_s nbl1 200
+
+* STORAGE START OF THE SEQUENCER
+.include netlists/sequencer_ic.sp
+
+* the clock period and code reach the control section through these sources
+vtck tck_n 0 {tck_ns*1n}
+vcode code_n 0 {nbl_code}

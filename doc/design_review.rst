@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and
+the plan, and a second set of cases came from a later reading of the plan. Each finding is
+kept here with its failing case, the fix taken and the run or test that covers it. A
+result of "not run" means the covering run does not exist yet, and its item stands in the
+pending list.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - 1
+     - Write driver and write mux followed the registered address until the next edge, so
+       precharge fought the clamp (about 6 pJ a write) and the next read started from
+       bitlines near 0.4 V.
+     - fatal
+     - The sequencer opens the write mux and driver only in a write phase (``wen``,
+       ``wsel``), closed before precharge turns on. The read mux has its own phase
+       (``rd``, ``rsel_b``).
+     - ``checkerboard`` prints ``write_phase_to_precharge_ns`` and ``write_pj``. Result at
+       tt in the Results table of the README. The same-column read after write at ss and
+       fs is not run yet.
+   * - 2
+     - The depth formula left out the idle boost units, whose bottom plates at ``vdd`` load
+       the node.
+     - serious
+     - Depth is VDD*k*Cu/(5*Cu + Cnode). Units of 2, 2 and 1 MIMs, a MIM ballast.
+     - ``nbl`` at code 10 on ss and sf at both temperatures: 135.3 to 135.6 mV (ss), 134.5
+       to 134.6 mV (sf), and every code on ff and fs. The node without boost units came out
+       near 35 fF on sf, not 46 fF: the ballast is to be set after extraction.
+   * - 3
+     - The written cell pulls the boosted node back through its pass gate.
+     - serious
+     - Droop budgeted; the cell's charge is a small part of the node's.
+     - ``nbl`` with the written cell flipping prints the peak and the level at wordline
+       close (``close_mv``). With the wordline held off the same node reaches 188 mV on sf,
+       so the cell and the mux in series cost about 29% of the depth, more than the 15%
+       budgeted, still above the limit.
+   * - 4
+     - Clamp and kick both driven from ``done``, so the clamp returned kick charge.
+     - serious
+     - The kick is taken from the clamp's gate through a low-threshold inverter inside
+       ``nbl_gen``.
+     - ``nbl`` prints ``clamp_gate_at_kick_v``: 2 to 6 mV on ss and sf, the clamp is off
+       at the kick. The clamp's charge during the kick is not printed yet.
+   * - 5
+     - ``done`` came while the zero-side bitline still held 40 to 80 mV.
+     - serious
+     - A write-line replica in ``replica`` gates the wordline enable (``wdone``).
+     - ``checkerboard`` prints ``zero_side_at_clamp_off_mv``; ``nbl`` prints it for the
+       slice alone (0.05 to 1.3 mV on ss and sf). The macro runs at ss -40 C, sf 85 C and
+       ff 85 C are part of ``func_corners`` in CI.
+   * - 6
+     - At code 00 ``done`` still opened the clamp, so the zero side floated.
+     - serious
+     - At code 00 the sequencer holds ``clamp`` high for the whole access.
+     - ``flip`` prints ``zero_side_max_mv`` between ``done`` and wordline close. The runs
+       at ``nbl_code = 0`` on sf 85 C and ss -40 C are not made yet.
+   * - 7
+     - Symmetric bitcells and latches solved to their metastable point.
+     - serious
+     - Every bench sets bitcells, sense-amplifier latches and sequencer flop slaves by
+       ``.ic`` from patterns in ``wakram/patterns.py``, and prints no figure when a
+       storage pair differs by less than 0.8 VDD at its first or last point or the
+       operating point fell back to a transient one.
+     - ``leakage`` at ff 85 C reads 0.49 uA. ``tests/test_storage_deck.py`` runs a copy
+       of the leakage deck without its ``.ic`` lines, which must print no figure.
+   * - 8
+     - A start element cleared in the low clock phase was released by the edge that
+       clocks it; latches on ``done`` were untimed.
+     - serious
+     - Start flop set by the rising edge and cleared by the end of the access (``t3``); a
+       watchdog flop on the falling edge; ``done`` clocks a flop of its own.
+     - Structure built in ``rtl/sequencer.sv``. The flow's recovery and removal report
+       and the Icarus sweep of the ``done`` delay come with the logic bench (pending).
+   * - 9
+     - The first plan's CI needed about 400 CPU minutes.
+     - fatal
+     - CPU table in the plan; ``wm`` is short; planted faults aim at ``nbl``.
+     - One ss checkerboard with ``rusage`` and the whole CI time are recorded in the
+       design notes.
+   * - 10
+     - Boost unit of 1.14 um square is under the kit's minimum MIM area.
+     - minor
+     - Units are 1.15 um square.
+     - Drawn core and its DRC are not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Covering run and result
+   * - 1
+     - With one word per row at select r mod 4, every checkerboard word is 0000 (then
+       1111), so a dead column or row address bit still reads 32 words.
+     - Every word starts from ``.ic`` data that is neither 0000 nor 1111, and
+       ``words_ok`` is printed only when, at the end, the 16 addressed words hold the
+       inverse and the other 48 their start data.
+     - ``tests/test_post.py`` builds the end state of a stuck column bit and of a stuck
+       row bit from the patterns and checks that no figure is printed.
+   * - 2
+     - No bench checks reading under mismatch, so a poor sense amplifier signs off.
+     - A sense-amplifier offset bench under mismatch (``sense``), bounded to the plan's
+       sigma of 15 mV. Read stability of a half-selected cell under mismatch is not built.
+     - See the pending list for the rows not yet met or built.
+   * - 3
+     - Read lines were never precharged, so a read started from the last read's swing.
+     - A precharge and equaliser on each slice's read-line pair in ``column_mux``, on
+       whenever the read phase is closed.
+     - Built. A read after a read of opposite data at ss is not run yet.
+   * - 4
+     - A short clock high time lets the watchdog end a write before the cell flips.
+     - The ports table states a minimum clock high time of 3.5 ns. The checkerboard keeps
+       the clock high for at least that, so the 150 MHz rows run with it.
+     - ``func_150mhz`` (stretch) at ss and sf in CI.
+   * - 5
+     - Codes 01 and 11 could be dead and the retention rows would still pass.
+     - Above code 00, ``nbl`` also runs the next lower code and prints no depth unless it
+       rose by half the ideal step. ``disturb`` prints no count unless its boosted
+       bitlines reach 70% of the ideal depth of the code (a code short of one unit stays
+       under it).
+     - ``nbl`` on ss and sf: code 10 rose 55 to 58 mV over code 01 against a half step of
+       41 mV; code 11 rose 26 to 27 mV against 21 mV. ``disturb`` on ff: 188 mV against
+       176 mV.

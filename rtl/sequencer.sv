@@ -1,0 +1,120 @@
+// Self-timed access sequencer and input registers of the wakram macro.
+`timescale 1ns / 10ps
+
+module sequencer #(
+  parameter int N1 = 2,  // long delay cells from done_any to t1 (wordline pulse after done)
+  parameter int N2 = 1,  // short delay cells from t1 to t2
+  parameter int N3 = 1   // short delay cells from t2 to t3
+) (
+  input  logic       clk,
+  input  logic [5:0] addr,
+  input  logic [3:0] din,
+  input  logic       we,
+  input  logic [1:0] nbl,
+  input  logic       done,
+  input  logic       wdone,
+  output logic [3:0] row,
+  output logic       wl_en,
+  output logic       pch,
+  output logic       wen,
+  output logic [3:0] wsel,
+  output logic       rd,
+  output logic [3:0] rsel_b,
+  output logic       sae,
+  output logic [3:0] dq,
+  output logic       clamp,
+  output logic [2:0] kick_en,
+  output logic       ready
+);
+
+  localparam int TAP1 = N1;
+  localparam int TAP2 = N1 + N2;
+  localparam int TAP3 = N1 + N2 + N3;
+
+  // INPUT REGISTERS
+  logic [5:0] addr_q;
+  logic [3:0] din_q;
+  logic       we_q;
+  logic [1:0] nbl_q;
+
+  always_ff @(posedge clk) begin
+    addr_q <= addr;
+    din_q  <= din;
+    we_q   <= we;
+    nbl_q  <= nbl;
+  end
+
+  // START, DONE AND WATCHDOG FLOPS
+  logic busy, go, done_l, wd, done_any;
+  logic t1, t2, t3;
+
+  (* keep *) sg13g2_dfrbpq_1 busy_flop (.Q(busy), .CLK(clk), .D(1'b1), .RESET_B(!t3));
+  (* keep *) sg13g2_dfrbpq_1 done_flop (.Q(done_l), .CLK(done), .D(1'b1), .RESET_B(busy));
+  (* keep *) sg13g2_dfrbpq_1 watchdog_flop (.Q(wd), .CLK(!clk), .D(1'b1), .RESET_B(busy));
+
+  // go holds every phase enable closed until the input registers have settled.
+  (* keep *) sg13g2_dlygate4sd1_1 go_delay (.X(go), .A(busy));
+
+  assign done_any = done_l | wd;
+
+  // PHASE DELAY CHAIN
+  logic [TAP3:0] chain;
+
+  assign chain[0] = done_any;
+
+  // The wordline pulse after done takes the long cells; the orderings after it take
+  // short ones, so the chain also drains quickly once the access has ended.
+  for (genvar i = 0; i < TAP3; i++) begin : phase_delay
+    if (i < TAP1) begin : long_stage
+      (* keep *) sg13g2_dlygate4sd3_1 stage (.X(chain[i+1]), .A(chain[i]));
+    end else begin : short_stage
+      (* keep *) sg13g2_dlygate4sd1_1 stage (.X(chain[i+1]), .A(chain[i]));
+    end
+  end
+
+  assign t1 = chain[TAP1];
+  assign t2 = chain[TAP2];
+  assign t3 = chain[TAP3];
+
+  // PHASE ENABLES
+  logic nbl_on;
+
+  assign nbl_on = nbl_q != 2'b00;
+
+  logic ready_i, pch_i, wen_i, rd_i, wl_en_i, sae_i, clamp_i;
+  logic [3:0] wsel_i, rsel_b_i;
+
+  assign ready_i = !busy;
+  assign pch_i   = busy;
+  assign row     = addr_q[5:2];
+  assign dq      = din_q;
+
+  assign wen_i   = busy & go & we_q & !t2;
+  assign rd_i    = busy & go & !we_q & !t2;
+  assign wl_en_i = busy & go & (we_q ? wdone : 1'b1) & !t1;
+  assign sae_i   = busy & go & !we_q & done_any;
+  assign clamp_i = !(busy & go & we_q & nbl_on & done_any & !t2);
+
+  for (genvar s = 0; s < 4; s++) begin : column
+    assign wsel_i[s]   = wen_i & (addr_q[1:0] == s);
+    assign rsel_b_i[s] = !(rd_i & (addr_q[1:0] == s));
+  end
+
+  assign kick_en = {nbl_q == 2'b11, nbl_q[1], nbl_on};
+
+  // OUTPUT DRIVERS
+  // sized for the array loads: pch 16 precharge cells, wl_en 16 row gates, sae 4 latches
+  (* keep *) sg13g2_buf_8 pch_driver (.X(pch), .A(pch_i));
+  (* keep *) sg13g2_buf_8 wl_en_driver (.X(wl_en), .A(wl_en_i));
+  (* keep *) sg13g2_buf_4 wen_driver (.X(wen), .A(wen_i));
+  (* keep *) sg13g2_buf_4 sae_driver (.X(sae), .A(sae_i));
+  (* keep *) sg13g2_buf_2 rd_driver (.X(rd), .A(rd_i));
+  (* keep *) sg13g2_buf_2 clamp_driver (.X(clamp), .A(clamp_i));
+  (* keep *) sg13g2_buf_2 ready_driver (.X(ready), .A(ready_i));
+
+  for (genvar s = 0; s < 4; s++) begin : column_driver
+    (* keep *) sg13g2_buf_4 wsel_driver (.X(wsel[s]), .A(wsel_i[s]));
+    (* keep *) sg13g2_buf_2 rsel_driver (.X(rsel_b[s]), .A(rsel_b_i[s]));
+  end
+
+endmodule
