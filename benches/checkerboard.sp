@@ -38,9 +38,10 @@ rdin3 din_s din3 200
 * STORAGE START
 .include netlists/checkerboard_ic.sp
 
-.tran 0.2n {64.4*tck}
+.tran 0.2n {64.5*tck - 0.1n}
 .control
 run
+rusage all
 let tck = v(tck_n)[0]
 let code = v(code_n)[0]
 let vdd = v(vdd)[0]

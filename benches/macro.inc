@@ -5,12 +5,18 @@
 * against 413 over two cycles at tt) with no change of function, and the checkerboard must
 * fit its CPU budget.
 .options reltol=1e-3
+* KLU took the operating point in 30 s against 68 s with the same time points.
+.options klu
 
 * SUPPLY
+* 1 ohm of grid and the chip's decoupling beside the macro; without the decoupling the
+* supply node alone took the current edges and the time step collapsed at 150 MHz
 vsup sup 0 {vdd}
 rsup sup vdd 1
+cdec vdd 0 20p
 vsupa supa 0 {vdd}
 rsupa supa vdda 1
+cdeca vdda 0 20p
 
 * MACRO
 xmem clk addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 we nbl0 nbl1

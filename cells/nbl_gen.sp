@@ -19,24 +19,24 @@ xpk k1 cg vdd vdd sg13_lv_pmos w=0.40u l=0.13u
 xnk k1 cg vss vss sg13_lv_nmos w=0.80u l=0.13u
 xpk2 k2 k1 vdd vdd sg13_lv_pmos w=0.80u l=0.13u
 xnk2 k2 k1 vss vss sg13_lv_nmos w=0.40u l=0.13u
-xpk3 kick k2 vdd vdd sg13_lv_pmos w=3.20u l=0.13u
-xnk3 kick k2 vss vss sg13_lv_nmos w=1.60u l=0.13u
+xpk3 kick k2 vdd vdd sg13_lv_pmos w=1.60u l=0.13u
+xnk3 kick k2 vss vss sg13_lv_nmos w=0.80u l=0.13u
 
 * KICK DRIVERS
 * One NAND2 per unit group: an idle group holds its bottom plates at vdd.
-* Sized for a bottom-plate fall under 15 ps into 4.3 fF at sf (target).
-xpa1 ba kick vdd vdd sg13_lv_pmos w=1.20u l=0.13u
-xpa2 ba kick_en0 vdd vdd sg13_lv_pmos w=1.20u l=0.13u
-xna1 ba kick ma vss sg13_lv_nmos w=2.40u l=0.13u
-xna2 ma kick_en0 vss vss sg13_lv_nmos w=2.40u l=0.13u
-xpbb1 bb kick vdd vdd sg13_lv_pmos w=1.20u l=0.13u
-xpbb2 bb kick_en1 vdd vdd sg13_lv_pmos w=1.20u l=0.13u
-xnbb1 bb kick mb vss sg13_lv_nmos w=2.40u l=0.13u
-xnbb2 mb kick_en1 vss vss sg13_lv_nmos w=2.40u l=0.13u
-xpc1 bc kick vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-xpc2 bc kick_en2 vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-xnc1 bc kick mc vss sg13_lv_nmos w=1.20u l=0.13u
-xnc2 mc kick_en2 vss vss sg13_lv_nmos w=1.20u l=0.13u
+* Half the first cut's width: the kick edge barely moves the depth, the drivers' energy does.
+xpa1 ba kick vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+xpa2 ba kick_en0 vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+xna1 ba kick ma vss sg13_lv_nmos w=1.20u l=0.13u
+xna2 ma kick_en0 vss vss sg13_lv_nmos w=1.20u l=0.13u
+xpbb1 bb kick vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+xpbb2 bb kick_en1 vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+xnbb1 bb kick mb vss sg13_lv_nmos w=1.20u l=0.13u
+xnbb2 mb kick_en1 vss vss sg13_lv_nmos w=1.20u l=0.13u
+xpc1 bc kick vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xpc2 bc kick_en2 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xnc1 bc kick mc vss sg13_lv_nmos w=0.60u l=0.13u
+xnc2 mc kick_en2 vss vss sg13_lv_nmos w=0.60u l=0.13u
 
 * BOOST UNITS
 * 1.15 um squares, 2.17 fF with edge (the kit's smallest area is 1.3 um2)

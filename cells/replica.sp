@@ -84,23 +84,24 @@ xpd3d done x2 vdd vdd sg13_lv_pmos w=1.60u l=0.13u
 xnd3d done x2 vss vss sg13_lv_nmos w=0.80u l=0.13u
 
 * WRITE-LINE REPLICA
-* one write driver, clamp, ballast, mux and bitline, opened by the write phase like a slice
+* One write driver, clamp, ballast, mux and bitline, opened by the write phase like a slice.
+* Every device and load is half a slice's, so the time constants match at half the energy.
 xpw1 wg wen vdd vdd sg13_lv_pmos w=0.40u l=0.13u
 xnw1 wg wen mw vss sg13_lv_nmos w=0.60u l=0.13u
 xnw2 mw vdd vss vss sg13_lv_nmos w=0.60u l=0.13u
 xpw3 wh wg vdd vdd sg13_lv_pmos w=1.00u l=0.13u
 xnw3 wh wg vss vss sg13_lv_nmos w=0.50u l=0.13u
-xnwl wline wh rnode vss sg13_lv_nmos w=1.60u l=0.13u
-xpwl wline wh vdd vdd sg13_lv_pmos w=0.80u l=0.13u
-xclr rnode vdd vss vss sg13_lv_nmos w=3.00u l=0.13u
-xbalr rnode vss cap_cmim w=3.70u l=3.70u
-xcrn rnode vss cparasitic c=2f
-xmuxr wline wen wbl vss sg13_lv_nmos w=0.80u l=0.13u
-xcwline wline vss cparasitic c=2.5f
-* The replica bitline carries twice a real bitline's load, so that a real zero-side
-* bitline is within 10 mV of ground when this one reaches the detector threshold.
-xcwbl wbl vss cparasitic c=18f
-xpwb wbl pch vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+xnwl wline wh rnode vss sg13_lv_nmos w=0.80u l=0.13u
+xpwl wline wh vdd vdd sg13_lv_pmos w=0.40u l=0.13u
+xclr rnode vdd vss vss sg13_lv_nmos w=1.50u l=0.13u
+xbalr rnode vss cap_cmim w=2.60u l=2.60u
+xcrn rnode vss cparasitic c=1f
+xmuxr wline wen wbl vss sg13_lv_nmos w=0.40u l=0.13u
+xcwline wline vss cparasitic c=1.25f
+* The replica bitline carries twice a real bitline's load (at half scale), so that a real
+* zero-side bitline is within 10 mV of ground when this one reaches the detector threshold.
+xcwbl wbl vss cparasitic c=9f
+xpwb wbl pch vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 
 * WRITE DETECTOR
 * low-threshold inverter, so wdone waits until the replica is close to ground

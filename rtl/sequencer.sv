@@ -104,8 +104,8 @@ module sequencer #(
 
   // OUTPUT DRIVERS
   // sized for the array loads: pch 16 precharge cells, wl_en 16 row gates, sae 4 latches
-  (* keep *) sg13g2_buf_8 pch_driver (.X(pch), .A(pch_i));
-  (* keep *) sg13g2_buf_8 wl_en_driver (.X(wl_en), .A(wl_en_i));
+  (* keep *) sg13g2_buf_4 pch_driver (.X(pch), .A(pch_i));
+  (* keep *) sg13g2_buf_4 wl_en_driver (.X(wl_en), .A(wl_en_i));
   (* keep *) sg13g2_buf_4 wen_driver (.X(wen), .A(wen_i));
   (* keep *) sg13g2_buf_4 sae_driver (.X(sae), .A(sae_i));
   (* keep *) sg13g2_buf_2 rd_driver (.X(rd), .A(rd_i));
