@@ -58,6 +58,7 @@ let clamp_kick = 1
 let wl_release = 1
 let phase_precharge = 1
 let zero_side = -1
+let missing = 0
 let n = 0
 while n < 64
   let t_edge = (n + 0.5)*tck
@@ -82,7 +83,7 @@ while n < 64
     meas tran t_pch when v(xmem.pch)=$&vth fall=1 td=$&t_edge
     let m3 = t_pch - t_wsel
     if t_wsel < 0 or t_pch < 0
-      let m3 = -1
+      let missing = 1
     end
     if m3 < phase_precharge
       let phase_precharge = m3
@@ -99,8 +100,8 @@ while n < 64
       let m1 = t_kick - t_off
       let m2 = t_rel - t_wl
       if t_off < 0 or t_kick < 0 or t_wl < 0 or t_rel < 0
-        let m1 = -1
-        let m2 = -1
+        let missing = 1
+        let t_off = t_edge
       end
       if m1 < clamp_kick
         let clamp_kick = m1
@@ -128,6 +129,7 @@ end
 let write_pj = 1e12*energy/writes
 echo "write_pj $&write_pj" >> figures.txt
 echo "writes $&writes" >> figures.txt
+echo "edges_missing $&missing" >> figures.txt
 let phase_precharge_ns = 1e9*phase_precharge
 echo "write_phase_to_precharge_ns $&phase_precharge_ns" >> figures.txt
 if code > 0

@@ -1,16 +1,11 @@
-* The whole macro with its sequencer, supplies and output loads, shared by the macro benches
-
 * ACCURACY
 * The whole macro runs at the default reltol: 1e-4 took three times the time points (1227
-* against 413 over two cycles at tt) with no change of function, and the checkerboard must
-* fit its CPU budget.
+* against 413 over two cycles at tt), and the checkerboard must fit its CPU budget.
+* KLU is not used: it stopped a read cycle at ss with a collapsed time step.
 .options reltol=1e-3
-* KLU took the operating point in 30 s against 68 s with the same time points.
-.options klu
 
 * SUPPLY
-* 1 ohm of grid and the chip's decoupling beside the macro; without the decoupling the
-* supply node alone took the current edges and the time step collapsed at 150 MHz
+* 1 ohm of grid and the chip's decoupling beside the macro
 vsup sup 0 {vdd}
 rsup sup vdd 1
 cdec vdd 0 20p

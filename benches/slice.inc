@@ -1,6 +1,3 @@
-* One slice with its write driver, NBL generator, column mux, precharge and one row driver,
-* driven through a write of 1 at select 3, shared by the slice benches
-
 * SUPPLY
 vsup sup 0 {vdd}
 rsup sup vdd 1

@@ -103,7 +103,7 @@ def checkerboard_case(end=None, reads=None):
     pairs.update({f"xsa{i}": held(1, 1) for i in range(patterns.SLICES)})
     levels = {cycle: [VDD - LOW if bit else LOW for bit in bits(word)]
               for cycle, word in reads.items()}
-    figures = {"vdd": VDD, "code": 2, "write_pj": 0.82, "writes": 32,
+    figures = {"vdd": VDD, "code": 2, "write_pj": 0.82, "writes": 32, "edges_missing": 0,
                "write_phase_to_precharge_ns": 0.21, "clamp_off_to_kick_ns": 0.05,
                "wordline_low_to_release_ns": 0.32, "zero_side_at_clamp_off_mv": 1.2}
     return Case(figures, pairs, {"reads.txt": read_lines(levels)})
@@ -552,3 +552,10 @@ def test_command_line_missing_figures_file_exits_1(tmp_path):
 def test_command_line_bad_arguments_exit_1(tmp_path, args):
     result = command(*args, "--dir", str(leakage_case().write(tmp_path)))
     assert_no_figure(result)
+
+
+def test_checkerboard_missing_edge_prints_nothing(tmp_path):
+    case = checkerboard_case()
+    case.figures["edges_missing"] = 1
+    with pytest.raises(post.BenchError, match="edge of a write cycle"):
+        bench("checkerboard", case, tmp_path)

@@ -191,6 +191,8 @@ def checkerboard(run):
             raise BenchError(f"no read sampled in cycle {cycle}")
         words_ok += word_of(reads[cycle], vdd) == word
     out = {"words_ok": words_ok, "write_pj": write_pj}
+    if need(figures, "edges_missing")[0] != 0:
+        raise BenchError("an edge of a write cycle was not found, so its orderings are unknown")
     for name in ("write_phase_to_precharge_ns", "clamp_off_to_kick_ns",
                  "wordline_low_to_release_ns", "zero_side_at_clamp_off_mv"):
         if name in figures:

@@ -1,0 +1,121 @@
+import math
+import os
+import pathlib
+import sys
+
+from wakram import MeasureError
+from wakram.post import BenchError, Parser, check_pairs, need, read_figures, read_pairs
+from wakram.storage import check_log
+
+RAIL_SHARE = 0.1            # a decision lies within this share of VDD of a rail
+RESOLUTION_MV = 1.0         # half the widest gap allowed around the switch
+GAP_SLACK_MV = 0.05         # the measured difference misses the 2 mV grid by a few uV
+
+
+def read_decisions(path):
+    """Rows of (dv_mv, dout_sense, dout_held), sorted by dv_mv.
+
+    dv_mv is v(rlt) - v(rlc) as sae rises, dout_sense the output while sae is high, and
+    dout_held the output after the reset that follows.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 3:
+            raise BenchError(f"{path}:{number}: expected dv and two levels, got {line!r}")
+        try:
+            values = [float(x) for x in fields]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number in {line!r}") from None
+        if not all(math.isfinite(x) for x in values):
+            raise BenchError(f"{path}:{number}: not finite in {line!r}")
+        rows.append(tuple(values))
+    if len(rows) < 2:
+        raise BenchError(f"{path}: {len(rows)} sense events, at least 2 needed")
+    rows.sort()
+    for (low, *_), (high, *_) in zip(rows, rows[1:]):
+        if high == low:
+            raise BenchError(f"{path}: two events at {low:.2f} mV")
+    return rows
+
+
+def bit(level, vdd, what):
+    if level <= RAIL_SHARE * vdd:
+        return 0
+    if level >= (1 - RAIL_SHARE) * vdd:
+        return 1
+    raise BenchError(f"{what} at {level:.3f} V is not within {RAIL_SHARE:.0%} of a rail")
+
+
+def decisions(rows, vdd):
+    """The decision bit at each dv, after checking that the output latch held it."""
+    bits = []
+    for dv, sense, held in rows:
+        decided = bit(sense, vdd, f"dout at {dv:.2f} mV")
+        kept = bit(held, vdd, f"dout held after {dv:.2f} mV")
+        if kept != decided:
+            raise BenchError(f"the output latch lost the decision at {dv:.2f} mV")
+        bits.append(decided)
+    return bits
+
+
+def switch_point_mv(rows, vdd):
+    """The dv where the decision turns from 0 to 1, halfway between the two events around it."""
+    rows = sorted(rows)
+    bits = decisions(rows, vdd)
+    changes = [i for i in range(1, len(bits)) if bits[i] != bits[i - 1]]
+    if not changes:
+        raise BenchError(f"the decision is {bits[0]} at every dv from {rows[0][0]:.2f} "
+                         f"to {rows[-1][0]:.2f} mV")
+    if len(changes) > 1:
+        where = ", ".join(f"{rows[i][0]:.2f}" for i in changes)
+        raise BenchError(f"the decision is not monotonic in dv, it changes at {where} mV")
+    i = changes[0]
+    low, high = rows[i - 1][0], rows[i][0]
+    if bits[i] == 0:
+        raise BenchError(f"the decision turns from 1 to 0 between {low:.2f} and {high:.2f} mV, "
+                         f"the wrong polarity")
+    if high - low > 2 * RESOLUTION_MV + GAP_SLACK_MV:
+        raise BenchError(f"the switch is bracketed only to {high - low:.2f} mV")
+    return 0.5 * (low + high)
+
+
+def offset(run):
+    figures = read_figures(run / "figures.txt")
+    vdd, events = need(figures, "vdd", "events")
+    if not vdd > 0:
+        raise BenchError(f"VDD {vdd:g} is not positive")
+    check_pairs(read_pairs(run / "pairs.txt"), vdd)
+    rows = read_decisions(run / "decisions.txt")
+    if len(rows) != int(round(events)):
+        raise BenchError(f"{len(rows)} sense events read, the deck ran {events:g}")
+    return {"offset_mv": switch_point_mv(rows, vdd)}
+
+
+def main(argv=None):
+    parser = Parser(prog="python3 -m wakram.sense")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    if not args.dir:
+        print("sense: no run folder: set SIGNOFF_DIR or give --dir", file=sys.stderr)
+        return 1
+    run = pathlib.Path(args.dir)
+    try:
+        check_log(run / "run.log")
+        figures = offset(run)
+    except (BenchError, MeasureError) as error:
+        print(f"sense: no figure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -13,14 +13,15 @@ projects to more than the 10 ns cycle at ss once the delay chain has drained.
 Fix: kept kit buffers on every enable, sized for its load (`buf_8` on `pch` and `wl_en`,
 `buf_4` on `wen`, `wsel` and `sae`, `buf_2` on the rest), and short delay cells
 (`dlygate4sd1`) for the two orderings after the wordline closes, so that the chain drains
-in 1.3 ns at tt instead of 1.8 ns. Run: `signoff sim build/dev.toml dev2 --corner tt`, a
+about 0.5 ns sooner at tt (from the delay cells' own delays). Run: `signoff sim build/dev.toml dev2 --corner tt`, a
 2.4-cycle copy of the checkerboard (scratch, not committed).
 
 ## Whole-macro time points
 
 Two cycles of the macro at tt took 1227 time points at reltol 1e-4 and 413 at the default
-1e-3, with the same waveforms to the eye and the same stored data. The whole-macro benches
-set reltol=1e-3 in `benches/macro.inc` so that the checkerboard stays near its CPU budget.
+1e-3. The whole-macro benches set reltol=1e-3 in `benches/macro.inc` so that the checkerboard
+stays near its CPU budget. The two runs were not compared point by point; the 1e-3 run
+wrote both words and its event times are the ones quoted above.
 
 ## Operating point of the whole macro at ff
 
@@ -29,6 +30,19 @@ and sat in true gmin stepping for more than 13 CPU minutes. Cause: the `.ic` lin
 the master latch of each sequencer flop, against its own input, because the clock is low at
 the start and the master is transparent. Fix: only the slave latch (net5, net2, net1) is
 set. The operating point then took 85 s with dynamic gmin stepping.
+
+## Time step collapse in the read cycles at ss
+
+The checkerboard at ss stopped at 541.8 ns with "Timestep too small, trouble with node vdd",
+and at 150 MHz on tt at 361 ns. A copy that starts from the written state and runs the read
+cycles alone stopped in the read of word 53 (row 5, select 1), as the wordline, the read
+phase and the read-line precharge switch together. The first fix, 20 pF of decoupling on
+each supply pin in `benches/macro.inc` (the chip's decoupling beside the macro), did not
+stop it on its own. Of four variants of that copy, itl4=100 stopped at the same point;
+reltol=3e-4 and 1e-4 ran through with 1.9 and 3.3 times the time points; the sparse solver
+instead of KLU ran through at reltol 1e-3 with the same count of points as before the stop.
+Fix: the macro benches use the default sparse solver, not KLU, which the kit's own
+`.spiceinit` also warns about.
 
 ## Write-margin sweep left in the wrong state
 
@@ -58,3 +72,63 @@ that the plan feared at this clamp size. It is kept as the plan has it.
 The first planted fault moved the kick inverter to the clamp pin. It made the NBL deeper
 (see above), so `nbl_default` could not catch it. The planted fault is now a ballast entered
 with twice its length, which `nbl` on ss reads as 105 mV at code 10.
+
+## Write energy over the limit
+
+The first checkerboard at tt read all 32 words and measured 2.37 pJ per write word against
+the specification's 1.5 pJ and the plan's budget of about 1.0 pJ (`signoff sim
+signoff/wakram.toml checkerboard --corner tt`). A split by supply pin over one write cycle
+(a scratch copy of the top level with one ammeter per block group, two cycles at tt) gave:
+
+| Block group | Energy (pJ) |
+|---|---|
+| Sequencer, its registers and output buffers | 1.38 |
+| NBL generators (4) | 0.45 |
+| Replica column and write-line replica | 0.17 |
+| Write drivers (4) | 0.12 |
+| Predecoders and row drivers | 0.08 |
+| Sense amplifiers | 0.00 |
+| Array and precharge (`vdda`) | 0.21 |
+
+Cause: the plan gave the sequencer and registers 0.45 pJ. Each kit flop costs about 19 fJ a
+cycle with its data unchanged (its two internal clock nets switch on both edges), the start
+and done flops 121 and 76 fJ, each kept delay cell 35 to 70 fJ, and the precharge buffer
+121 fJ. The attempts so far, each measured over the first write cycle of the same two-cycle
+run (`build/dev.toml`, scratch):
+
+1. First cut: 2.41 pJ (2.20 on `vdd`, 0.21 on `vdda`).
+2. `buf_4` instead of `buf_8` on `pch` and `wl_en`, and the write-line replica at half
+   scale (every device and load halved, the same time constants): 2.32 pJ.
+3. Kick drivers of the NBL generator at half width, the last kick stage halved: 2.20 pJ,
+   with the NBL depth on sf at code 10 down from 134.6 to 132.3 mV.
+
+The row stays unmet and listed. What is left is mostly the 16 kit flops, the delay cells
+and the enable buffers: a sequencer of its own gates and latches, or a smaller register set,
+is the next step.
+
+## Sense amplifier offset over the plan's bound
+
+The offset bench (`benches/sense.sp`, 61 sense events stepping the input difference from
+-60 to +60 mV, 40 mismatch samples) read the first cut at a sigma of 40 to 43 mV at tt, ss
+and ff, against the plan's 15 mV, and showed a bias of about 43 mV toward the last decision
+with nominal devices. Two causes, each found by a scratch run:
+
+- The NAND output latch loaded the latch nodes by its own state. Tying its feedback inputs
+  off moved both sweep directions to within 1 mV of zero.
+- The cross-coupled NMOS, not the input pair, set the offset: 20 mV in series with one of
+  their gates moved the switch by 2.2 mV per mV, against 1.0 for the input pair.
+
+The attempts, each `signoff sim` of the bench with 40 samples at ss (the last also at tt and
+ff):
+
+1. First cut, 2 um by 0.26 um pair, 0.8 um by 0.13 um latch NMOS: 42 mV (with the bias).
+2. Equal inverters between the latch nodes and a NOR output latch, 4 um pair, 1.6 um by
+   0.26 um latch: 25.0 mV. The same with the 2 um pair: 24.7 mV, so the pair's size does not
+   matter.
+3. Latch NMOS 3.2 um by 0.39 um and PMOS 1.2 um by 0.39 um: 19.1 mV.
+4. Latch NMOS 6.4 um by 0.39 um and PMOS 2.4 um by 0.39 um, 2 um pair: 14.2 mV at ss,
+   17.2 mV at tt and 21.1 mV at ff. With a 4 um pair and 1.2 um PMOS: 15.3 mV at ss.
+
+The row stays unmet at tt and ff and is listed. The latch-first topology passes the latch's
+own mismatch straight to the input, so the next step is a preamplifier or a double-tail
+latch, not larger devices.
