@@ -8,10 +8,10 @@
 * 1 ohm of grid and the chip's decoupling beside the macro
 vsup sup 0 {vdd}
 rsup sup vdd 1
-cdec vdd 0 20p
+cdec vdd 0 1n
 vsupa supa 0 {vdd}
 rsupa supa vdda 1
-cdeca vdda 0 20p
+cdeca vdda 0 1n
 
 * MACRO
 xmem clk addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 we nbl0 nbl1
