@@ -1,4 +1,6 @@
+import argparse
 import math
+import sys
 from pathlib import Path
 
 
@@ -88,3 +90,12 @@ def _is_number(text):
     except ValueError:
         return False
     return True
+
+
+class Parser(argparse.ArgumentParser):
+    """Bad arguments exit 1, as every other failure of a measurement does."""
+
+    def error(self, message):
+        self.print_usage(sys.stderr)
+        print(f"{self.prog}: {message}", file=sys.stderr)
+        sys.exit(1)

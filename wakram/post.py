@@ -5,13 +5,12 @@ storage pair to pairs.txt in its run folder. This module checks both and the ngs
 then prints the bench's figures as 'name = value'. On any doubt it prints no figure,
 gives the reason on stderr and exits 1.
 """
-import argparse
 import math
 import os
 import pathlib
 import sys
 
-from wakram import patterns
+from wakram import Parser, patterns
 from wakram.storage import check_log
 from wakram.wm_extract import boosted_min, trip_point, write_margin_mv
 
@@ -47,8 +46,8 @@ def read_figures(path):
     return figures
 
 
-def read_pairs(path):
-    """Rows of (cell, a_first, b_first, a_last, b_last)."""
+def read_table(path, width, what, names=0):
+    """Rows of a whitespace table: `names` text fields, then numbers, `width` in all."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: missing")
@@ -57,13 +56,21 @@ def read_pairs(path):
         if not line.strip() or line.startswith("#"):
             continue
         fields = line.split()
-        if len(fields) != 5:
-            raise BenchError(f"{path}:{number}: expected a cell and four levels, got {line!r}")
+        if len(fields) != width:
+            raise BenchError(f"{path}:{number}: expected {what}, got {line!r}")
         try:
-            levels = [float(x) for x in fields[1:]]
+            values = [float(x) for x in fields[names:]]
         except ValueError:
-            raise BenchError(f"{path}:{number}: a level is not a number in {line!r}") from None
-        rows.append((fields[0], *levels))
+            raise BenchError(f"{path}:{number}: not a number in {line!r}") from None
+        if not all(math.isfinite(x) for x in values):
+            raise BenchError(f"{path}:{number}: not finite in {line!r}")
+        rows.append((*fields[:names], *values))
+    return rows
+
+
+def read_pairs(path):
+    """Rows of (cell, a_first, b_first, a_last, b_last)."""
+    rows = read_table(path, 5, "a cell and four levels", names=1)
     if not rows:
         raise BenchError(f"{path}: no storage pair")
     return rows
@@ -140,22 +147,8 @@ def cell_name(prefix, row, col):
 
 def read_words(path):
     """Rows of (cycle, dout0..dout3) levels sampled at the end of each read cycle."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: missing")
-    reads = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split()
-        try:
-            cycle, *levels = [float(x) for x in fields]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: not a number in {line!r}") from None
-        if len(levels) != patterns.SLICES:
-            raise BenchError(f"{path}:{number}: expected a cycle and {patterns.SLICES} levels")
-        reads[int(round(cycle))] = levels
-    return reads
+    rows = read_table(path, 1 + patterns.SLICES, f"a cycle and {patterns.SLICES} levels")
+    return {int(round(cycle)): levels for cycle, *levels in rows}
 
 
 def word_of(levels, vdd):
@@ -244,17 +237,13 @@ def wm(run):
             "boosted_min_mv": 1000 * lowest}
 
 
+def sense(run):
+    from wakram.sense import offset   # wakram.sense builds on this module
+    return offset(run)
+
+
 BENCHES = {"wm": wm, "nbl": nbl, "leakage": leakage, "checkerboard": checkerboard,
-           "flip": flip, "disturb": disturb}
-
-
-class Parser(argparse.ArgumentParser):
-    """Bad arguments exit 1, as every other failure does."""
-
-    def error(self, message):
-        self.print_usage(sys.stderr)
-        print(f"{self.prog}: {message}", file=sys.stderr)
-        sys.exit(1)
+           "flip": flip, "disturb": disturb, "sense": sense}
 
 
 def main(argv=None):

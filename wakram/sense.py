@@ -1,11 +1,7 @@
-import math
-import os
-import pathlib
 import sys
 
-from wakram import MeasureError
-from wakram.post import BenchError, Parser, check_pairs, need, read_figures, read_pairs
-from wakram.storage import check_log
+from wakram import post
+from wakram.post import BenchError, check_pairs, need, read_figures, read_pairs, read_table
 
 RAIL_SHARE = 0.1            # a decision lies within this share of VDD of a rail
 RESOLUTION_MV = 1.0         # half the widest gap allowed around the switch
@@ -18,23 +14,7 @@ def read_decisions(path):
     dv_mv is v(rlt) - v(rlc) as sae rises, dout_sense the output while sae is high, and
     dout_held the output after the reset that follows.
     """
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split()
-        if len(fields) != 3:
-            raise BenchError(f"{path}:{number}: expected dv and two levels, got {line!r}")
-        try:
-            values = [float(x) for x in fields]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: not a number in {line!r}") from None
-        if not all(math.isfinite(x) for x in values):
-            raise BenchError(f"{path}:{number}: not finite in {line!r}")
-        rows.append(tuple(values))
+    rows = read_table(path, 3, "dv and two levels")
     if len(rows) < 2:
         raise BenchError(f"{path}: {len(rows)} sense events, at least 2 needed")
     rows.sort()
@@ -98,23 +78,8 @@ def offset(run):
 
 
 def main(argv=None):
-    parser = Parser(prog="python3 -m wakram.sense")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder (default: $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    if not args.dir:
-        print("sense: no run folder: set SIGNOFF_DIR or give --dir", file=sys.stderr)
-        return 1
-    run = pathlib.Path(args.dir)
-    try:
-        check_log(run / "run.log")
-        figures = offset(run)
-    except (BenchError, MeasureError) as error:
-        print(f"sense: no figure: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    argv = sys.argv[1:] if argv is None else list(argv)
+    return post.main(["sense", *argv])
 
 
 if __name__ == "__main__":

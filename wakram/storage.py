@@ -1,10 +1,9 @@
-import argparse
 import math
 import re
 import sys
 from pathlib import Path
 
-from wakram import MeasureError, read_wrdata
+from wakram import MeasureError, Parser, read_wrdata
 
 SPLIT_FRACTION = 0.8  # of VDD, the least split of a storage pair
 
@@ -84,16 +83,9 @@ def _first_line(lines, patterns):
     return None
 
 
-class _Parser(argparse.ArgumentParser):
-    # Bad arguments exit 1 like every other failure, not argparse's 2.
-    def error(self, message):
-        self.print_usage(sys.stderr)
-        print(f"{self.prog}: {message}", file=sys.stderr)
-        sys.exit(1)
-
 
 def main(argv=None):
-    parser = _Parser(
+    parser = Parser(
         prog="python3 -m wakram.storage",
         description="Check that a bench kept its storage pairs split and its operating point sound.",
     )

@@ -1,8 +1,7 @@
-import argparse
 import math
 import sys
 
-from wakram import MeasureError, read_wrdata
+from wakram import MeasureError, Parser, read_wrdata
 
 HOLD_MIN_V = 0.5  # v(q) - v(qb) at the first point of a cell that holds 1
 
@@ -66,16 +65,9 @@ def write_margin_mv(trip_v, boosted_min_v):
     return (trip_v - boosted_min_v) * 1000.0
 
 
-class _Parser(argparse.ArgumentParser):
-    # Bad arguments exit 1 like every other failure, not argparse's 2.
-    def error(self, message):
-        self.print_usage(sys.stderr)
-        print(f"{self.prog}: {message}", file=sys.stderr)
-        sys.exit(1)
-
 
 def main(argv=None):
-    parser = _Parser(
+    parser = Parser(
         prog="python3 -m wakram.wm_extract",
         description="Write margin of the bitcell from a bitline sweep and a boosted bitline transient.",
     )

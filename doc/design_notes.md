@@ -33,16 +33,29 @@ set. The operating point then took 85 s with dynamic gmin stepping.
 
 ## Time step collapse in the read cycles at ss
 
-The checkerboard at ss stopped at 541.8 ns with "Timestep too small, trouble with node vdd",
-and at 150 MHz on tt at 361 ns. A copy that starts from the written state and runs the read
-cycles alone stopped in the read of word 53 (row 5, select 1), as the wordline, the read
-phase and the read-line precharge switch together. The first fix, 20 pF of decoupling on
-each supply pin in `benches/macro.inc` (the chip's decoupling beside the macro), did not
-stop it on its own. Of four variants of that copy, itl4=100 stopped at the same point;
-reltol=3e-4 and 1e-4 ran through with 1.9 and 3.3 times the time points; the sparse solver
-instead of KLU ran through at reltol 1e-3 with the same count of points as before the stop.
-Fix: the macro benches use the default sparse solver, not KLU, which the kit's own
-`.spiceinit` also warns about.
+The checkerboard at ss stopped with "Timestep too small, trouble with node vdd" (at 541.8 ns
+with KLU, at 278.6 ns with the sparse solver), and at 150 MHz on tt at 361 ns. Each stop fell
+in a read cycle, mostly about 3.6 ns after the edge, as the wordline, the read phase and the
+read-line precharge switch together. Copies that start from the written state and run only
+read cycles stopped the same way, but not at the same cycle from one solver or option to
+the next, so the stop depends on the path of the solution rather than on one event.
+
+Runs at ss, each a copy of the read cycles started from the written state:
+
+- With KLU, stopped at 58.6 ns. itl4=100 stopped at the same point. reltol 1e-4 and 3e-4,
+  and the sparse solver, ran through 62 ns.
+- With the sparse solver from another written state, ran through 122 ns. method=trap
+  stopped at 28.1 ns and rshunt=1e10 at 58.6 ns. Added to rshunt, 1 mohm instead of 1 ohm
+  of supply resistance ran through 64 ns, and so did 1 nF of decoupling on each supply pin
+  instead of 20 pF, with about the same count of time points.
+
+ngspice names the supply node every time. The likely cause is that 1 ohm with little
+capacitance beside it lets the node that every device shares move by a whole current edge
+within one step.
+
+Fix: `benches/macro.inc` feeds the macro through 1 ohm with 1 nF of decoupling on each pin,
+the chip's decoupling beside the macro, and uses the default sparse solver (KLU stopped a
+run that the sparse solver finished).
 
 ## Write-margin sweep left in the wrong state
 
