@@ -64,8 +64,11 @@ First review
      - At code 00 ``done`` still opened the clamp, so the zero side floated.
      - serious
      - At code 00 the sequencer holds ``clamp`` high for the whole access.
-     - ``flip`` prints ``zero_side_max_mv`` between ``done`` and wordline close. The runs
-       at ``nbl_code = 0`` on sf 85 C and ss -40 C are not made yet.
+     - ``flip`` prints ``zero_side_max_mv`` between ``done`` and wordline close. At
+       ``nbl_code = 0``: 9.9 mV on sf 85 C and 0.65 mV on ss -40 C, and the farthest cell
+       flips 0.12 and 0.14 ns after its wordline (``signoff sim signoff/wakram.toml flip
+       --corner sf --at nbl_code=0``, and ``--corner ss``). The checkerboard at code 00 is
+       not run yet.
    * - 7
      - Symmetric bitcells and latches solved to their metastable point.
      - serious
@@ -116,9 +119,13 @@ Second review
        row bit from the patterns and checks that no figure is printed.
    * - 2
      - No bench checks reading under mismatch, so a poor sense amplifier signs off.
-     - A sense-amplifier offset bench under mismatch (``sense``), bounded to the plan's
-       sigma of 15 mV. Read stability of a half-selected cell under mismatch is not built.
-     - See the pending list for the rows not yet met or built.
+     - A sense-amplifier offset bench under mismatch (``sense``, 40 samples at tt, ss and
+       ff), bounded to the plan's sigma of 15 mV. It showed the case: the first cut read
+       40 to 43 mV with a 43 mV pull toward the last decision. The output latch is now
+       isolated and the latch devices larger. Read stability of a half-selected cell and
+       the real swing at ``done`` under mismatch are not built.
+     - ``sense``: 14.2 mV at ss, 17.2 mV at tt, 21.1 mV at ff. Unmet at tt and ff and
+       listed, with the attempts in the design notes.
    * - 3
      - Read lines were never precharged, so a read started from the last read's swing.
      - A precharge and equaliser on each slice's read-line pair in ``column_mux``, on
@@ -136,5 +143,5 @@ Second review
        bitlines reach 70% of the ideal depth of the code (a code short of one unit stays
        under it).
      - ``nbl`` on ss and sf: code 10 rose 55 to 58 mV over code 01 against a half step of
-       41 mV; code 11 rose 26 to 27 mV against 21 mV. ``disturb`` on ff: 188 mV against
-       176 mV.
+       41 mV; code 11 rose 26 to 27 mV against 21 mV. ``disturb``: 188 mV on ff and 197 mV
+       on fs against 176 mV.
