@@ -5,13 +5,14 @@
 .options reltol=1e-3
 
 * SUPPLY
-* 1 ohm of grid and 20 pF of the chip's decoupling beside the macro
+* 1 ohm of grid and 1 nF of the chip's decoupling beside the macro; with 20 pF the shared
+* supply node stopped Newton in some read cycles at ss
 vsup sup 0 {vdd}
 rsup sup vdd 1
-cdec vdd 0 20p
+cdec vdd 0 1n
 vsupa supa 0 {vdd}
 rsupa supa vdda 1
-cdeca vdda 0 20p
+cdeca vdda 0 1n
 
 * MACRO
 xmem clk addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 we nbl0 nbl1

@@ -53,13 +53,9 @@ ngspice names the supply node every time. The likely cause is that 1 ohm with li
 capacitance beside it lets the node that every device shares move by a whole current edge
 within one step.
 
-Change: the macro benches use the default sparse solver (KLU stopped a run that the sparse
-solver finished). The 1 nF of decoupling was tried in the whole CI run and did not help: the
-checkerboard at ss still stopped, at 308.6 ns, 3.6 ns after the edge of read cycle 30, and
-the sf runs took twice the CPU time (3076 s against 1638 s at 150 MHz). The benches keep
-20 pF. The other four corners ran through and read 32 words with either value.
-`func_corners` is listed until the ss run goes through; a finer reltol (3e-4 ran through
-every short copy) is the next attempt, at about twice the time points.
+Fix: `benches/macro.inc` feeds the macro through 1 ohm with 1 nF of decoupling on each pin,
+the chip's decoupling beside the macro, and uses the default sparse solver (KLU stopped a
+run that the sparse solver finished).
 
 ## Write-margin sweep left in the wrong state
 
