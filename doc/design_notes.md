@@ -49,13 +49,19 @@ Runs at ss, each a copy of the read cycles started from the written state:
   of supply resistance ran through 64 ns, and so did 1 nF of decoupling on each supply pin
   instead of 20 pF, with about the same count of time points.
 
-ngspice names the supply node every time. The likely cause is that 1 ohm with little
-capacitance beside it lets the node that every device shares move by a whole current edge
-within one step.
+ngspice names the supply node every time. A likely part of the cause is that 1 ohm with
+little capacitance beside it lets the node that every device shares move by a whole current
+edge within one step.
 
-Fix: `benches/macro.inc` feeds the macro through 1 ohm with 1 nF of decoupling on each pin,
-the chip's decoupling beside the macro, and uses the default sparse solver (KLU stopped a
-run that the sparse solver finished).
+Change: `benches/macro.inc` feeds the macro through 1 ohm with 1 nF of decoupling on each
+pin, the chip's decoupling beside the macro, and uses the default sparse solver (KLU stopped
+a run that the sparse solver finished). This is not a fix: the whole checkerboard at ss in
+the CI run still stopped, at 308.6 ns, 3.6 ns after the edge of read cycle 30. The other
+four corners ran through and read 32 words. The sf runs took about twice the CPU time they
+took with 20 pF (3076 s against 1638 s at 150 MHz); the decoupling stays because it is the
+configuration that the whole run passed at the other corners. `func_corners` is listed
+until the ss run goes through; a finer reltol (3e-4 ran through every short copy) is the
+next attempt, at about twice the time points.
 
 ## Write-margin sweep left in the wrong state
 
