@@ -5,8 +5,7 @@
 .options reltol=1e-3
 
 * SUPPLY
-* 1 ohm of grid and 1 nF of the chip's decoupling beside the macro; with 20 pF the shared
-* supply node stopped Newton in some read cycles at ss
+* 1 ohm of grid and 1 nF of the chip's decoupling beside the macro
 vsup sup 0 {vdd}
 rsup sup vdd 1
 cdec vdd 0 1n

@@ -90,8 +90,10 @@ First review
      - The first plan's CI needed about 400 CPU minutes.
      - fatal
      - CPU table in the plan; ``wm`` is short; planted faults aim at ``nbl``.
-     - One ss checkerboard with ``rusage`` and the whole CI time are recorded in the
-       design notes.
+     - One ss checkerboard with ``rusage``: it stopped at cycle 30 of 64 after 1237 s of
+       CPU; the full tt run took 1550 s, so the 20-minute budget is missed. The whole CI
+       took 55.6 minutes on 8 cores. Both are in the design notes; the 2-core run is not
+       made.
    * - 10
      - Boost unit of 1.14 um square is under the kit's minimum MIM area.
      - minor

@@ -58,32 +58,33 @@ the edge at ss, 1.08 V, -40 C).
 ## Results
 
 All figures come from the schematic with estimated wire loads (nothing is drawn or
-extracted yet), on nominal devices unless the row says mismatch. Each was made on
-2026-12-23 by the command given, one bench at one corner, while designing; the whole
-sign-off run in CI repeats every one of them.
+extracted yet), on nominal devices unless the row says mismatch. They are from one whole
+sign-off run, `make test` through `.ci/run` in a clean clone of commit 8696d36 on
+2026-12-24 (`signoff run signoff/wakram.toml`, which writes the same table to
+`build/signoff/wakram/spec/table.md`). Later commits changed the bench code's structure,
+comments and documents, not the circuits.
 
-| Row | Limit | Figure | Corner | Command (`signoff sim signoff/wakram.toml ...`) |
-|---|---|---|---|---|
-| Checkerboard and inverse, 100 MHz (`words_ok`) | 32 min | 32 | tt, ff, sf, fs | `checkerboard --corner X` |
-| Checkerboard and inverse, 150 MHz (stretch) | 32 min | 32 | sf | `checkerboard --corner sf` |
-| Write energy per word (`write_pj`) | 1.5 pJ max | 2.25 (not met) | tt | `checkerboard --corner tt` |
-| NBL depth at code 10 (`depth_mv`) | 120 mV min | 135.3 to 135.6 | ss, -40 and 85 C | `nbl --corner ss` |
-| NBL depth at code 10 (`depth_mv`) | 120 mV min | 132.3 to 132.7 | sf, -40 and 85 C | `nbl --corner sf` |
-| NBL depth, every code, -40 C (`depth_mv`) | 300 mV max | 196.7 (ff), 202.2 (fs) | ff, fs | `nbl --corner ff`, `--corner fs` |
-| Wordline rise to flip of the farthest cell | 1.5 ns max | 0.144 | ss | `flip --corner ss` |
-| Write margin mu/sigma, 40 samples | 6 min | 13.1 | ss, -40 C | `wm --corner ss` |
-| Half-selected cells kept, code 11 | 12 min | 12 | ff, fs, 85 C | `disturb --corner ff`, `--corner fs` |
-| Boosted-column cells kept, code 11 | 60 min | 60 | ff, fs, 85 C | same runs |
-| Array standby leakage | 1 uA max | 0.49 uA | ff | `leakage --corner ff` |
-| Sense offset sigma, 40 samples (the plan's bound) | 15 mV max | 14.2 (ss), 17.2 (tt), 21.1 (ff), not met | tt, ss, ff | `sense --corner X` |
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Checkerboard and inverse, 100 MHz, typical | 32 words min | 32 | tt |
+| Checkerboard and inverse, 100 MHz, every corner | 32 words min | 32 at tt, ff, sf, fs; ss not measured | all five |
+| Checkerboard and inverse, 150 MHz (stretch) | 32 words min | 32 at sf; ss failed | ss, sf |
+| Write energy per word | 1.5 pJ max | 2.27 (not met) | tt |
+| NBL depth at code 10 | 120 mV min | 132.3 (up to 136.5) | sf, -40 C |
+| NBL depth, every code | 300 mV max | 202.2 | fs, code 11, -40 C |
+| Wordline rise to flip of the farthest cell | 1.5 ns max | 0.146 | ss |
+| Write margin mu/sigma, 40 samples | 6 min | 14.0 (mean 330 mV) | sf, -40 C |
+| Write margin mu/sigma at 0.95 V, 40 samples (stretch) | 6 min | 12.2 | ss, -40 C |
+| Half-selected cells kept, code 11 | 12 min | 12 | ff, fs, 85 C |
+| Boosted-column cells kept, code 11 | 60 min | 60 | ff, fs, 85 C |
+| Array standby leakage | 1 uA max | 0.49 | ff |
+| Sense offset sigma, 40 samples (the plan's bound) | 15 mV max | 21.1 (14.2 at ss, not met) | ff |
 
-Against the plan's budgets: the write energy at tt is 2.25 pJ per word against about
-1.0 pJ planned, because the sequencer alone takes about 1.3 pJ (see the design notes), and
-the NBL peak at code 10 on sf is 132.3 mV against the planned 135 mV.
-
-The ss checkerboard is measured by the CI run alone: the run made while designing stopped
-on a collapsed time step, which the supply decoupling now in the benches removed in shorter
-runs. The rows not met, and every part not built yet, are in `signoff/pending`.
+Against the plan's budgets: the write energy at tt is 2.27 pJ per word against about
+1.0 pJ planned, because the sequencer alone takes about 1.3 pJ, and the NBL peak at code 10
+on sf is 132.3 mV against the planned 135 mV. The ss checkerboard stops on a collapsed time
+step in ngspice in a read cycle. These and every part not built yet are in
+`signoff/pending`, and the design notes record each attempt.
 
 ## Use
 

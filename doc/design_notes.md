@@ -151,3 +151,27 @@ ff):
 The row stays unmet at tt and ff and is listed. The latch-first topology passes the latch's
 own mismatch straight to the input, so the next step is a preamplifier or a double-tail
 latch, not larger devices.
+
+## CPU time of the checkerboard and of CI
+
+The plan wanted one checkerboard at ss within 20 CPU minutes. From ngspice's `rusage all`
+in the whole CI run (clean clone of commit 8696d36, 8 cores, all seven checkerboards at
+once beside the other benches):
+
+| Run | Time points (accepted, rejected) | Newton iterations | CPU |
+|---|---|---|---|
+| ss, 100 MHz, stopped at 308.6 ns (cycle 30 of 64) | 5388 (4124, 1264) | 62,260 | 1237 s |
+| ss, 150 MHz, all 64 cycles | 8592 (6850, 1742) | 44,860 | 1786 s |
+| tt, 100 MHz, all 64 cycles | 12,384 (9557, 2827) | 59,860 | 1550 s |
+| sf, 100 MHz, all 64 cycles | 11,065 (8540, 2525) | 56,580 | 3228 s |
+
+So the budget is not reached. At tt a run takes about 26 CPU minutes: about 190 time points
+a cycle at about 5 Newton iterations each, and about 26 ms an iteration for the macro's
+2,900 MOS (about 9 us a device, against the plan's 3.8 us, with seven runs sharing the
+machine's caches). The sf runs take twice that, which came with the 1 nF of decoupling.
+What would bring it down: fewer rejected points (a quarter of all), and a sequencer with
+fewer kit flops.
+
+The whole `.ci/run` took 55 min 39 s on this machine's 8 cores, against the 45 minutes
+aimed at, with other simulations of this project running beside it for part of the time.
+It was not run under `taskset` on 2 cores.
