@@ -86,7 +86,7 @@ A sharper kick edge (two tapered stages after the low-threshold inverter) gained
 deeper peak (144 mV), so kicking slightly before the clamp is fully off is not the loss
 that the plan feared at this clamp size. It is kept as the plan has it.
 
-## A planted fault that made the design better
+## First planted fault not caught
 
 The first planted fault moved the kick inverter to the clamp pin. It made the NBL deeper
 (see above), so `nbl_default` could not catch it. The planted fault is now a ballast entered
