@@ -174,4 +174,4 @@ fewer kit flops.
 
 The whole `.ci/run` took 55 min 39 s on this machine's 8 cores, against the 45 minutes
 aimed at, with other simulations of this project running beside it for part of the time.
-It was not run under `taskset` on 2 cores.
+It was not run under `taskset` on 2 cores. A second whole run on commit e1043ea, with nothing else running, took 49 min 17 s and ended SIGNOFF OPEN (exit 0).
