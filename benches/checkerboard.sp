@@ -38,7 +38,9 @@ rdin3 din_s din3 200
 * STORAGE START
 .include netlists/checkerboard_ic.sp
 
-.tran 0.2n {64.5*tck - 0.1n}
+* The time step is free between edges (at most 2 ns): the idle part of each cycle needs few
+* points, and the pulse sources' corners are breakpoints.
+.tran 0.2n {64.5*tck - 0.1n} 0 2n
 .control
 run
 rusage all
@@ -46,7 +48,7 @@ let tck = v(tck_n)[0]
 let code = v(code_n)[0]
 let vdd = v(vdd)[0]
 let vth = 0.5*vdd
-let p = -(v(sup)*i(vsup) + v(supa)*i(vsupa))
+let p = v(vdd)*i(vpin) + v(vdda)*i(vpina)
 echo "vdd $&vdd" > figures.txt
 echo "code $&code" >> figures.txt
 echo "# cycle dout0 dout1 dout2 dout3" > reads.txt

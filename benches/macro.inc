@@ -1,17 +1,21 @@
 * ACCURACY
-* The whole macro runs at the default reltol: 1e-4 took three times the time points (1227
-* against 413 over two cycles at tt), and the checkerboard must fit its CPU budget.
-* KLU is not used: it stopped a read cycle at ss with a collapsed time step.
-.options reltol=1e-3
+* At reltol 1e-3 the whole macro's time step collapsed at ss and at tt, on a path that no
+* other option cured; no whole run stopped at 3e-4. KLU orders the matrix from its structure
+* alone, so the slow corners factorise as fast as tt (the sparse solver's fill-in grew
+* eightfold at sf). The design notes keep the runs.
+.options reltol=3e-4 klu
 
 * SUPPLY
-* 1 ohm of grid and 1 nF of the chip's decoupling beside the macro
+* 1 ohm of grid and 1 nF of the chip's decoupling beside the macro; a 0 V source at each
+* pin measures the macro's own current, apart from the decoupling's recharge
 vsup sup 0 {vdd}
-rsup sup vdd 1
-cdec vdd 0 1n
+rsup sup dec 1
+cdec dec 0 1n
+vpin dec vdd 0
 vsupa supa 0 {vdd}
-rsupa supa vdda 1
-cdeca vdda 0 1n
+rsupa supa deca 1
+cdeca deca 0 1n
+vpina deca vdda 0
 
 * MACRO
 xmem clk addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 we nbl0 nbl1

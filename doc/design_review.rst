@@ -137,7 +137,9 @@ Second review
      - A short clock high time lets the watchdog end a write before the cell flips.
      - The ports table states a minimum clock high time of 3.5 ns. The checkerboard keeps
        the clock high for at least that, so the 150 MHz rows run with it.
-     - ``func_150mhz`` (stretch) at ss and sf in CI.
+     - ``func_150mhz`` (stretch) at ss and sf in CI: 32 words at sf. At ss a write takes
+       longer than the 6.67 ns period and every other access is skipped, so the row is
+       missed there and listed (design notes, write cycle too long for 150 MHz at ss).
    * - 5
      - Codes 01 and 11 could be dead and the retention rows would still pass.
      - Above code 00, ``nbl`` also runs the next lower code and prints no depth unless it

@@ -19,9 +19,9 @@ about 0.5 ns sooner at tt (from the delay cells' own delays). Run: `signoff sim 
 ## Whole-macro time points
 
 Two cycles of the macro at tt took 1227 time points at reltol 1e-4 and 413 at the default
-1e-3. The whole-macro benches set reltol=1e-3 in `benches/macro.inc` so that the checkerboard
-stays near its CPU budget. The two runs were not compared point by point; the 1e-3 run
-wrote both words and its event times are the ones quoted above.
+1e-3. The first whole-macro benches ran at 1e-3 to stay near the CPU budget; that
+tolerance let the time step collapse (next entries), and `benches/macro.inc` now sets
+3e-4, which takes about 1.6 times the Newton iterations of 1e-3 on the checkerboard.
 
 ## Operating point of the whole macro at ff
 
@@ -31,14 +31,14 @@ the master latch of each sequencer flop, against its own input, because the cloc
 the start and the master is transparent. Fix: only the slave latch (net5, net2, net1) is
 set. The operating point then took 85 s with dynamic gmin stepping.
 
-## Time step collapse in the read cycles at ss
+## Time step collapse in the whole-macro runs
 
 The checkerboard at ss stopped with "Timestep too small, trouble with node vdd" (at 541.8 ns
-with KLU, at 278.6 ns with the sparse solver), and at 150 MHz on tt at 361 ns. Each stop fell
-in a read cycle, mostly about 3.6 ns after the edge, as the wordline, the read phase and the
-read-line precharge switch together. Copies that start from the written state and run only
-read cycles stopped the same way, but not at the same cycle from one solver or option to
-the next, so the stop depends on the path of the solution rather than on one event.
+with KLU, at 278.6 ns with the sparse solver), and at 150 MHz on tt at 361 ns. The first
+stops fell in read cycles, about 3.6 ns after the edge, as the wordline, the read phase and
+the read-line precharge switch together. Copies that start from the written state and run
+only read cycles stopped the same way, but not at the same cycle from one solver or option
+to the next, so the stop depends on the path of the solution rather than on one event.
 
 Runs at ss, each a copy of the read cycles started from the written state:
 
@@ -49,19 +49,47 @@ Runs at ss, each a copy of the read cycles started from the written state:
   of supply resistance ran through 64 ns, and so did 1 nF of decoupling on each supply pin
   instead of 20 pF, with about the same count of time points.
 
-ngspice names the supply node every time. A likely part of the cause is that 1 ohm with
-little capacitance beside it lets the node that every device shares move by a whole current
-edge within one step.
+The 1 nF of decoupling was kept, but it was no fix: the whole checkerboard at ss in the CI
+run of commit 8696d36 still stopped, at 308.6 ns, 3.6 ns after the edge of read cycle 30.
 
-Change: `benches/macro.inc` feeds the macro through 1 ohm with 1 nF of decoupling on each
-pin, the chip's decoupling beside the macro, and uses the default sparse solver (KLU stopped
-a run that the sparse solver finished). This is not a fix: the whole checkerboard at ss in
-the CI run still stopped, at 308.6 ns, 3.6 ns after the edge of read cycle 30. The other
-four corners ran through and read 32 words. The sf runs took about twice the CPU time they
-took with 20 pF (3076 s against 1638 s at 150 MHz); the decoupling stays because it is the
-configuration that the whole run passed at the other corners. `func_corners` is listed
-until the ss run goes through; a finer reltol (3e-4 ran through every short copy) is the
-next attempt, at about twice the time points.
+Whole 64-cycle checkerboards, each `signoff sim` of a scratch copy of the deck, seven to
+ten runs sharing the 8 cores:
+
+| Corner | Solver, reltol, largest step | Result |
+|---|---|---|
+| ss | sparse, 1e-3, 0.2 ns | stopped at 308.6 ns (as in CI) |
+| ss | sparse, 1e-3, 2 ns | ran through |
+| ss | KLU, 1e-3, 2 ns | stopped at 342.9 ns, in the idle part of write cycle 33 |
+| tt | sparse, 1e-3, 2 ns, with the pin ammeters below | stopped at 605 ns |
+| ss | sparse, 3e-4, 0.2 ns | ran through |
+| ss | sparse, 1e-4, 0.2 ns | ran through |
+| ss, sf, ff, fs | KLU, 3e-4, 2 ns | ran through, 32 words each |
+
+At the ss stop the last accepted steps were about 0.1 ns, as the read phase closed. A raw
+file of every node up to the stop was written, and its last points held no node outside
+-0.35 to 1.44 V (internal nodes of stacks and latches, coupled past the rails). The next
+step then failed to converge at every size down to 2.5e-22 s; ngspice names the first node
+in its order that moved (the supply node, or `dec` once the ammeters came first). A rerun
+with `set ngdebug` printed no warning of a NaN node. So the cause is a Newton failure of the PSP devices
+somewhere in the macro at a state that the looser tolerance happens to reach; it was not
+found. The known remedy on this kit, a tighter reltol with gear, is what holds: at 3e-4 no
+whole run stopped.
+
+Change: `benches/macro.inc` sets reltol=3e-4 and KLU for every whole-macro bench, so
+`func_corners` is met at all five corners. The checkerboard leaves the time step free up
+to 2 ns between edges, as the plan has it.
+
+## Solver time at the slow corners
+
+With the sparse solver, the matrix factorisation took 174 s of a 1338 s run at tt but
+805 s of 2082 s at ss and 1267 s of 2759 s at sf (same deck, reltol 1e-3). The sparse
+solver picks its pivot order from the matrix values when it reorders, and the fill-in that
+it reported differed by corner: 14,192 entries at tt, 38,634 at ss and 120,220 at sf, on
+53,802 original entries (10,132 equations: each PSP device adds three internal nodes).
+The 1 nF decoupling was not the cause: sf with 20 pF took 2802 s against 2759 s. KLU
+orders the matrix from its structure alone and spent 70 s factorising in 632 s of run;
+with it every corner costs about the same, and the device evaluation (about 18 ms a Newton
+iteration for the 2,959 PSP devices) is what is left.
 
 ## Write-margin sweep left in the wrong state
 
@@ -151,6 +179,18 @@ ff):
 The row stays unmet at tt and ff and is listed. The latch-first topology passes the latch's
 own mismatch straight to the input, so the next step is a preamplifier or a double-tail
 latch, not larger devices.
+
+## Write cycle too long for 150 MHz at ss
+
+The 150 MHz checkerboard (a stretch row) reads 32 words at sf but not at ss: at ss the
+macro skips every other access, so 16 cells end with the wrong data. In the first write
+cycle of that run the clamp turned off 3.7 ns and the wordline closed 4.6 ns after the
+rising edge, so precharge and `ready` come after the next edge at 6.67 ns, and the start
+flop is still set when it comes. The plan budgeted the kick at 1.4 ns and `ready` at
+3.6 ns at ss. Cause: the sequencer's delay cells and kit flops are slow at ss, 1.08 V,
+-40 C. The CI run of commit 8696d36 also failed this row at ss. Run: `signoff sim
+signoff/wakram.toml checkerboard --corner ss` at the current commit. Fix: not made yet; it
+belongs with the timing of the sequencer over corners, and the row stays listed.
 
 ## CPU time of the checkerboard and of CI
 
