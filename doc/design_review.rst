@@ -90,10 +90,10 @@ First review
      - The first plan's CI needed about 400 CPU minutes.
      - fatal
      - CPU table in the plan; ``wm`` is short; planted faults aim at ``nbl``.
-     - One ss checkerboard with ``rusage``: it stopped at cycle 30 of 64 after 1237 s of
-       CPU; the full tt run took 1550 s, so the 20-minute budget is missed. The whole CI
-       took 55.6 minutes on 8 cores. Both are in the design notes; the 2-core run is not
-       made.
+     - One ss checkerboard with ``rusage``: 1991 s of CPU at reltol 3e-4 with KLU (at
+       1e-3 the time step collapsed), so the 20-minute budget is missed. The whole CI on
+       commit a3d8a6d took 38 min 3 s on 8 cores. Both are in the design notes; the
+       2-core run is not made.
    * - 10
      - Boost unit of 1.14 um square is under the kit's minimum MIM area.
      - minor

@@ -59,20 +59,19 @@ the edge at ss, 1.08 V, -40 C).
 
 All figures come from the schematic with estimated wire loads (nothing is drawn or
 extracted yet), on nominal devices unless the row says mismatch. They are from one whole
-sign-off run, `make test` through `.ci/run` in a clean clone of commit 8696d36 on
+sign-off run, `make test` through `.ci/run` in a clean clone of commit a3d8a6d on
 2026-12-24 (`signoff run signoff/wakram.toml`, which writes the same table to
-`build/signoff/wakram/spec/table.md`). Later commits changed the bench code's structure,
-comments and documents, not the circuits.
+`build/signoff/wakram/spec/table.md`). Later commits changed documents only.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | Checkerboard and inverse, 100 MHz, typical | 32 words min | 32 | tt |
-| Checkerboard and inverse, 100 MHz, every corner | 32 words min | 32 at tt, ff, sf, fs; ss not measured | all five |
-| Checkerboard and inverse, 150 MHz (stretch) | 32 words min | 32 at sf; ss failed | ss, sf |
-| Write energy per word | 1.5 pJ max | 2.27 (not met) | tt |
+| Checkerboard and inverse, 100 MHz, every corner | 32 words min | 32 at every corner | all five |
+| Checkerboard and inverse, 150 MHz (stretch) | 32 words min | 32 at sf; at ss no figure (every other access skipped) | ss, sf |
+| Write energy per word | 1.5 pJ max | 2.24 (not met) | tt |
 | NBL depth at code 10 | 120 mV min | 132.3 (up to 136.5) | sf, -40 C |
 | NBL depth, every code | 300 mV max | 202.2 | fs, code 11, -40 C |
-| Wordline rise to flip of the farthest cell | 1.5 ns max | 0.146 | ss |
+| Wordline rise to flip of the farthest cell | 1.5 ns max | 0.126 | ss |
 | Write margin mu/sigma, 40 samples | 6 min | 14.0 (mean 330 mV) | sf, -40 C |
 | Write margin mu/sigma at 0.95 V, 40 samples (stretch) | 6 min | 12.2 | ss, -40 C |
 | Half-selected cells kept, code 11 | 12 min | 12 | ff, fs, 85 C |
@@ -80,11 +79,16 @@ comments and documents, not the circuits.
 | Array standby leakage | 1 uA max | 0.49 | ff |
 | Sense offset sigma, 40 samples (the plan's bound) | 15 mV max | 21.1 (14.2 at ss, not met) | ff |
 
-Against the plan's budgets: the write energy at tt is 2.27 pJ per word against about
+Against the plan's budgets: the write energy at tt is 2.24 pJ per word against about
 1.0 pJ planned, because the sequencer alone takes about 1.3 pJ, and the NBL peak at code 10
-on sf is 132.3 mV against the planned 135 mV. The ss checkerboard stops on a collapsed time
-step in ngspice in a read cycle. These and every part not built yet are in
+on sf is 132.3 mV against the planned 135 mV. At ss a write outlasts the 6.67 ns period of
+150 MHz, so the stretch row is missed there. These and every part not built yet are in
 `signoff/pending`, and the design notes record each attempt.
+
+The whole-macro benches run ngspice at reltol 3e-4 with the KLU solver: at the default
+1e-3 the time step collapsed at ss and at tt. One checkerboard takes 1509 to 2053 CPU
+seconds (1991 s at ss, against the plan's 20 minutes), and the whole `.ci/run` took
+38 min 3 s on this machine's 8 cores.
 
 ## Use
 

@@ -63,7 +63,7 @@ ten runs sharing the 8 cores:
 | tt | sparse, 1e-3, 2 ns, with the pin ammeters below | stopped at 605 ns |
 | ss | sparse, 3e-4, 0.2 ns | ran through |
 | ss | sparse, 1e-4, 0.2 ns | ran through |
-| ss, sf, ff, fs | KLU, 3e-4, 2 ns | ran through, 32 words each |
+| tt, ss, sf, ff, fs | KLU, 3e-4, 2 ns | ran through, 32 words each |
 
 At the ss stop the last accepted steps were about 0.1 ns, as the read phase closed. A raw
 file of every node up to the stop was written, and its last points held no node outside
@@ -195,23 +195,35 @@ belongs with the timing of the sequencer over corners, and the row stays listed.
 ## CPU time of the checkerboard and of CI
 
 The plan wanted one checkerboard at ss within 20 CPU minutes. From ngspice's `rusage all`
-in the whole CI run (clean clone of commit 8696d36, 8 cores, all seven checkerboards at
-once beside the other benches):
+(CPU is its total analysis time). The first row is from the whole CI run of commit 8696d36;
+the others are `signoff sim` of the checkerboard or a scratch copy of it on 2026-12-24, with
+three to ten runs sharing the 8 cores:
 
-| Run | Time points (accepted, rejected) | Newton iterations | CPU |
-|---|---|---|---|
-| ss, 100 MHz, stopped at 308.6 ns (cycle 30 of 64) | 5388 (4124, 1264) | 62,260 | 1237 s |
-| ss, 150 MHz, all 64 cycles | 8592 (6850, 1742) | 44,860 | 1786 s |
-| tt, 100 MHz, all 64 cycles | 12,384 (9557, 2827) | 59,860 | 1550 s |
-| sf, 100 MHz, all 64 cycles | 11,065 (8540, 2525) | 56,580 | 3228 s |
+| Run | Solver, reltol, largest step | Time points (accepted, rejected) | Newton iterations | CPU |
+|---|---|---|---|---|
+| ss, stopped at 308.6 ns | sparse, 1e-3, 0.2 ns | 5388 (4124, 1264) | 62,260 | 1237 s |
+| ss | sparse, 1e-3, 2 ns | 10,681 (8062, 2619) | 62,129 | 2082 s |
+| ss | sparse, 3e-4, 0.2 ns | 22,013 (15,953, 6060) | 95,292 | 3181 s |
+| ss | sparse, 1e-4, 0.2 ns | 37,858 (26,242, 11,616) | 150,049 | 4999 s |
+| ss, stopped at 342.9 ns | KLU, 1e-3, 2 ns | 5667 (4266, 1401) | 34,153 | 633 s |
+| ss | KLU, 3e-4, 2 ns | 21,378 (15,354, 6024) | 94,498 | 1973 s |
+| tt | KLU, 3e-4, 2 ns | 22,209 (15,593, 6616) | 94,745 | 1975 s |
+| sf, ff, fs | KLU, 3e-4, 2 ns | | 86,012, 88,573, 97,488 | 1817, 1870, 2058 s |
 
-So the budget is not reached. At tt a run takes about 26 CPU minutes: about 190 time points
-a cycle at about 5 Newton iterations each, and about 26 ms an iteration for the macro's
-2,900 MOS (about 9 us a device, against the plan's 3.8 us, with seven runs sharing the
-machine's caches). The sf runs take twice that, which came with the 1 nF of decoupling.
-What would bring it down: fewer rejected points (a quarter of all), and a sequencer with
-fewer kit flops.
+So the budget is not reached. The configuration that runs through at every corner (KLU,
+3e-4) costs about 33 CPU minutes at ss: about 21 ms a Newton iteration for the macro's
+2,959 PSP devices (7 us a device, against the plan's 3.8 us), and about 6 iterations an accepted
+time point. At 1e-3 the ss run needs about 62,000 iterations, near the budget, but that is the
+tolerance at which the time step collapses. A larger step between edges saved only 2.5% of
+the iterations at tt, and itl4=30 changed none, so no point is rejected for want of
+iterations: all rejections come from the truncation error. What would bring it down: a
+sequencer of fewer kit cells (764 of the 2,959 devices), and fewer rejected points (28% of
+all).
 
-The whole `.ci/run` took 55 min 39 s on this machine's 8 cores, against the 45 minutes
-aimed at, with other simulations of this project running beside it for part of the time.
-It was not run under `taskset` on 2 cores. A second whole run on commit e1043ea, with nothing else running, took 49 min 17 s and ended SIGNOFF OPEN (exit 0).
+The whole `.ci/run` took 55 min 39 s on commit 8696d36, with other simulations of this
+project running beside it for part of the time, and 49 min 17 s on commit e1043ea with
+nothing else running, both against the 45 minutes aimed at. With KLU and reltol 3e-4 the
+whole run on commit a3d8a6d (clean clone, empty HOME, nothing else running) took 38 min
+3 s and ended SIGNOFF OPEN (exit 0); its seven checkerboards took 1509 to 2053 s each, ss
+1991 s.
+It was not run under `taskset` on 2 cores.
