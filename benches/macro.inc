@@ -1,6 +1,6 @@
 * ACCURACY
-* At reltol 1e-3 the whole macro's time step collapsed at ss and at tt, on a path that no
-* other option cured; no whole run stopped at 3e-4. KLU orders the matrix from its structure
+* At reltol 1e-3 the whole macro's time step collapsed at ss and at tt, and no other option
+* tried held at every corner; no whole run stopped at 3e-4. KLU orders the matrix from its structure
 * alone, so the slow corners factorise as fast as tt (the sparse solver's fill-in grew
 * eightfold at sf). The design notes keep the runs.
 .options reltol=3e-4 klu

@@ -149,6 +149,14 @@ run (`build/dev.toml`, scratch):
 3. Kick drivers of the NBL generator at half width, the last kick stage halved: 2.20 pJ,
    with the NBL depth on sf at code 10 down from 134.6 to 132.3 mV.
 
+The energy was first taken from the supply sources, behind 1 ohm and the 1 nF decoupling.
+That figure moved with the time step alone: 2.27 pJ at tt with steps of at most 0.2 ns and
+2.21 pJ with steps of up to 2 ns (scratch copies of the checkerboard, sparse solver,
+reltol 1e-3). A likely cause is that the decoupling recharges with a 1 ns time constant
+after each access, and larger steps integrate that tail more coarsely. Fix: a 0 V source at
+each macro pin, and the energy from the pin currents. The CI run of commit a3d8a6d reads
+2.24 pJ at tt this way. The pin figure was not compared at two step sizes.
+
 The row stays unmet and listed. What is left is mostly the 16 kit flops, the delay cells
 and the enable buffers: a sequencer of its own gates and latches, or a smaller register set,
 is the next step.
