@@ -237,34 +237,38 @@ def wm(run):
             "boosted_min_mv": 1000 * lowest}
 
 
-def sense(run):
-    from wakram.sense import offset   # wakram.sense builds on this module
-    return offset(run)
-
-
 BENCHES = {"wm": wm, "nbl": nbl, "leakage": leakage, "checkerboard": checkerboard,
-           "flip": flip, "disturb": disturb, "sense": sense}
+           "flip": flip, "disturb": disturb}
+
+
+def add_dir_argument(parser):
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default: $SIGNOFF_DIR)")
+
+
+def report(name, measure, folder):
+    """Print the figures of one run, or none and exit status 1 on any doubt."""
+    if not folder:
+        print("no run folder: set SIGNOFF_DIR or give --dir", file=sys.stderr)
+        return 1
+    run = pathlib.Path(folder)
+    try:
+        check_log(run / "run.log")
+        figures = measure(run)
+    except Exception as error:   # any doubt voids the run
+        print(f"{name}: no figure: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
 
 
 def main(argv=None):
     parser = Parser(prog="python3 -m wakram.post")
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder (default: $SIGNOFF_DIR)")
+    add_dir_argument(parser)
     args = parser.parse_args(argv)
-    if not args.dir:
-        print("no run folder: set SIGNOFF_DIR or give --dir", file=sys.stderr)
-        return 1
-    run = pathlib.Path(args.dir)
-    try:
-        check_log(run / "run.log")
-        figures = BENCHES[args.bench](run)
-    except Exception as error:   # any doubt voids the run
-        print(f"{args.bench}: no figure: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(args.bench, BENCHES[args.bench], args.dir)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 import sys
 
-from wakram import post
+from wakram import Parser, post
 from wakram.post import BenchError, check_pairs, need, read_figures, read_pairs, read_table
 
 RAIL_SHARE = 0.1            # a decision lies within this share of VDD of a rail
@@ -78,8 +78,10 @@ def offset(run):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
-    return post.main(["sense", *argv])
+    parser = Parser(prog="python3 -m wakram.sense")
+    post.add_dir_argument(parser)
+    args = parser.parse_args(argv)
+    return post.report("sense", offset, args.dir)
 
 
 if __name__ == "__main__":
