@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := netlists/wakram.sp netlists/array.sp
 
-.PHONY: all build netlists checkerboard test clean
+.PHONY: all build netlists checkerboard test clean random40 fs-stop code00-checkerboard crossings
 
 # The main job: build, then the checkerboard at the typical corner.
 all: checkerboard
@@ -46,6 +46,26 @@ test: build
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# LONGER RUNS
+# Outside CI; each result is recorded in the design notes with the commit that made it.
+LONG := signoff/long/wakram.toml
+
+random40: build
+	$(SIGNOFF) sim $(LONG) random40 --corner tt,ss,ff,sf,fs -j 5 --out build/long/random40
+
+fs-stop: build
+	$(SIGNOFF) sim $(LONG) fs_stop --corner fs --out build/long/fs_stop
+
+code00-checkerboard: build
+	$(SIGNOFF) sim signoff/wakram.toml checkerboard --corner sf,ss --at nbl_code=0 -j 2 --out build/long/code00
+
+# Each block's shortest bench where the specification's ranges cross.
+crossings: build
+	$(SIGNOFF) sim $(LONG) nbl flip --corner ss,ss_cbcs,ff_cwcs -j 4 --out build/long/crossings
+	$(SIGNOFF) sim $(LONG) nbl flip --corner ff --at vdd=1.08 -j 4 --out build/long/crossings_ff_low
+	$(SIGNOFF) sim $(LONG) sense wm --corner ss,ss_cbcs,ff_cwcs --samples 10 -j 4 --out build/long/crossings_mismatch
+	$(SIGNOFF) sim $(LONG) sense wm --corner ff --at vdd=1.08 --samples 10 -j 4 --out build/long/crossings_mismatch_ff_low
 
 clean:
 	rm -rf build

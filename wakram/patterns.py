@@ -1,4 +1,5 @@
-"""Array organisation, storage start patterns and the checkerboard access sequence."""
+"""Array organisation, storage start patterns and the access sequences of the benches."""
+import random
 
 ROWS = 16
 COLUMNS = 16
@@ -88,3 +89,74 @@ def disturb_groups():
                for c in range(COLUMNS) if c % SELECTS == 3}
     written = {(15, c): 0 for c in range(COLUMNS) if c % SELECTS == 3}
     return half, boosted, written
+
+
+# ACCESS SEQUENCES
+# An access is (cycle, write, row, select, word); a read carries word None.
+
+def random_sequence(seed, count):
+    """Seeded writes and reads. Reads favour words written earlier in the run, and a
+    quarter of the accesses repeat the last address, so same-column turnarounds occur."""
+    draw = random.Random(seed)
+    accesses = []
+    written = []
+    row, select = draw.randrange(ROWS), draw.randrange(SELECTS)
+    for cycle in range(count):
+        if cycle and draw.random() < 0.25:
+            pass
+        elif written and draw.random() < 0.5:
+            row, select = draw.choice(written)
+        else:
+            row, select = draw.randrange(ROWS), draw.randrange(SELECTS)
+        write = draw.random() < 0.5
+        word = draw.randrange(1 << SLICES) if write else None
+        if write:
+            written.append((row, select))
+        accesses.append((cycle, write, row, select, word))
+    return accesses
+
+
+def sequence_reads(start, accesses):
+    """{cycle: word} that each read must return, given {(row, column): bit} at the start."""
+    data = dict(start)
+    reads = {}
+    for cycle, write, row, select, word in accesses:
+        if write:
+            data.update(word_cells(row, select, word))
+        else:
+            reads[cycle] = sum(data[(row, column(i, select))] << i for i in range(SLICES))
+    return reads
+
+
+def sequence_end(start, accesses):
+    data = dict(start)
+    for _, write, row, select, word in accesses:
+        if write:
+            data.update(word_cells(row, select, word))
+    return data
+
+
+def words_start(words):
+    """Cells from {(row, select): word}."""
+    data = {}
+    for (row, select), word in words.items():
+        data.update(word_cells(row, select, word))
+    return data
+
+
+def read_after_read():
+    """Two reads of opposite data on slice 0's column 1, then the first word again."""
+    return [(0, False, 2, 1, None), (1, False, 7, 1, None), (2, False, 2, 1, None)]
+
+
+def read_after_read_start():
+    words = {(r, s): start_word(r, s) for r in range(ROWS) for s in range(SELECTS)}
+    words[(2, 1)] = 0b0101
+    words[(7, 1)] = 0b1010
+    return words_start(words)
+
+
+def write_after_write():
+    """Writes to one column select: same data twice, then opposite data, then reads."""
+    return [(0, True, 4, 2, 0b0110), (1, True, 9, 2, 0b0110), (2, True, 4, 2, 0b1001),
+            (3, False, 4, 2, None), (4, False, 9, 2, None)]

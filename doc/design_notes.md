@@ -235,3 +235,40 @@ whole run on commit a3d8a6d (clean clone, empty HOME, nothing else running) took
 3 s and ended SIGNOFF OPEN (exit 0); its seven checkerboards took 1509 to 2053 s each, ss
 1991 s.
 It was not run under `taskset` on 2 cores.
+
+## Transient stop on a random sequence at fs
+
+A seeded random sequence of 40 accesses (kept as `tests/fixtures/fs-timestep-stop.json`
+and run by `make fs-stop`) stopped the whole macro at fs (1.32 V, -40 C) with "Timestep
+too small" at 115 ns, the rising edge of cycle 11, a write after a read. The same sequence
+ran through at tt, ss and sf. We rebuilt it as the `fs_stop` bench (every read and the end
+state of every cell checked, the checkerboard's stimulus and start state) and ran it at fs.
+Each run is a scratch copy of that run's deck at reltol 3e-4 with KLU, stopped at 121 ns or
+at 7 ns, on commit 4d3b5f6 with this bench added:
+
+| Largest step | Other option | Result |
+|---|---|---|
+| 2 ns | | stopped at 115 ns, as recorded (also through `signoff sim`, 330 s CPU) |
+| 1 ns | | stopped at 5.54 ns, 0.54 ns after the first edge (a write) |
+| 0.5 ns | | ran through 121 ns, 400 s CPU |
+| 2 ns | trtol=1 | stopped at 115 ns |
+| 2 ns | gmin=1e-10 | stopped at 5.54 ns |
+| 2 ns | gmin=1e-10, cshunt=1e-17 | stopped at 5.48 ns |
+| 2 ns | gmin=1e-10, maxord=1 | ran through 7 ns |
+| 2 ns | gmin=1e-10, rshunt=1e12 | ran through 7 ns |
+| 2 ns, 1 ns | rshunt=1e12 | ran through 121 ns |
+
+KLU warned of a singular matrix at `xmem.xseq.xwd.clkneg` (the watchdog flop's inner clock)
+before the 115 ns stop, but none of the other stops had the warning, so that node is not the
+cause. Every stop failed to converge at every step down to about 1e-21 s, where each
+capacitor pins its node, so the failing Newton iteration is inside the device models at a
+state that the solution's path happens to reach, not a stiff node. The stop moves with
+every option, and 1 Tohm from every node to ground, which carried the recorded case
+through at both step limits, then stopped the project's own 16-access sequence (`random16`)
+at fs at 35 ns. We did not find the cause.
+
+What holds: the sequence benches (`benches/sequence.inc`) cap the step at 0.5 ns, with which
+`random16` ran through at fs with every read right (`signoff sim signoff/wakram.toml random16
+--corner fs`, before the rshunt trial). The checkerboard keeps its 2 ns limit, with which it
+ran through at all five corners in the last whole CI run; it is exposed to the same kind of
+stop, and the whole CI run is the check that it still runs through.
