@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := netlists/wakram.sp netlists/array.sp
 
-.PHONY: all build netlists checkerboard test clean
+.PHONY: all build netlists checkerboard pulse-sweep test clean
 
 # The main job: build, then the checkerboard at the typical corner.
 all: checkerboard
@@ -36,6 +36,12 @@ build/stdcells.sp: Makefile
 # Committed; remade here so that a stale copy shows in git diff.
 netlists: scripts/gen_netlists.py wakram/patterns.py
 	$(PYTHON) scripts/gen_netlists.py
+
+# PULSE SWEEP
+# Dynamic write failures against wordline pulse width at lowered supplies; about 40 CPU
+# minutes on 2 cores. The table is committed.
+pulse-sweep: build
+	$(PYTHON) scripts/pulse_sweep.py
 
 # TESTS AND SIGN-OFF
 # Only a last line of SIGNOFF PASS is signed off; OPEN means every failure is pending.

@@ -51,6 +51,69 @@ end
 let depth_mv = -1000*shallowest
 echo "boosted_depth_mv $&depth_mv" >> figures.txt
 
+* RELEASE TIMING
+* Edges of slice 3 (column 15) against the wordline rise, for the slice benches; each is
+* printed only when it was found.
+let vth = 0.5*vdd
+let t_wl = -1
+let t_close = -1
+let t_kick = -1
+let t_rel = -1
+let t_clamp = -1
+let t_wsel = -1
+let t_pch = -1
+let t_wen = -1
+meas tran t_wl when v(xmem.wl15)=$&vth rise=1
+meas tran t_close when v(xmem.wl15)=$&vth fall=1 td=$&t_wl
+meas tran t_wsel when v(xmem.wsel3)=$&vth fall=1 td=$&t_wl
+meas tran t_wen when v(xmem.wen)=$&vth fall=1 td=$&t_wl
+meas tran t_pch when v(xmem.pch)=$&vth fall=1 td=$&t_wl
+meas tran t_kick when v(xmem.xgen3.ba)=0.9*$&vdd fall=1 td=$&t_wl
+meas tran t_rel when v(xmem.xgen3.ba)=0.1*$&vdd rise=1 td=$&t_kick
+meas tran t_clamp when v(xmem.xgen3.cg)=$&vth rise=1 td=$&t_kick
+if t_wl > 0
+  if t_close > t_wl
+    let x = 1e9*(t_close - t_wl)
+    echo "close_after_wl_ns $&x" >> figures.txt
+  end
+  if t_kick > t_wl
+    let x = 1e9*(t_kick - t_wl)
+    echo "kick_after_wl_ns $&x" >> figures.txt
+    if t_rel > t_kick
+      let x = 1e9*(t_rel - t_wl)
+      echo "release_after_wl_ns $&x" >> figures.txt
+    end
+    if t_clamp > t_kick
+      let x = 1e9*(t_clamp - t_wl)
+      echo "clamp_on_after_wl_ns $&x" >> figures.txt
+    end
+  end
+  if t_wen > t_wl
+    let x = 1e9*(t_wen - t_wl)
+    echo "driver_off_after_wl_ns $&x" >> figures.txt
+  end
+  if t_kick > t_wl and t_rel > t_kick and t_wsel > t_wl
+    let x = 1e9*(t_wsel - t_rel)
+    echo "release_to_mux_off_ns $&x" >> figures.txt
+  end
+  if t_wsel > t_wl
+    let x = 1e9*(t_wsel - t_wl)
+    echo "write_mux_off_after_wl_ns $&x" >> figures.txt
+  end
+  if t_pch > t_wl
+    let x = 1e9*(t_pch - t_wl)
+    echo "precharge_after_wl_ns $&x" >> figures.txt
+  end
+  if t_close > t_wl and t_pch > t_close
+    meas tran low min v(xmem.bl15) from=$&t_close to=$&t_pch
+    let x = 1000*low
+    echo "after_close_min_mv $&x" >> figures.txt
+    meas tran pre find v(xmem.bl15) at=$&t_pch
+    let x = 1000*pre
+    echo "at_precharge_mv $&x" >> figures.txt
+  end
+end
+
 * STORAGE PAIRS
 let last = length(time) - 1
 echo "# cell q_first qb_first q_last qb_last" > pairs.txt

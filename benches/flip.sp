@@ -36,6 +36,7 @@ rdin3 din_s din3 200
 run
 let tck = v(tck_n)[0]
 let vdd = v(vdd)[0]
+let code = v(code_n)[0]
 let vth = 0.5*vdd
 echo "vdd $&vdd" > figures.txt
 let q = v(xmem.xarray.xr15c15.q)
@@ -64,6 +65,68 @@ meas tran t_flip1 when diff=0 rise=1 td=$&t_edge
 meas tran t_done1 when v(xmem.done)=$&vth rise=1 td=$&t_edge
 meas tran t_close1 when v(xmem.wl15)=$&vth fall=1 td=$&t_edge
 meas tran zero1 max v(xmem.blb15) from=$&t_done1 to=$&t_close1
+
+* RELEASE OF THE FIRST WRITE
+* Edges of slice 3, which holds the farthest cell, against the wordline rise; the slice
+* benches take their timing from these. Each is printed only when it was found.
+let t_kick0 = -1
+let t_wsel0 = -1
+let t_clamp0 = -1
+let t_rel0 = -1
+let t_pch0 = -1
+let t_wen0 = -1
+meas tran t_wen0 when v(xmem.wen)=$&vth fall=1 td=$&t_wl0
+meas tran t_wsel0 when v(xmem.wsel3)=$&vth fall=1 td=$&t_wl0
+meas tran t_pch0 when v(xmem.pch)=$&vth fall=1 td=$&t_wl0
+if code > 0
+  meas tran t_kick0 when v(xmem.xgen3.ba)=0.9*$&vdd fall=1 td=$&t_wl0
+  meas tran t_rel0 when v(xmem.xgen3.ba)=0.1*$&vdd rise=1 td=$&t_kick0
+  meas tran t_clamp0 when v(xmem.xgen3.cg)=$&vth rise=1 td=$&t_kick0
+end
+if t_wl0 > 0 and t_close0 > t_wl0
+  let close_ns = 1e9*(t_close0 - t_wl0)
+  echo "close_after_wl_ns $&close_ns" >> figures.txt
+end
+if t_wl0 > 0 and t_kick0 > t_wl0
+  let kick_ns = 1e9*(t_kick0 - t_wl0)
+  echo "kick_after_wl_ns $&kick_ns" >> figures.txt
+end
+if t_wl0 > 0 and t_rel0 > t_kick0 and t_kick0 > t_wl0
+  let rel_ns = 1e9*(t_rel0 - t_wl0)
+  echo "release_after_wl_ns $&rel_ns" >> figures.txt
+end
+if t_wl0 > 0 and t_clamp0 > t_kick0 and t_kick0 > t_wl0
+  let clamp_ns = 1e9*(t_clamp0 - t_wl0)
+  echo "clamp_on_after_wl_ns $&clamp_ns" >> figures.txt
+end
+if t_wl0 > 0 and t_wen0 > t_wl0
+  let wen_ns = 1e9*(t_wen0 - t_wl0)
+  echo "driver_off_after_wl_ns $&wen_ns" >> figures.txt
+end
+* negative when the kick is released after the write mux has closed
+if t_wsel0 > t_wl0 and t_rel0 > t_kick0 and t_kick0 > t_wl0 and t_wl0 > 0
+  let order_ns = 1e9*(t_wsel0 - t_rel0)
+  echo "release_to_mux_off_ns $&order_ns" >> figures.txt
+end
+if t_wl0 > 0 and t_wsel0 > t_wl0
+  let wsel_ns = 1e9*(t_wsel0 - t_wl0)
+  echo "write_mux_off_after_wl_ns $&wsel_ns" >> figures.txt
+end
+if t_wl0 > 0 and t_pch0 > t_wl0
+  let pch_ns = 1e9*(t_pch0 - t_wl0)
+  echo "precharge_after_wl_ns $&pch_ns" >> figures.txt
+end
+
+* ISOLATED BITLINE
+* the zero-side bitline's lowest level from wordline close until precharge returns
+if t_close0 > t_wl0 and t_pch0 > t_close0
+  meas tran low0 min v(xmem.bl15) from=$&t_close0 to=$&t_pch0
+  let low0_mv = 1000*low0
+  echo "after_close_min_mv $&low0_mv" >> figures.txt
+  meas tran pre0 find v(xmem.bl15) at=$&t_pch0
+  let pre0_mv = 1000*pre0
+  echo "at_precharge_mv $&pre0_mv" >> figures.txt
+end
 
 let flip0 = 1e9*(t_flip0 - t_wl0)
 let flip1 = 1e9*(t_flip1 - t_wl1)

@@ -149,3 +149,41 @@ Second review
      - ``nbl`` on ss and sf: code 10 rose 55 to 58 mV over code 01 against a half step of
        41 mV; code 11 rose 26 to 27 mV against 21 mV. ``disturb``: 188 mV on ff and 197 mV
        on fs against 176 mV.
+
+Review of the release order
+---------------------------
+
+The change of the write release order was reviewed before it was built, by the same method.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - 1
+     - With the clamp at t2 and the write phase closed one ``dlygate4sd1`` later, the
+       clamp-and-kick path (0.58 ns from t2 to the kick release at ss) outlasts the delay
+       cell (0.20 ns), so the kick is released 31 to 86 ps after the mux has closed, at
+       every corner.
+     - serious
+     - The order was changed instead (finding 2): the driver is released with the clamp at
+       t2, so the NBL node is off the bitline before the mux closes at t3, and the kick may
+       release after it. No long delay cell is added. The clamp gate reaches 50% before
+       the mux closes.
+     - ``flip`` and ``disturb`` print the release edges and ``release_to_mux_off_ns``.
+       Clamp on before mux off by 54 ps (ss), 34 ps (sf), 29 ps (fs, 85 C) and 21 ps
+       (ff, 85 C); the kick release still follows the mux, as expected.
+   * - 2
+     - Closing the mux moves the bitline by its channel charge, so even a clamped line is
+       pulled to -70 mV (ss) or -96 mV (ff, -40 C) and floats there until precharge.
+     - serious
+     - Driver first, mux one short delay cell later (t3), start flop cleared at t4. The
+       bitline follows its write line up before the mux closes.
+     - ``flip`` at ss and sf and ``disturb`` at ff and fs (85 C, code 11): lowest level
+       after the wordline close from -126 to -150 mV before to -66 to -99 mV after, now a
+       dip of about 50 ps, and +152 mV at the precharge edge on ff. Row
+       ``released_bitline`` with the planted fault ``mux_closes_with_driver``.

@@ -4,7 +4,8 @@
 module sequencer #(
   parameter int N1 = 2,  // long delay cells from done_any to t1 (wordline pulse after done)
   parameter int N2 = 1,  // short delay cells from t1 to t2
-  parameter int N3 = 1   // short delay cells from t2 to t3
+  parameter int N3 = 1,  // short delay cells from t2 to t3
+  parameter int N4 = 1   // short delay cells from t3 to t4
 ) (
   input  logic       clk,
   input  logic [5:0] addr,
@@ -30,6 +31,7 @@ module sequencer #(
   localparam int TAP1 = N1;
   localparam int TAP2 = N1 + N2;
   localparam int TAP3 = N1 + N2 + N3;
+  localparam int TAP4 = N1 + N2 + N3 + N4;
 
   // INPUT REGISTERS
   logic [5:0] addr_q;
@@ -46,9 +48,9 @@ module sequencer #(
 
   // START, DONE AND WATCHDOG FLOPS
   logic busy, go, done_l, wd, done_any;
-  logic t1, t2, t3;
+  logic t1, t2, t3, t4;
 
-  (* keep *) sg13g2_dfrbpq_1 busy_flop (.Q(busy), .CLK(clk), .D(1'b1), .RESET_B(!t3));
+  (* keep *) sg13g2_dfrbpq_1 busy_flop (.Q(busy), .CLK(clk), .D(1'b1), .RESET_B(!t4));
   (* keep *) sg13g2_dfrbpq_1 done_flop (.Q(done_l), .CLK(done), .D(1'b1), .RESET_B(busy));
   (* keep *) sg13g2_dfrbpq_1 watchdog_flop (.Q(wd), .CLK(!clk), .D(1'b1), .RESET_B(busy));
 
@@ -58,13 +60,13 @@ module sequencer #(
   assign done_any = done_l | wd;
 
   // PHASE DELAY CHAIN
-  logic [TAP3:0] chain;
+  logic [TAP4:0] chain;
 
   assign chain[0] = done_any;
 
   // The wordline pulse after done takes the long cells; the orderings after it take
   // short ones, so the chain also drains quickly once the access has ended.
-  for (genvar i = 0; i < TAP3; i++) begin : phase_delay
+  for (genvar i = 0; i < TAP4; i++) begin : phase_delay
     if (i < TAP1) begin : long_stage
       (* keep *) sg13g2_dlygate4sd3_1 stage (.X(chain[i+1]), .A(chain[i]));
     end else begin : short_stage
@@ -75,13 +77,14 @@ module sequencer #(
   assign t1 = chain[TAP1];
   assign t2 = chain[TAP2];
   assign t3 = chain[TAP3];
+  assign t4 = chain[TAP4];
 
   // PHASE ENABLES
   logic nbl_on;
 
   assign nbl_on = nbl_q != 2'b00;
 
-  logic ready_i, pch_i, wen_i, rd_i, wl_en_i, sae_i, clamp_i;
+  logic ready_i, pch_i, wen_i, wmux_i, rd_i, wl_en_i, sae_i, clamp_i;
   logic [3:0] wsel_i, rsel_b_i;
 
   assign ready_i = !busy;
@@ -89,14 +92,18 @@ module sequencer #(
   assign row     = addr_q[5:2];
   assign dq      = din_q;
 
+  // The driver lets both write lines rise at t2, with the clamp, while the write mux stays
+  // open until t3. Closing the mux first left the zero-side bitline floating below ground
+  // until precharge, pushed further down by the mux's own channel charge.
   assign wen_i   = busy & go & we_q & !t2;
+  assign wmux_i  = busy & go & we_q & !t3;
   assign rd_i    = busy & go & !we_q & !t2;
   assign wl_en_i = busy & go & (we_q ? wdone : 1'b1) & !t1;
   assign sae_i   = busy & go & !we_q & done_any;
   assign clamp_i = !(busy & go & we_q & nbl_on & done_any & !t2);
 
   for (genvar s = 0; s < 4; s++) begin : column
-    assign wsel_i[s]   = wen_i & (addr_q[1:0] == s);
+    assign wsel_i[s]   = wmux_i & (addr_q[1:0] == s);
     assign rsel_b_i[s] = !(rd_i & (addr_q[1:0] == s));
   end
 

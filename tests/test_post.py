@@ -464,6 +464,22 @@ def test_flip_missing_edge_fails(tmp_path):
     assert_no_figure(command("flip", "--dir", str(tmp_path)), "not found")
 
 
+def test_flip_passes_the_release_figures_with_their_signs(tmp_path):
+    case = flip_case()
+    case.figures.update({"after_close_min_mv": -91.4, "at_precharge_mv": 91.3,
+                         "release_to_mux_off_ns": -0.154, "driver_off_after_wl_ns": 2.04})
+    figures = bench("flip", case, tmp_path)
+    assert figures["after_close_min_mv"] == pytest.approx(-91.4)
+    assert figures["at_precharge_mv"] == pytest.approx(91.3)
+    assert figures["release_to_mux_off_ns"] == pytest.approx(-0.154)
+    assert figures["driver_off_after_wl_ns"] == pytest.approx(2.04)
+
+
+def test_flip_without_release_figures_prints_none_of_them(tmp_path):
+    figures = bench("flip", flip_case(), tmp_path)
+    assert "at_precharge_mv" not in figures and "after_close_min_mv" not in figures
+
+
 @pytest.mark.parametrize("missing", ["first_flip_ns", "second_flip_ns", "times_ok"])
 def test_flip_missing_figure_fails(tmp_path, missing):
     case = flip_case()

@@ -193,6 +193,11 @@ def checkerboard(run):
     return out
 
 
+FLIP_EDGES = ("kick_after_wl_ns", "close_after_wl_ns", "release_after_wl_ns", "clamp_on_after_wl_ns",
+              "driver_off_after_wl_ns", "write_mux_off_after_wl_ns", "precharge_after_wl_ns",
+              "release_to_mux_off_ns")
+
+
 def flip(run):
     figures = read_figures(run / "figures.txt")
     vdd, first, second, times_ok = need(figures, "vdd", "first_flip_ns", "second_flip_ns", "times_ok")
@@ -203,6 +208,9 @@ def flip(run):
     zero = [figures[n] for n in ("zero_side_first_mv", "zero_side_second_mv") if n in figures]
     if zero:
         out["zero_side_max_mv"] = max(zero)
+    for figure in FLIP_EDGES + ("after_close_min_mv", "at_precharge_mv"):
+        if figure in figures:
+            out[figure] = figures[figure]
     return out
 
 
@@ -222,9 +230,13 @@ def disturb(run):
     missed = [name[c] for c in written if not state[name[c]]]
     if missed:
         raise BenchError(f"the write itself failed at {missed[0]}")
-    return {"half_selected_kept": sum(state[name[c]] for c in half),
-            "boosted_kept": sum(state[name[c]] for c in boosted),
-            "boosted_depth_mv": depth}
+    out = {"half_selected_kept": sum(state[name[c]] for c in half),
+           "boosted_kept": sum(state[name[c]] for c in boosted),
+           "boosted_depth_mv": depth}
+    for figure in FLIP_EDGES + ("after_close_min_mv", "at_precharge_mv"):
+        if figure in figures:
+            out[figure] = figures[figure]
+    return out
 
 
 def wm(run):

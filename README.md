@@ -79,6 +79,21 @@ sign-off run, `make test` through `.ci/run` in a clean clone of commit a3d8a6d o
 | Array standby leakage | 1 uA max | 0.49 | ff |
 | Sense offset sigma, 40 samples (the plan's bound) | 15 mV max | 21.1 (14.2 at ss, not met) | ff |
 
+The rows added since (dynamic write margin, boosted-column retention under mismatch, and the
+bitline level at the precharge edge) come from `signoff sim` runs on the sequencer with the
+mended release order, not from a whole run. The checkerboard and the write energy above
+were not run again on that sequencer, which closes the write mux one delay cell later and
+raises `ready` 0.09 to 0.22 ns later:
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Dynamic write time margin mu/sigma, 40 samples | 6 min | 150 (mean 1.64 ns) | ss -40 C, sf 85 C |
+| Written cell flipped at the wordline close, 40 samples | every sample | 40 of 40 | ss, sf |
+| Dynamic write margin mu/sigma at code 00 (stretch) | 6 min | 150 | ss, sf |
+| Boosted-column least storage difference mu/sigma, code 11, 40 samples | 6 min | 3700 (mean 1318 mV) | ff, fs, 85 C |
+| Boosted-column cells kept, code 11, 40 samples | 15 in every sample | 15 | ff, fs, 85 C |
+| Zero-side bitline at the precharge edge | 0 mV min | 91 | ss |
+
 Against the plan's budgets: the write energy at tt is 2.24 pJ per word against about
 1.0 pJ planned, because the sequencer alone takes about 1.3 pJ, and the NBL peak at code 10
 on sf is 132.3 mV against the planned 135 mV. At ss a write outlasts the 6.67 ns period of
@@ -99,6 +114,8 @@ is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in
 
 - `make` builds the sequencer netlist and the regular netlists, then runs the checkerboard
   at the typical corner and prints its figures.
+- `make pulse-sweep` runs the `dynamic` bench at lowered supplies and shorter wordline pulses
+  and writes the failure counts to `doc/pulse_sweep.tsv` (about 40 CPU minutes on 2 cores).
 - `make test` runs the Python tests and `signoff run` on every configuration in `signoff/`,
   then prints `signoff/pending`. CI calls it through `.ci/run`.
 

@@ -235,3 +235,156 @@ whole run on commit a3d8a6d (clean clone, empty HOME, nothing else running) took
 3 s and ended SIGNOFF OPEN (exit 0); its seven checkerboards took 1509 to 2053 s each, ss
 1991 s.
 It was not run under `taskset` on 2 cores.
+
+## Where the NBL droop goes
+
+In a whole-macro write at ss (-40 C, code 10) the farthest cell flips 0.13 ns after its
+wordline rises, the kick lands 1.41 to 1.46 ns after the rise and the wordline closes 0.62 to
+0.67 ns after the kick. So only a cell still flipping late in the pulse sees the boost, and it
+sees the drooped level, not the peak that `nbl` prints. We split the droop in a scratch copy
+of the `nbl` slice with the macro's timing at ss and a 0 V source on every path into the
+boosted net (the written cell, the other 15 cells of the column, the precharge, the read mux,
+the three idle write-mux devices, the driver's pull-up and opposite pull-down, and the clamp).
+Charge into the net from the peak to the wordline close, 0.6 ns, as the line rose from -136 to
+-44 mV:
+
+| Path | Charge (fC) |
+|---|---|
+| Written cell (pull-down and pass gate, already flipped) | 7.47 in |
+| Other 15 cells of the column | 0.61 out |
+| Clamp | 0.38 out |
+| Idle write-mux devices, three together | 0.29 out |
+| Driver's opposite pull-down | 0.20 out |
+| Precharge, read mux, driver pull-up | under 0.1 each |
+
+Only the written cell feeds the droop. Once it has flipped, its low node sits at ground
+through its pull-down, and its pass gate, fully on, conducts from there into the boosted line
+(about 21 uA at the peak). The small outflows are the junction and wire capacitance of the
+other devices charging as the line rises, and the clamp conducts nothing measurable at ss.
+With about 81 fF on the boosted net and some 6 kohm through the cell, the droop has a time
+constant near 0.5 ns, so most of the depth is gone by the wordline close whatever the other
+devices do. A cell that has not flipped yet holds its high node on that side, so it does not
+drain the line. The droop is therefore the price of the kick coming after the flip, not a
+leak. The same slice with the unselected rows' wordlines left floating read a 1.5 fC inflow
+from the other cells; that was the bench, not the design.
+
+Run: `signoff sim build/dev.toml droop --corner ss`, a scratch deck (probe copies of
+`column_mux`, `write_driver` and `nbl_gen` under other names, not committed) whose edges
+matched the macro's within 5 ps.
+
+## Boosted bitline left below ground after the write
+
+The first sequencer closed the write mux, released the write driver and returned the clamp
+together at t2. The clamp path is the slowest of the three, so the mux isolated the zero-side
+bitline while it still sat at the drooped level, and the mux's own channel charge pushed it
+further down. It then floated until precharge, about 0.7 ns at ss, with every unselected cell
+of the column holding its high node against it.
+
+The change that was first proposed returned the clamp at t2 and closed the write phase at t3.
+Its review found two faults:
+
+- One short delay cell (about 0.2 ns at ss) is shorter than the clamp-and-kick path (0.58 ns
+  from t2 to the kick release at ss), so the kick would still be released after the mux
+  closed, at every corner.
+- Closing the mux moves the bitline by its channel charge, not only its overlap, so a line
+  clamped to 0 V is still pulled to -70 mV (ss) or -96 mV (ff, -40 C) and floats there.
+
+We built the review's remedy instead. The write driver and the clamp are released at t2 as
+before, and the write mux stays open until t3, one short delay cell later, so the bitline
+follows its write line up toward vdd before the mux closes. The start flop is cleared at t4.
+The kick is still released after the mux closes at ss, but by then the driver's pull-down is
+off and the NBL node is no longer connected to the bitline, so a longer delay (a long cell,
+as the review suggested for its own order) is not needed and is not spent. The clamp gate is
+at 50% before the mux closes at every corner measured (54 ps at ss, 21 ps at ff).
+
+Whole-macro figures of the first write at the farthest cell, before (first sequencer) and
+after, in ns after the wordline rise:
+
+| Corner | Driver off | Wordline close | Clamp on | Mux off | Kick release | Precharge | Lowest after close |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C, code 10, before | | 2.087 | 2.348 | 2.131 | 2.556 | 2.810 | -139.0 mV |
+| ss, -40 C, code 10, after | 2.041 | 2.079 | 2.261 | 2.315 | 2.469 | 3.032 | -91.4 mV |
+| sf, 85 C, code 10, before | | 1.843 | 2.050 | 1.873 | 2.204 | 2.408 | -125.8 mV |
+| sf, 85 C, code 10, after | 1.809 | 1.833 | 1.988 | 2.022 | 2.144 | 2.562 | -66.1 mV |
+| fs, 85 C, code 11, before | | 1.327 | 1.458 | 1.338 | 1.568 | 1.700 | -149.5 mV |
+| fs, 85 C, code 11, after | 1.293 | 1.326 | 1.413 | 1.442 | 1.523 | 1.810 | -98.8 mV |
+| ff, 85 C, code 11, before | | 1.134 | 1.244 | 1.145 | 1.331 | 1.445 | -145.7 mV |
+| ff, 85 C, code 11, after | 1.109 | 1.131 | 1.208 | 1.229 | 1.296 | 1.533 | -88.5 mV |
+
+Before, the lowest level was where the line sat until precharge. After, it is a dip of about
+50 ps at the wordline close, when the driver's gate falls and the pull-down's channel charge
+leaves through the still open mux, and the line then rises with the write line. At the
+precharge edge it now sits at +152 mV on ff, against about -146 mV before. The `dynamic`
+slice on the ss timing shows the same shape (-110 mV for 50 ps, then +335 mV until
+precharge).
+
+The change costs one more `dlygate4sd1` and moves precharge and `ready` later by 0.22 ns at
+ss, 0.15 ns at sf, 0.11 ns at fs and 0.09 ns at ff (from the table). The delay cell adds 35 to
+70 fJ an edge pair at tt by the kit figures in the notes above. The driver now restores part
+of the bitline from `vdd` through the mux instead of from `vdda` through the precharge, which
+moves that charge between the pins without adding to it. The write energy was not measured
+again: the checkerboard was not run on this sequencer. At 150 MHz the cycle at ss was already
+too long, and this adds to it.
+
+`flip` now prints the edges above, `after_close_min_mv` and `at_precharge_mv`, and `disturb`
+prints the same for its write. The row `released_bitline` holds the line at the precharge
+edge to at least 0 mV at ss and sf, and the planted fault `mux_closes_with_driver` moves the
+mux back to t2. The planted fault was not run through signoff; the before runs above show the
+level that it restores.
+
+Runs: `signoff sim signoff/wakram.toml flip --corner ss` and `--corner sf`, and
+`signoff sim signoff/wakram.toml disturb --corner fs --at nbl_code=3 --at temp=85` and
+`--corner ff`, each on both sequencers. Note that `--at nbl_code=3,temp=85` is read as a sweep
+of `nbl_code` over two values, so the two settings need two `--at`.
+
+## Dynamic write and boosted-column retention under mismatch
+
+`dynamic` is one slice on the whole macro's timing at the row's corner, every device under
+mismatch. The written cell (row 15, select 3) and the other 15 cells of its column hold 0, so
+each unselected cell faces the boosted bitline with its high node, as `disturb` sets the
+boosted columns. Twelve more cells on row 15 stand for the wordline load of the other slices;
+with them the nominal flip at ss is 0.121 ns after the wordline rise, against 0.127 ns in the
+macro. The row gives the macro's edges after the wordline rise (from `flip` at ss and sf, and
+from `disturb` at ff and fs, code 11, on the mended sequencer), and the deck leads each source
+by its block's delay at ss and adds 50 ps of slack: the kick later, the wordline close and the
+driver release earlier, and the clamp, mux and precharge later. At ss the slice's edges land
+within 20 ps of the macro's plus slack. At ff the block delays are shorter, so the kick lands
+about 120 ps early, the wordline closes 55 ps early, and the driver release, mux and precharge
+come about 85 ps late (the driver now after the close). That lengthens both the boost and
+the time before precharge, the hard side for retention.
+
+The post (`wakram.dynamic`) prints, per sample:
+
+- `margin_ns`, the wordline close less the flip of the written cell (its last upward crossing
+  of q - qb). A cell that does not end written gets the close less the last time point, so a
+  cell that never flips is always negative.
+- `flipped_at_close`, 1 when the flip came before the close.
+- `column_least_mv`, the least q - qb difference over the run of the 15 unselected cells of
+  the boosted column, and `column_kept`, how many of them end with their data.
+
+Results, 40 samples each, `signoff sim signoff/wakram.toml dynamic -j 2` (all rows, 2,771 CPU
+seconds for the 240 runs, so 7.7 CPU minutes a condition):
+
+| Corner | Code | Margin mean | Margin sigma | mu/sigma | Flipped at close | Wordline to flip |
+|---|---|---|---|---|---|---|
+| ss, -40 C | 10 | 1.910 ns | 12.7 ps | 150 | 40 of 40 | 0.101 to 0.136 ns |
+| sf, 85 C | 10 | 1.640 ns | 10.8 ps | 152 | 40 of 40 | 0.087 to 0.119 ns |
+| ss, -40 C | 00 | 1.910 ns | 12.7 ps | 150 | 40 of 40 | 0.101 to 0.136 ns |
+| sf, 85 C | 00 | 1.640 ns | 10.8 ps | 152 | 40 of 40 | 0.087 to 0.119 ns |
+
+| Corner | Code | Least difference, mean | sigma | mu/sigma | Cells kept |
+|---|---|---|---|---|---|
+| ff, 85 C | 11 | 1317.7 mV | 0.35 mV | 3700 | 15 of 15 in every sample |
+| fs, 85 C | 11 | 1318.3 mV | 0.24 mV | 5400 | 15 of 15 in every sample |
+
+Code 00 gives the same margin as code 10 to a picosecond. Every sample flips 1.3 ns or more
+before the kick lands, so at 1.08 V the assist takes no part in the dynamic write. The
+unselected cells of the boosted column lose at most 4 mV of their 1.32 V, because the
+boosted level lasts about 0.6 ns and the line no longer floats below ground after the write.
+
+The time margin is not short at 1.08 V. It would become short where the flip nears the
+wordline pulse, which the pulse sweep below reaches only at 0.8 V and under. There the kick
+still comes 0.62 ns before the close, so a slow cell sees at most that much of the boost,
+drooped. We propose moving the kick earlier, for example taking it from `wdone` a fixed
+delay after the wordline enable rather than from `done`, so that a slow cell is boosted
+while it is still flipping. That change needs its own review and is not built.
