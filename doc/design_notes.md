@@ -388,3 +388,49 @@ still comes 0.62 ns before the close, so a slow cell sees at most that much of t
 drooped. We propose moving the kick earlier, for example taking it from `wdone` a fixed
 delay after the wordline enable rather than from `done`, so that a slow cell is boosted
 while it is still flipping. That change needs its own review and is not built.
+
+## Write failures against wordline pulse width
+
+`make pulse-sweep` runs `dynamic` at ss and -40 C with the supply lowered and the wordline
+close brought earlier, and counts per point the samples whose cell does not end written
+(`scripts/pulse_sweep.py` writes `doc/pulse_sweep.tsv`). This follows the method of "RAPIDO
+Testing of Assisted Write and Read operations for SRAMs", Section 3.3 (Write assist
+modeling) and its Figure 8, write failure probability against wordline pulse width at a
+lowered supply. The kick leads the close by the macro's 0.62 ns, but no earlier than 0.3 ns
+after the rise, and the release comes 1.2 ns after the close, well clear of the close even
+where the slice's leads, set at 1.08 V, are off at low supply.
+
+The first grid was too short for the row driver. At 0.8 V a close of 0.5 ns and at 0.75 V
+one of 0.8 ns gave a wordline that never reached half the supply in 59 of 60 samples (20 a
+point, 1,206 CPU seconds for the four points), and at 1.08 and 0.9 V the nominal flip (0.12
+and 0.23 ns) is shorter than the least pulse that the slice can make. The grid now starts
+above those pulses, with 16 samples a point.
+
+Results (16 samples a point, 1,659 CPU seconds in all, 15.5 minutes on 2 cores; the table
+holds every point):
+
+| Supply | Code | Pulse | Kick after rise | Not written | Voided |
+|---|---|---|---|---|---|
+| 0.80 V | 00 | 0.82 ns | | 10 | 0 |
+| 0.80 V | 00 | 0.40 ns | | 1 | 15 |
+| 0.80 V | 10 | 0.82 ns | 0.81 ns | 9 | 0 |
+| 0.80 V | 10 | 0.40 ns | 0.83 ns | 1 | 15 |
+| 0.75 V | 00 | 1.34 ns | | 1 | 0 |
+| 0.75 V | 00 | 0.82 ns | | 16 | 0 |
+| 0.75 V | 10 | | | | 16 |
+
+- At 0.8 V a 0.82 ns pulse fails 10 of 16 cells. The cells that write flip 0.37 to 0.53 ns
+  after the rise, and the others never flip, so the outcome splits rather than slides.
+- The assist changes almost nothing here (9 failures against 10), because the kick path is
+  slow at low supply and lands at the wordline close.
+- At 0.75 V the kick lands about 0.2 ns after the wordline has closed, and the run ends
+  before the kick is released, so the post finds no release edge and voids every sample of
+  the code 10 point. The write itself there is the code 00 case. The bench's run length
+  after precharge (0.6 ns) is too short at 0.75 V; this point is recorded as voided, not
+  mended.
+- Voided samples at the shortest pulses are wordlines that never reached half the supply.
+
+These are the records for the error model's pulse-width term. They also say again that the
+kick, taken from `done` through the clamp gate, comes too late for a slow cell (previous
+entry). Not run: supplies between 0.8 and 1.08 V at pulses the slice can make (no failure
+expected there from the nominal flip times), other temperatures and corners.
