@@ -434,3 +434,11 @@ These are the records for the error model's pulse-width term. They also say agai
 kick, taken from `done` through the clamp gate, comes too late for a slow cell (previous
 entry). Not run: supplies between 0.8 and 1.08 V at pulses the slice can make (no failure
 expected there from the nominal flip times), other temperatures and corners.
+
+## CPU time of the new rows
+
+In CI `dynamic` runs six conditions of 40 samples (ss and sf at codes 10 and 00, ff and fs at
+code 11), about 11.5 CPU seconds a sample at 1.08 to 1.32 V, so 7.7 CPU minutes a condition
+and 46 minutes in all. `released_bitline` adds `flip` at sf (about 2.5 CPU minutes), and its
+planted fault reruns `flip` at ss and sf after a rebuild. None of this was timed inside a
+whole `signoff run`, which was not made.
