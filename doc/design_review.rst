@@ -176,7 +176,8 @@ The change of the write release order was reviewed before it was built, by the s
        the mux closes.
      - ``flip`` and ``disturb`` print the release edges and ``release_to_mux_off_ns``.
        Clamp on before mux off by 54 ps (ss), 34 ps (sf), 29 ps (fs, 85 C) and 21 ps
-       (ff, 85 C); the kick release still follows the mux, as expected.
+       (ff, 85 C); the kick release follows the mux by 67 to 154 ps, with the driver
+       already off.
    * - 2
      - Closing the mux moves the bitline by its channel charge, so even a clamped line is
        pulled to -70 mV (ss) or -96 mV (ff, -40 C) and floats there until precharge.

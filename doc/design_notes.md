@@ -314,7 +314,7 @@ after, in ns after the wordline rise:
 Before, the lowest level was where the line sat until precharge. After, it is a dip of about
 50 ps at the wordline close, when the driver's gate falls and the pull-down's channel charge
 leaves through the still open mux, and the line then rises with the write line. At the
-precharge edge it now sits at +152 mV on ff, against about -146 mV before. The `dynamic`
+precharge edge it now sits at +91 mV at ss, +158 mV at sf and +152 mV on ff. The `dynamic`
 slice on the ss timing shows the same shape (-110 mV for 50 ps, then +335 mV until
 precharge).
 
@@ -327,7 +327,10 @@ again: the checkerboard was not run on this sequencer. At 150 MHz the cycle at s
 too long, and this adds to it.
 
 `flip` now prints the edges above, `after_close_min_mv` and `at_precharge_mv`, and `disturb`
-prints the same for its write. The row `released_bitline` holds the line at the precharge
+prints the same for its write. Both also print `release_to_mux_off_ns` (mux off less kick
+release, negative when the kick is released after the mux has closed); the runs above were
+made before that figure was printed in both signs, and from their edges it is -154 ps at ss,
+-122 ps at sf, -81 ps at fs and -67 ps at ff. The row `released_bitline` holds the line at the precharge
 edge to at least 0 mV at ss and sf, and the planted fault `mux_closes_with_driver` moves the
 mux back to t2. The planted fault was not run through signoff; the before runs above show the
 level that it restores.
