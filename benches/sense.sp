@@ -1,4 +1,4 @@
-sense: input offset of the sense amplifier, read lines stepped from -60 mV to +60 mV
+sense: input offset of the sense amplifier, read lines stepped from -44 mV to +44 mV and back
 
 * SUPPLY
 vsup sup 0 {vdd}
@@ -15,16 +15,20 @@ rsup sup vdd 1
 .param t_sae = 0.5n
 .param t_sae_off = 3.5n
 .param t_up = 3.6n
-.param dv_first = -60m
+.param dv_first = -44m
 .param dv_step = 2m
-.param events = 61
+.param events = 45
 
 * STIMULUS
 * The event's difference dv = v(rlt) - v(rlc) is a staircase in time that only steps while
-* the window is low, so each line moves by the pulse window's 50 ps edges alone.
+* the window is low, so each line moves by the pulse window's 50 ps edges alone. It rises
+* over the first half of the events and falls back over the second, because the output
+* latch's state could pull the next decision toward itself.
 vwin win 0 pulse(0 1 {t_low} {tr} {tr} {t_up-t_low-tr} {t_ev})
-brlt rlt_s 0 v = {vdd} - v(win)*max(0, -({dv_first} + {dv_step}*floor(time/{t_ev})))
-brlc rlc_s 0 v = {vdd} - v(win)*max(0, {dv_first} + {dv_step}*floor(time/{t_ev}))
+bdv dv 0 v = floor(time/{t_ev}) < {events} ? {dv_first} + {dv_step}*floor(time/{t_ev})
++ : -({dv_first} + {dv_step}*(floor(time/{t_ev}) - {events}))
+brlt rlt_s 0 v = {vdd} - v(win)*max(0, -v(dv))
+brlc rlc_s 0 v = {vdd} - v(win)*max(0, v(dv))
 rrlt rlt_s rlt 200
 rrlc rlc_s rlc 200
 vsae sae_s 0 pulse(0 {vdd} {t_sae} {tr} {tr} {t_sae_off-t_sae-tr} {t_ev})
@@ -43,7 +47,7 @@ xcl dout 0 cparasitic c=10f
 vevents events_n 0 {events}
 
 * the 20 ps step also caps the internal step; 1 ps moved the switch by one step in 1 of 15 samples
-.tran 20p {events*t_ev}
+.tran 20p {2*events*t_ev}
 .control
 run
 let vdd = v(vdd)[0]
@@ -59,19 +63,23 @@ echo "events $&events" >> figures.txt
 * last event at the final point).
 let vin = v(rlt) - v(rlc)
 let last = length(time) - 1
-echo "# dv_mv dout_sense dout_held" > decisions.txt
+echo "# direction dv_mv dout_sense dout_held" > decisions.txt
 let n = 1
-while n <= events
+while n <= 2*events
+  let direction = 1
+  if n > events
+    let direction = -1
+  end
   meas tran dv_in find vin when v(sae)=$&vlow rise=$&n
   meas tran dout_sense find v(dout) when v(sae)=$&vhigh fall=$&n
-  if n < events
+  if n < 2*events
     let next = n + 1
     meas tran dout_held find v(dout) when v(win)=0.5 rise=$&next
   else
     let dout_held = v(dout)[last]
   end
   let dv_mv = 1000*dv_in
-  echo "$&dv_mv $&dout_sense $&dout_held" >> decisions.txt
+  echo "$&direction $&dv_mv $&dout_sense $&dout_held" >> decisions.txt
   let n = n + 1
 end
 

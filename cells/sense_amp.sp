@@ -1,45 +1,52 @@
-* Latch-type sense amplifier with isolated (gate) inputs and a set-reset output latch
+* Double-tail latch sense amplifier with isolated (gate) inputs and a set-reset output latch
 .subckt sense_amp rlt rlc sae dout vdd vss
 
-* INPUT PAIR AND TAIL
-* 2 um by 0.26 um: a wider pair did not lower the offset and loads the read lines
-xn1 a rlt tail vss sg13_lv_nmos w=2.00u l=0.26u
-xn2 b rlc tail vss sg13_lv_nmos w=2.00u l=0.26u
-xnt tail sae vss vss sg13_lv_nmos w=3.00u l=0.13u
+* PREAMPLIFIER
+* The di nodes are reset to vdd while sae is low and fall at rates set by the inputs once
+* it rises. A 4 um pair did not lower the offset (its stage 2 sensitivity doubled) and
+* loads the read lines twice as much, so the pair stays at 2 um.
+xn1 di_t rlt tail vss sg13_lv_nmos w=2.00u l=0.26u
+xn2 di_c rlc tail vss sg13_lv_nmos w=2.00u l=0.26u
+* Narrow long tail: at ff the di nodes reach 0.4 V 640 ps after sae, against 53 ps from sae
+* to sae_b, so the latch tail is on long before they release the outputs. With a
+* 3 um by 0.13 um tail they fell within 50 ps and the decision took the wrong polarity.
+xnt tail sae vss vss sg13_lv_nmos w=0.30u l=0.50u
+xr1 di_t sae vdd vdd sg13_lv_pmos w=0.40u l=0.13u
+xr2 di_c sae vdd vdd sg13_lv_pmos w=0.40u l=0.13u
+
+* LOCAL SAE_B
+xpi sae_b sae vdd vdd sg13_lv_pmos w=0.80u l=0.13u
+xni sae_b sae vss vss sg13_lv_nmos w=0.40u l=0.13u
 
 * LATCH
-* The cross-coupled devices set the offset: their mismatch reaches the input about twice
-* over. 6.4 um by 0.39 um and 2.4 um by 0.39 um bring the sigma to 14 mV at ss.
-xn3 sn sp a vss sg13_lv_nmos w=6.40u l=0.39u
-xn4 sp sn b vss sg13_lv_nmos w=6.40u l=0.39u
-xp3 sn sp vdd vdd sg13_lv_pmos w=2.40u l=0.39u
-xp4 sp sn vdd vdd sg13_lv_pmos w=2.40u l=0.39u
-
-* RESET
-* every inner node back to vdd while sae is low, so no history is carried
-xr1 sn sae vdd vdd sg13_lv_pmos w=0.40u l=0.13u
-xr2 sp sae vdd vdd sg13_lv_pmos w=0.40u l=0.13u
-xr3 a sae vdd vdd sg13_lv_pmos w=0.40u l=0.13u
-xr4 b sae vdd vdd sg13_lv_pmos w=0.40u l=0.13u
+* The outputs are held at 0 while the di nodes are high; the side whose di falls first is
+* released first and its output rises. Every device here reaches the input about once over
+* at ff (the preamplifier gains little at a 1.32 V input level), so all are 4 um by 0.26 um.
+xpt ltail sae_b vdd vdd sg13_lv_pmos w=8.00u l=0.13u
+xp3 out_t out_c ltail vdd sg13_lv_pmos w=4.00u l=0.26u
+xp4 out_c out_t ltail vdd sg13_lv_pmos w=4.00u l=0.26u
+xn3 out_t out_c vss vss sg13_lv_nmos w=4.00u l=0.26u
+xn4 out_c out_t vss vss sg13_lv_nmos w=4.00u l=0.26u
+xm1 out_t di_t vss vss sg13_lv_nmos w=4.00u l=0.26u
+xm2 out_c di_c vss vss sg13_lv_nmos w=4.00u l=0.26u
 
 * ISOLATION
-* Equal inverters load sn and sp the same whatever the output latch holds; a NAND latch
-* on them directly loaded them by its state and pulled the decision toward the last one.
-xpi1 s sn vdd vdd sg13_lv_pmos w=0.40u l=0.13u
-xni1 s sn vss vss sg13_lv_nmos w=0.20u l=0.13u
-xpi2 r sp vdd vdd sg13_lv_pmos w=0.40u l=0.13u
-xni2 r sp vss vss sg13_lv_nmos w=0.20u l=0.13u
+* Equal inverters load out_t and out_c the same whatever the output latch holds.
+xpi1 sn out_t vdd vdd sg13_lv_pmos w=0.40u l=0.13u
+xni1 sn out_t vss vss sg13_lv_nmos w=0.20u l=0.13u
+xpi2 rn out_c vdd vdd sg13_lv_pmos w=0.40u l=0.13u
+xni2 rn out_c vss vss sg13_lv_nmos w=0.20u l=0.13u
 
 * OUTPUT LATCH
-* NOR set-reset latch holds dout while both latch nodes are reset high (s and r low)
-xps1 m1 r vdd vdd sg13_lv_pmos w=0.80u l=0.13u
-xps2 q qb m1 vdd sg13_lv_pmos w=0.80u l=0.13u
-xns1 q r vss vss sg13_lv_nmos w=0.20u l=0.13u
-xns2 q qb vss vss sg13_lv_nmos w=0.20u l=0.13u
-xpr1 m2 s vdd vdd sg13_lv_pmos w=0.80u l=0.13u
-xpr2 qb q m2 vdd sg13_lv_pmos w=0.80u l=0.13u
-xnr1 qb s vss vss sg13_lv_nmos w=0.20u l=0.13u
-xnr2 qb q vss vss sg13_lv_nmos w=0.20u l=0.13u
+* NAND set-reset latch holds dout while both outputs are reset low (sn and rn high)
+xps1 q sn vdd vdd sg13_lv_pmos w=0.40u l=0.13u
+xps2 q qb vdd vdd sg13_lv_pmos w=0.40u l=0.13u
+xns1 q sn m1 vss sg13_lv_nmos w=0.60u l=0.13u
+xns2 m1 qb vss vss sg13_lv_nmos w=0.60u l=0.13u
+xpr1 qb rn vdd vdd sg13_lv_pmos w=0.40u l=0.13u
+xpr2 qb q vdd vdd sg13_lv_pmos w=0.40u l=0.13u
+xnr1 qb rn m2 vss sg13_lv_nmos w=0.60u l=0.13u
+xnr2 m2 q vss vss sg13_lv_nmos w=0.60u l=0.13u
 
 * OUTPUT BUFFER
 xpo1 qo q vdd vdd sg13_lv_pmos w=0.40u l=0.13u

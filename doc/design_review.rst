@@ -149,3 +149,47 @@ Second review
      - ``nbl`` on ss and sf: code 10 rose 55 to 58 mV over code 01 against a half step of
        41 mV; code 11 rose 26 to 27 mV against 21 mV. ``disturb``: 188 mV on ff and 197 mV
        on fs against 176 mV.
+
+Plan change A: double-tail sense amplifier
+------------------------------------------
+
+The change from the latch-first amplifier to a double-tail latch was reviewed before it was
+built. The findings on this change, and what the built cell does about each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - 3
+     - With a 3 um by 0.13 um preamplifier tail the di nodes fall within about 50 ps of
+       sae, before the latch tail is on, and the decision takes the wrong polarity in
+       5 of 10 samples at tt and 8 of 10 at ff.
+     - serious
+     - Tail of 0.3 um by 0.5 um. At ff, 85 C the di nodes reach 0.4 V 640 ps after sae
+       against 53 ps from sae to sae_b (660 and 83 ps at ss, -40 C). Both numbers stand
+       beside the tail in the cell.
+     - ``sense`` at tt, ss and ff, 40 samples each: every sample switches inside the sweep
+       with the right polarity (the post script fails a sample that does not).
+   * - 4
+     - At a 1.32 V input level stage 1 gains too little, and the proposed 1 um stage 2
+       gives 20.2 mV at ff over 20 samples.
+     - serious
+     - Stage 2 sized from a gate-by-gate sensitivity at ff: every latch and release device
+       reaches the input about once over, so all are 4 um by 0.26 um.
+     - ``sense`` at ff, 40 samples: 11.8 mV in both sweep directions. tt and ss are in
+       the design notes (double-tail sense amplifier).
+   * - 5
+     - A 4 um input pair doubles the read lines' gate load, which the replica does not see,
+       and cuts the swing at sae by 10 to 13%.
+     - minor
+     - The pair stays at 2 um by 0.26 um. A 4 um pair also raised the offset.
+     - ``read`` prints the swing at sae with the built cell at ss and ff (design notes,
+       read margin of the farthest cell).
+
+Findings 1 and 2 of the same review concern the release order at the end of a write
+(plan change B), which is not part of this change.

@@ -13,8 +13,11 @@ CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
 
 
-def decisions(name):
-    return read_decisions(CASES / name)
+def decisions(name, direction=None):
+    sweeps = read_decisions(CASES / name)
+    if direction is None:
+        direction, = sweeps
+    return sweeps[direction]
 
 
 def stepped(switch_mv, step_mv=2.0):
@@ -26,7 +29,7 @@ def stepped(switch_mv, step_mv=2.0):
     return rows
 
 
-def run_folder(folder, decisions_case, pairs=(VDD, 0.0, VDD, 0.0), log="log_clean.log", events=61):
+def run_folder(folder, decisions_case="sense_both_7p3_up_5p1_down.txt", pairs=(VDD, 0.0, VDD, 0.0), log="log_clean.log", events=61):
     (folder / "figures.txt").write_text(f"vdd {VDD}\nevents {events}\n")
     (folder / "pairs.txt").write_text("# cell q_first qb_first q_last qb_last\nxsa "
                                       + " ".join(str(level) for level in pairs) + "\n")
@@ -104,16 +107,24 @@ def test_missing_decision_file_fails(tmp_path):
         read_decisions(tmp_path / "decisions.txt")
 
 
+def test_each_direction_is_read_apart():
+    sweeps = read_decisions(CASES / "sense_both_7p3_up_5p1_down.txt")
+    assert switch_point_mv(sweeps[1], VDD) == pytest.approx(7.3, abs=1.0)
+    assert switch_point_mv(sweeps[-1], VDD) == pytest.approx(5.1, abs=1.0)
+
+
 def test_garbled_decision_file_fails():
     with pytest.raises(BenchError, match=r"sense_garbled.txt:23: not a number"):
         decisions("sense_garbled.txt")
 
 
 @pytest.mark.parametrize("text, reason", [
-    ("-2 0 0\n2 1.2\n", "expected dv and two levels"),
-    ("-2 0 0\n2 nan 1.2\n", "not finite"),
-    ("# dv_mv dout_sense dout_held\n", "0 sense events"),
-    ("-2 0 0\n-2 1.2 1.2\n", "two events at -2.00 mV"),
+    ("1 -2 0 0\n1 2 1.2\n", "expected a direction, dv and two levels"),
+    ("1 -2 0 0\n1 2 nan 1.2\n", "not finite"),
+    ("# direction dv_mv dout_sense dout_held\n", "0 sense events"),
+    ("1 -2 0 0\n1 -2 1.2 1.2\n", "two rising events at -2.00 mV"),
+    ("1 -2 0 0\n1 2 1.2 1.2\n-1 2 1.2 1.2\n", "1 falling sense events"),
+    ("1 -2 0 0\n1 2 1.2 1.2\n0 2 1.2 1.2\n", "direction 0 is neither"),
 ])
 def test_malformed_decision_rows_fail(tmp_path, text, reason):
     path = tmp_path / "decisions.txt"
@@ -124,12 +135,18 @@ def test_malformed_decision_rows_fail(tmp_path, text, reason):
 
 # COMMAND
 
-def test_sound_run_prints_the_offset_alone(tmp_path):
-    result = sense(run_folder(tmp_path, "sense_switch_7p3_up.txt"))
+@pytest.mark.parametrize("case, up, down", [
+    ("sense_both_7p3_up_5p1_down.txt", 7.3, 5.1),
+    ("sense_both_m2p2_up_9p8_down.txt", -2.2, 9.8),
+])
+def test_sound_run_prints_the_offset_of_each_direction(tmp_path, case, up, down):
+    result = sense(run_folder(tmp_path, case))
     assert result.returncode == 0, result.stderr
-    name, value = result.stdout.strip().split(" = ")
-    assert name == "offset_mv"
-    assert float(value) == pytest.approx(7.3, abs=1.0)
+    figures = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    assert sorted(figures) == ["hysteresis_mv", "offset_down_mv", "offset_mv"]
+    assert float(figures["offset_mv"]) == pytest.approx(up, abs=1.0)
+    assert float(figures["offset_down_mv"]) == pytest.approx(down, abs=1.0)
+    assert float(figures["hysteresis_mv"]) == pytest.approx(up - down, abs=1.0)
 
 
 @pytest.mark.parametrize("case, change, reason", [
@@ -137,12 +154,13 @@ def test_sound_run_prints_the_offset_alone(tmp_path):
     ("sense_not_monotonic.txt", {}, "not monotonic"),
     ("sense_never_switches.txt", {}, "at every dv"),
     ("sense_garbled.txt", {}, "not a number"),
-    ("sense_truncated.txt", {}, "45 sense events read, the deck ran 61"),
+    ("sense_truncated.txt", {}, "45 falling sense events read, the deck ran 61"),
+    ("sense_switch_7p3_up.txt", {}, "0 falling sense events read, the deck ran 61"),
     (None, {}, "decisions.txt: missing"),
-    ("sense_switch_7p3_up.txt", {"pairs": (VDD, 0.0, 0.7, 0.5)}, "0.200 V at the last point"),
-    ("sense_switch_7p3_up.txt", {"pairs": (0.6, 0.6, VDD, 0.0)}, "0.000 V at the first point"),
-    ("sense_switch_7p3_up.txt", {"log": "log_failed.log"}, "operating point or simulation failed"),
-    ("sense_switch_7p3_up.txt", {"log": "log_fallback.log"}, "fell back to a transient one"),
+    ("sense_both_7p3_up_5p1_down.txt", {"pairs": (VDD, 0.0, 0.7, 0.5)}, "0.200 V at the last point"),
+    ("sense_both_7p3_up_5p1_down.txt", {"pairs": (0.6, 0.6, VDD, 0.0)}, "0.000 V at the first point"),
+    ("sense_both_7p3_up_5p1_down.txt", {"log": "log_failed.log"}, "operating point or simulation failed"),
+    ("sense_both_7p3_up_5p1_down.txt", {"log": "log_fallback.log"}, "fell back to a transient one"),
 ])
 def test_unsound_run_prints_no_figure(tmp_path, case, change, reason):
     result = sense(run_folder(tmp_path, case, **change))
@@ -152,7 +170,7 @@ def test_unsound_run_prints_no_figure(tmp_path, case, change, reason):
 
 
 def test_missing_log_prints_no_figure(tmp_path):
-    folder = run_folder(tmp_path, "sense_switch_7p3_up.txt")
+    folder = run_folder(tmp_path)
     (folder / "run.log").unlink()
     result = sense(folder)
     assert result.returncode == 1 and result.stdout == ""

@@ -88,3 +88,14 @@ def disturb_groups():
                for c in range(COLUMNS) if c % SELECTS == 3}
     written = {(15, c): 0 for c in range(COLUMNS) if c % SELECTS == 3}
     return half, boosted, written
+
+
+def read_start():
+    """Slice cells of the read benches as (row, select): the read cell (row 15, select 3)
+    holds the deck's data bit, marked None, and the rest of its column the inverse, so
+    that their leakage pulls down the bitline that must stay high; the others alternate."""
+    data = {(row, select): (row + select) % 2 for row in range(ROWS) for select in range(SELECTS)}
+    for row in range(ROWS):
+        data[(row, 3)] = "inverse"
+    data[(15, 3)] = None
+    return data

@@ -8,20 +8,32 @@ RESOLUTION_MV = 1.0         # half the widest gap allowed around the switch
 GAP_SLACK_MV = 0.05         # the measured difference misses the 2 mV grid by a few uV
 
 
-def read_decisions(path):
-    """Rows of (dv_mv, dout_sense, dout_held), sorted by dv_mv.
+DIRECTIONS = {1: "rising", -1: "falling"}
 
-    dv_mv is v(rlt) - v(rlc) as sae rises, dout_sense the output while sae is high, and
-    dout_held the output after the reset that follows.
+
+def read_decisions(path):
+    """{direction: rows of (dv_mv, dout_sense, dout_held) sorted by dv_mv}.
+
+    direction is 1 for the sweep from -60 mV up and -1 for the sweep back down. dv_mv is
+    v(rlt) - v(rlc) as sae rises, dout_sense the output while sae is high, and dout_held
+    the output after the reset that follows.
     """
-    rows = read_table(path, 3, "dv and two levels")
-    if len(rows) < 2:
-        raise BenchError(f"{path}: {len(rows)} sense events, at least 2 needed")
-    rows.sort()
-    for (low, *_), (high, *_) in zip(rows, rows[1:]):
-        if high == low:
-            raise BenchError(f"{path}: two events at {low:.2f} mV")
-    return rows
+    table = read_table(path, 4, "a direction, dv and two levels")
+    sweeps = {}
+    for direction, *row in table:
+        if direction not in DIRECTIONS:
+            raise BenchError(f"{path}: direction {direction:g} is neither 1 nor -1")
+        sweeps.setdefault(int(direction), []).append(tuple(row))
+    if not sweeps:
+        raise BenchError(f"{path}: 0 sense events")
+    for direction, rows in sweeps.items():
+        if len(rows) < 2:
+            raise BenchError(f"{path}: {len(rows)} {DIRECTIONS[direction]} sense events, at least 2 needed")
+        rows.sort()
+        for (low, *_), (high, *_) in zip(rows, rows[1:]):
+            if high == low:
+                raise BenchError(f"{path}: two {DIRECTIONS[direction]} events at {low:.2f} mV")
+    return sweeps
 
 
 def bit(level, vdd, what):
@@ -71,10 +83,15 @@ def offset(run):
     if not vdd > 0:
         raise BenchError(f"VDD {vdd:g} is not positive")
     check_pairs(read_pairs(run / "pairs.txt"), vdd)
-    rows = read_decisions(run / "decisions.txt")
-    if len(rows) != int(round(events)):
-        raise BenchError(f"{len(rows)} sense events read, the deck ran {events:g}")
-    return {"offset_mv": switch_point_mv(rows, vdd)}
+    sweeps = read_decisions(run / "decisions.txt")
+    switch = {}
+    for direction, name in DIRECTIONS.items():
+        rows = sweeps.get(direction, [])
+        if len(rows) != int(round(events)):
+            raise BenchError(f"{len(rows)} {name} sense events read, the deck ran {events:g}")
+        switch[direction] = switch_point_mv(rows, vdd)
+    return {"offset_mv": switch[1], "offset_down_mv": switch[-1],
+            "hysteresis_mv": switch[1] - switch[-1]}
 
 
 def main(argv=None):

@@ -188,6 +188,143 @@ The row stays unmet at tt and ff and is listed. The latch-first topology passes 
 own mismatch straight to the input, so the next step is a preamplifier or a double-tail
 latch, not larger devices.
 
+## Double-tail sense amplifier
+
+The latch-first amplifier was replaced by a double-tail latch. The preamplifier's di nodes
+are reset to vdd while sae is low and fall at rates set by the read lines once it rises. The
+latch outputs are held at 0 by NMOS devices gated from the di nodes, so the side whose di
+falls first is released first. A local inverter gives sae_b for the latch's PMOS tail. The
+outputs feed equal isolation inverters and a NAND set-reset latch, so the output latch stays
+isolated from the decision nodes. The ports are unchanged.
+
+The review of this change found three faults in the proposed sizes (design review, plan
+change A). We met each of them on the way:
+
+- With a 3 um by 0.13 um tail the di nodes fall within about 50 ps of sae, before sae_b has
+  turned the latch tail on. The tail is 0.3 um by 0.5 um. At ff, 85 C the di nodes reach
+  0.4 V 640 ps after sae, against 53 ps from sae to sae_b (660 ps and 83 ps at ss, -40 C),
+  and every nominal and mismatch run decided with the right polarity.
+- At a 1.32 V input level the preamplifier gains little. With 10 mV in series with one gate
+  (nominal ff, 85 C) the switch moved by 1.0 mV per mV for the release NMOS and 1.4 for the
+  latch PMOS at 1 um by 0.26 um, so the latch mismatch is not divided. A stronger release
+  NMOS or a 4 um input pair made both worse (a 4 um pair doubled them to 2.6 and 2.4). What
+  helps is area in stage 2, so every latch and release device is 4 um by 0.26 um.
+- The input pair stays at 2 um by 0.26 um, so the read lines carry the same gate load as
+  before. Halving or lengthening the pair did not change the offset (below).
+
+Attempts at ff, 85 C, 1.32 V, each over the first 12 mismatch samples of the sense bench
+(scratch copies of the bench's own decks, same seeds, the cell swapped, ngspice run
+directly, sweep rising only):
+
+| Cell | Offset sigma (mV) |
+|---|---|
+| Proposed sizes with a 0.5 um by 0.26 um tail, latch and release 1 um by 0.26 um | 16.8 (40 samples, `signoff sim signoff/wakram.toml sense --corner ff`) |
+| Tail 0.3 um by 0.5 um, latch PMOS 2 um and release 1 um at 0.13 um | 15.6 |
+| Tail 0.3 um by 0.5 um, stage 2 at 2 um by 0.26 um | 12.0 |
+| The same with a 4 um pair | 21.4 |
+| Tail 0.3 um by 0.5 um, stage 2 at 4 um by 0.26 um (built) | 10.6 |
+| The built cell with a 2 um by 0.5 um pair | 10.5 |
+| The built cell with a 1 um by 0.26 um pair | 10.3 |
+
+The sense bench now sweeps the input up and back down, so the output latch's state can bias
+each sweep from the other side, and prints the switch of each (`offset_mv` rising,
+`offset_down_mv` falling, `hysteresis_mv` their difference). Results with 40 samples:
+
+| Corner | Rising sigma (mV) | Falling sigma (mV) | Hysteresis | Run |
+|---|---|---|---|---|
+| ff, 85 C, 1.32 V | 11.8 | 11.8 | 0 in every sample | `signoff sim signoff/wakram.toml sense --corner ff -j 1`, sweep from -60 to +60 mV and back |
+| tt, 27 C, 1.2 V | 7.8 | 7.8 | 0 in every sample | `signoff sim signoff/wakram.toml sense --corner tt -j 1`, 8.5 CPU minutes |
+| ss, -40 C, 1.08 V | 7.3 | 7.3 | 0 in every sample | `signoff sim signoff/wakram.toml sense --corner ss -j 1`, 8.2 CPU minutes |
+
+The ff run used a sweep from -60 mV to +60 mV and back (61 events a direction). That deck
+took about 18 s a sample, so 40 samples were over 10 CPU minutes, and the committed deck
+sweeps from -44 to +44 mV (45 events a direction). The largest offset of the 40 ff samples
+was 25 mV. The ff run was not repeated on the shorter deck.
+
+## Read margin of the farthest cell
+
+The read bench reads row 15 of column 3 through the real path: the column with its 15
+other cells, precharge, read mux, read-line precharge and the amplifier, the three other
+slices' amplifiers on sae, and the row driver with the rest of the row as pass-gate load.
+Sae is not a source. It comes from the replica column's done through the sequencer's own
+cells (the done flop, the two NOR2 of the sae logic and the buf_4 driver). The other
+controls are sources behind 200 ohm at the macro's ss edges. A scratch macro run of four
+reads (below) gave them: precharge off 0.62 ns after the clock edge at ss, the read phase
+and the wordline enable 0.53 ns later, done 1.04 ns after precharge off, and sae 0.62 ns
+after done (0.39 ns at tt, 0.28 ns at ff).
+
+The margin is formed in one mismatch sample as follows:
+
+1. Two plain reads, of a 0 and of a 1 in the same cell. Each gives the read's differential
+   at the amplifier's inputs when sae crosses VDD/2, positive in the read's direction, and
+   must decide right.
+2. Six offset runs on the same amplifier in the same sample: the wordline stays off, sources
+   behind 200 ohm lower one read line from the read phase on, and sae fires through the
+   same two NOR2 and buffer (from the watchdog input). A bisection of v(rlt) - v(rlc)
+   between -48 and +48 mV gives the switch point to 1.5 mV.
+3. `margin_mv` is the worse of (differential of the 0 read plus the switch point) and
+   (differential of the 1 read less the switch point).
+
+The offset runs see the read lines near vdd, not at the read's common level, so the
+offset is the one that the sense bench measures.
+
+The first version bisected a counter-bias on the high read line in full reads. It gave the
+same kind of figure but cost 22 runs of 13 s a sample with the whole slice, nearly 5 CPU
+minutes a sample at ss, and was dropped. The bench now holds column 3 and only the
+half-selected cells of the other columns, with their bitline wire.
+
+Results (`signoff sim signoff/wakram.toml read --corner X -j 1`, 8 samples):
+
+| Corner | Swing at sae, least (mV) | margin mean (mV) | mu/sigma | CPU |
+|---|---|---|---|---|
+| ss, -40 C, 1.08 V | 448.0 | 455.9 | 41.1 | 8.3 min |
+| ff, 85 C, 1.32 V | 748.0 | 751.7 | 47.0 | 7.5 min |
+
+In the same runs the amplifier's offset in place had a sigma of 8.9 mV at ss and 18.1 mV
+at ff over the 8 samples, against 7.3 and 11.8 mV from the sense bench over 40. Eight samples
+give a loose sigma, and the margin's mu/sigma is far from 6 either way.
+
+The nominal slice read gives 467.6 mV at sae at ss and 771 mV at ff, against 470 and
+769 mV in the macro run. The swing at sae is far above the plan's VDD/8 because sae comes
+0.3 to 0.6 ns after done. Eight samples keep the bench under 10 CPU minutes; a 40-sample run
+was not made.
+
+## Read stability of half-selected cells
+
+The halfsel bench reads column 3 of a slice with all 64 cells, and measures the three
+half-selected cells of row 15, whose bitlines are precharged, released and left floating.
+The wordline pulse is the macro's at ss (2.3 ns), longer than its pulse at ff (1.2 ns).
+`least_mv` is the least difference of a cell's high node over its low node from the
+precharge release on, the least of the three. `lift_mv` is how far a half-selected bitline
+rises above vdda. The precharge release lifts them by 104 to 108 mV at ff and 98 to 101 mV at fs, more than the
+60 mV seen in the whole macro at ss, because the bench's pch edge is a 50 ps source edge
+rather than the buffer's edge into 16 columns.
+
+| Corner | least_mv mean (mV) | sigma (mV) | mu/sigma | Run |
+|---|---|---|---|---|
+| ff, 85 C, 1.32 V | 1163.8 | 5.19 | 224 | `signoff sim signoff/wakram.toml halfsel --corner ff --at temp=85 -j 1`, 40 samples, 8 CPU minutes |
+| fs, 85 C, 1.32 V | 1177.6 | 5.09 | 232 | `signoff sim signoff/wakram.toml halfsel --corner fs --at temp=85 -j 1`, 40 samples, 7.6 CPU minutes |
+
+The bench covers a read. The half-selected cells of a write are covered at the deepest code
+by the disturb bench, with nominal devices only.
+
+For comparison, the static read SNM of the bitcell (butterfly of its two half-cells with
+both bitlines and the wordline at vdd, nominal devices, 2 mV DC steps, largest square by the
+45 degree rotation) is 224.9 mV at ff, 85 C and 222.4 mV at fs, 85 C, 1.32 V, with the low
+node at 182 and 168 mV. It was a scratch ngspice run on the kit's nominal corner models, not
+committed, and no mismatch was run on it. The static figure assumes a bitline held at vdda
+for as long as it takes. In the bench the bitline starts up to 108 mV above vdda and then
+droops, and the pulse ends after 2.3 ns.
+
+## Whole-macro reads with the new amplifier
+
+A scratch copy of the checkerboard (not committed) reads words 63, 61, 60 and 63 from the
+checkerboard's start data, four cycles at 100 MHz, so each slice reads both values and
+reads after a read of the other value. `signoff sim build/dev.toml macroread --corner tt -j 1`
+read 1100, 1010, 0101 and 1100, all four right, with 630 mV at the read lines as sae rose
+(3.2 CPU minutes). `signoff sim build/dev.toml macroread --corner ss -j 1` read the same four words right, with 472 mV at the read lines as sae rose (3.2 CPU minutes). The full checkerboard was not run with the new amplifier.
+
+
 ## Write cycle too long for 150 MHz at ss
 
 The 150 MHz checkerboard (a stretch row) reads 32 words at sf but not at ss: at ss the
