@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wakram.patterns import (ROWS, COLUMNS, SLICES, SELECTS,   # noqa: E402
-                             checkerboard_start, nbl_start, disturb_start)
+                             checkerboard_start, nbl_start, disturb_start, read_start)
 from wakram import sequences   # noqa: E402
 
 OUT = ROOT / "netlists"
@@ -50,6 +50,18 @@ def initial_state(prefix, data):
     for (r, c), bit in sorted(data.items()):
         q, qb = ("vdd", "0") if bit else ("0", "vdd")
         lines.append(f".ic v({prefix}xr{r}c{c}.q)={{{q}}} v({prefix}xr{r}c{c}.qb)={{{qb}}}")
+    return "\n".join(lines) + "\n"
+
+
+def read_state(prefix, data):
+    """.ic lines of the read benches: None holds the deck's parameter data, "inverse" its
+    inverse, and 0 or 1 a fixed bit."""
+    levels = {None: ("{vdd*data}", "{vdd*(1-data)}"), "inverse": ("{vdd*(1-data)}", "{vdd*data}"),
+              1: ("{vdd}", "{0}"), 0: ("{0}", "{vdd}")}
+    lines = []
+    for (r, c), bit in sorted(data.items()):
+        q, qb = levels[bit]
+        lines.append(f".ic v({prefix}xr{r}c{c}.q)={q} v({prefix}xr{r}c{c}.qb)={qb}")
     return "\n".join(lines) + "\n"
 
 
@@ -177,6 +189,10 @@ if __name__ == "__main__":
         HEADER + initial_state("xcolumn.", column) + latches("", 1, ["xsa"]))
     (OUT / "nbl_ic.sp").write_text(
         HEADER + initial_state("xcells.", nbl_start()) + latches("", 1, ["xsa"]))
+    start = read_start()
+    read_column = {(r, 0): start[(r, 3)] for r in range(ROWS)}
+    (OUT / "read_ic.sp").write_text(HEADER + read_state("xcolumn.", read_column))
+    (OUT / "halfsel_ic.sp").write_text(HEADER + read_state("xcells.", start))
     (OUT / "leakage_arrays.sp").write_text(leakage_arrays())
     solid = {(r, c): 0 for r in range(ROWS) for c in range(COLUMNS)}
     (OUT / "leakage_ic.sp").write_text(
