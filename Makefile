@@ -8,12 +8,12 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := netlists/wakram.sp netlists/array.sp
 
-.PHONY: all build netlists checkerboard test clean
+.PHONY: all build netlists layout rules picture checkerboard test clean
 
 # The main job: build, then the checkerboard at the typical corner.
 all: checkerboard
 
-build: build/sequencer.sp build/stdcells.sp netlists
+build: build/sequencer.sp build/stdcells.sp netlists layout
 
 checkerboard: build
 	$(SIGNOFF) sim signoff/wakram.toml checkerboard --corner tt
@@ -36,6 +36,19 @@ build/stdcells.sp: Makefile
 # Committed; remade here so that a stale copy shows in git diff.
 netlists: scripts/gen_netlists.py wakram/patterns.py
 	$(PYTHON) scripts/gen_netlists.py
+
+# DRAWN CORE
+# Always redrawn (under a second), so that a planted layout fault is never left unbuilt.
+layout:
+	$(PYTHON) layout/core.py build/layout
+	$(PYTHON) layout/rules.py build/layout/nbl_gen.gds build/layout/write_driver.gds build/layout/column_mux.gds
+
+rules:
+	$(PYTHON) layout/rules.py build/layout/nbl_gen.gds build/layout/write_driver.gds build/layout/column_mux.gds
+
+# Committed; remade from the built GDS.
+picture: layout
+	$(PYTHON) layout/picture.py build/layout/nbl_gen.gds build/layout/write_driver.gds build/layout/column_mux.gds doc/core_layout.png
 
 # TESTS AND SIGN-OFF
 # Only a last line of SIGNOFF PASS is signed off; OPEN means every failure is pending.

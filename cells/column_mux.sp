@@ -29,11 +29,4 @@ xrc3 blb3 rsel_b3 rlc vdda sg13_lv_pmos w=0.40u l=0.13u
 xpt rlt rd vdda vdda sg13_lv_pmos w=0.30u l=0.13u
 xpc rlc rd vdda vdda sg13_lv_pmos w=0.30u l=0.13u
 xeq rlt rd rlc vdda sg13_lv_pmos w=0.30u l=0.13u
-
-* WIRE LOADS
-* write and read lines run across four 2.8 um columns to the slice periphery
-xcwt wt vss cparasitic c=2.5f
-xcwc wc vss cparasitic c=2.5f
-xcrt rlt vss cparasitic c=2.5f
-xcrc rlc vss cparasitic c=2.5f
 .ends column_mux

@@ -98,7 +98,8 @@ First review
      - Boost unit of 1.14 um square is under the kit's minimum MIM area.
      - minor
      - Units are 1.15 um square.
-     - Drawn core and its DRC are not built yet.
+     - ``signoff run signoff/core.toml``: DRC and LVS clean on the drawn core, whose
+       boost and ballast units are 1.15 um squares.
 
 Second review
 -------------

@@ -8,7 +8,9 @@ itself from a replica column, so one rising clock edge starts a complete write o
 
 Every block is hand-written SPICE on the kit's devices, the sequencer is synthesised
 SystemVerilog simulated as the kit's standard-cell transistors, and every bench runs the
-whole circuit in ngspice. Nothing is drawn yet.
+whole circuit in ngspice. The core of each slice (NBL generator, write driver and column
+mux) is drawn by `layout/core.py`, and its extraction replaces those three schematics in
+every deck.
 
 ## Block diagram
 
@@ -90,6 +92,17 @@ The whole-macro benches run ngspice at reltol 3e-4 with the KLU solver: at the d
 seconds (1991 s at ss, against the plan's 20 minutes), and the whole `.ci/run` took
 38 min 3 s on this machine's 8 cores.
 
+### Drawn core
+
+The figures above are from the schematic core. On the extracted core, with the ballast
+set again to four units, `signoff sim signoff/wakram.toml nbl` reads 127.4 mV at code 10
+(sf, -40 C, the worst of ss and sf at both temperatures) and 207.7 mV at code 11 (fs,
+-40 C), and `flip` at ss reads 0.125 ns. `signoff run signoff/core.toml` holds DRC, LVS
+and the NBL depth of the drawn core at tt, ss and ff. The other benches have not been
+rerun on the extracted core (design notes, drawn core).
+
+![Drawn core](doc/core_layout.png)
+
 ## Use
 
 `signoff` is a tool that this project needs: it supplies the kit's models and corners to
@@ -99,17 +112,20 @@ is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in
 
 - `make` builds the sequencer netlist and the regular netlists, then runs the checkerboard
   at the typical corner and prints its figures.
+- `make layout` draws the core into `build/layout/` and measures its LU.b and wide-line
+  spacing. `make build` includes it.
 - `make test` runs the Python tests and `signoff run` on every configuration in `signoff/`,
   then prints `signoff/pending`. CI calls it through `.ci/run`.
 
 Tools used from this machine's image: ngspice 45, Yosys with `read_slang`, the IHP SG13G2
-kit under `$PDK_ROOT`, Python 3 with pytest, and `signoff`.
+kit under `$PDK_ROOT`, Python 3 with pytest and the `klayout` package, and `signoff`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit per block |
+| `layout/` | The drawn core (`core.py`), the project's own LU.b and wide-line spacing measure (`rules.py`) and the picture of the core |
 | `netlists/` | Array, slice and top level, and the benches' start states, typed out by `scripts/gen_netlists.py` (generated, committed) |
 | `rtl/` | The sequencer in SystemVerilog |
 | `flow/`, `scripts/` | Synthesis to the kit's cells and its SPICE netlist |

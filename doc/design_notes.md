@@ -235,3 +235,115 @@ whole run on commit a3d8a6d (clean clone, empty HOME, nothing else running) took
 3 s and ended SIGNOFF OPEN (exit 0); its seven checkerboards took 1509 to 2053 s each, ss
 1991 s.
 It was not run under `taskset` on 2 cores.
+
+## Drawn core
+
+`layout/core.py` draws `nbl_gen`, `write_driver` and `column_mux` with klayout.db and the
+kit's PCells (`make layout` writes `build/layout/CELL.gds`, and `make picture` redraws
+`doc/core_layout.png` from it). Each cell is one row of slots, NMOS below a Metal3 channel
+and PMOS above it in one NWell, with one track a net (or nets that never overlap along the
+row on one track). The write driver and the column mux are drawn as mirror images about
+their centre line, so each true-side net has its complement at the same place. The boost
+units and the ballast are equal 1.15 um MIM squares in one row, ballast split on both
+sides of the boost units, with a dummy at each end whose plates are both on `nbl`.
+
+| Cell | Area (um2) | Size (um) |
+|---|---|---|
+| `nbl_gen` | 918 | 51.2 x 17.9 |
+| `write_driver` | 461 | 40.4 x 11.4 |
+| `column_mux` | 655 | 42.2 x 15.5 |
+
+Extracted wiring capacitance, every coupling of the net summed (`signoff extract
+signoff/core.toml nbl_gen write_driver column_mux`, capacitance only):
+
+| Net | True side (fF) | Complement (fF) | Schematic estimate (fF) |
+|---|---|---|---|
+| Write line in the mux (`wt`, `wc`) | 4.89 | 4.89 | 2.5 |
+| Write line in the driver (`wt`, `wc`) | 2.13 | 2.01 | |
+| Bitline stubs (`bl0`/`blb0` to `bl3`/`blb3`) | 2.37 to 2.44 | 2.37 to 2.44 | |
+| Read lines (`rlt`, `rlc`) | 7.69 | 7.02 | 2.5 |
+| `nbl` in `nbl_gen` | 8.49 | | 2 |
+| `nbl` in `write_driver` | 3.39 | | |
+
+- The mux pairs match exactly because they are mirror images. The read lines differ by
+  0.67 fF (9%) because the equaliser sits alone in the middle slot. The driver's write
+  lines differ by 0.12 fF (6%) because `d` and `db` run on tracks of their own.
+- The boosted node (`nbl` in both cells, `wc` in the driver and mux, `blb3` in the mux)
+  carries 21.2 fF of drawn wire against 4.5 fF estimated. The ballast was 21 fF, so the
+  node without its boost units is about 4 fF heavier than the schematic's, about 39 fF
+  against the plan's 46 fF. This total is derived from the two figures and not
+  measured on its own.
+- DRC (the kit's KLayout deck) and LVS are clean on all three. `signoff run
+  signoff/core.toml` ends SIGNOFF PASS, with all wiring of the cells at 79.7 fF
+  (`nbl_gen`), 42.2 fF (`write_driver`) and 58.9 fF (`column_mux`), and its own row, the
+  NBL depth at code 10 of the extracted core in one slice (`benches/core_nbl.sp`, the
+  undrawn blocks around it as schematics), at 137.9 mV on ss and up to 158.3 mV on ff.
+
+### Failures met on the way
+
+- DRC: a 0.2 um NMOS (`xndi`) is drawn by the PCell with its gate 30 nm to the right and a
+  dog-bone active, so the fixed gate-pad offsets left a poly notch (Gat.b) and a small
+  poly island (Gat.e). Fix: the pad and the contact positions are read from each PCell
+  variant. Port labels placed at track midpoints were off the 5 nm grid; they are
+  rounded.
+- LVS: `write_driver` first had 15 nets against 14, the gate of `xndi` floating, from
+  the same PCell offset. Fixed with the DRC fix.
+- The first extracted `nbl` bench at ss gave 15.6 mV at code 10 and the same at code 01.
+  A copy of the deck with the kick chain's edges measured showed the kick 1.2 ns after
+  the clamp pin, past the wordline's close at 2.4 ns. Cause: the gate and drain stubs of
+  each device ran 0.21 um apart through the whole channel, a Miller load of 2 to 4 fF on
+  every stage. Fix: the gate column moved beside the source (a supply in most devices),
+  tracks 0.7 um apart, and non-overlapping nets sharing tracks in `nbl_gen` (18 tracks
+  to 9). The kick then came 0.8 ns after the clamp pin and code 10 reached 111 mV at ss.
+- The drawn wire still loads the kick chain with 5 to 15 fF a net, against none in the
+  schematic. Every stage from the clamp gate buffer's pull-down to the last kick
+  inverter was doubled, and the one-unit group's NAND given the same size as the others
+  (its wire is as long). `tba` (kick at the bottom plates) moved from 1.94 to 1.71 ns at
+  ss, against 1.60 ns on the schematic.
+- The `nbl` node and the driver's `nbl` track first ran the whole cell width. The clamp
+  moved beside the single `nbl` riser and the line drivers beside the driver's centre,
+  which took `nbl` in `nbl_gen` from 17.7 to 10.6 fF and in the driver from 5.6 to 2.8 fF.
+
+### Ballast from the extracted node
+
+With ten units (21.7 fF, the schematic's ballast) the extracted core reached 114.7 mV at
+code 10 on ss, under the 120 mV row. Four units were chosen:
+
+| Run | Code 10 (mV) | Code 11 (mV) |
+|---|---|---|
+| ss, -40 C and 85 C | 137.9, 139.5 | 169.2 (-40 C) |
+| sf, -40 C and 85 C | 127.4, 129.0 | 156.2 (-40 C) |
+| ff, -40 C | 158.3 | 193.3 |
+| fs, -40 C | 169.7 | 207.7 |
+
+The runs were `signoff sim signoff/wakram.toml nbl --corner ss,ff -j 2` and `--corner
+sf,fs -j 2`, which run both rows at both corners (code 10 at -40 and 85 C, every code at
+-40 C). Code 10 on sf keeps 7.4 mV over the row (132.3 mV before), and code 11 on fs
+stays 92 mV under 300 mV (202.2 mV before). Code 11 rose 28.8 mV over code 10 on sf,
+over the bench's half step of 20.6 mV. With the smaller NAND on the one-unit group it
+rose only 19.2 mV and the bench gave no figure.
+
+`signoff sim signoff/wakram.toml flip --corner ss -j 1` on the extracted core reads
+0.125 ns from wordline to flip, against 1.5 ns.
+
+Not run on the extracted core yet: the checkerboard at any corner, `disturb`, `wm`,
+`leakage` and `sense`. The deeper code 11 (193 to 208 mV against 188 to 197 mV) matters
+most to `disturb`, and the doubled kick chain adds to the write energy.
+
+## Planted faults after the drawn core
+
+The ballast fault patched the schematic alone. Once `nbl_gen` is drawn its extraction
+is simulated, so the patch now enters the ballast with twice its units in both the
+schematic and `layout/core.py` (`tests/faults/ballast_double_units.patch`, built by
+`make layout`). In a copy with the patch, `nbl` on sf at code 10 read 112.9 mV at -40 C
+and 114.2 mV at 85 C. The layout fault straps one boost unit of group b to the group a
+track (`tests/faults/unit_on_wrong_track.patch`), which LVS in `signoff/core.toml`
+catches.
+
+## The project's own layout rules
+
+`layout/rules.py` measures LU.b (every part of N+ active outside NWell within 20 um of a
+contacted P+ tie outside NWell, as a Minkowski sum with an inscribed 256-gon) and the
+space beside wide lines on Metal1 to Metal5 and TopMetal2. `make layout` runs it on the
+three GDS files and fails on a violation; all three read 0 violations. The MIM unit pitch
+is 2.6 um because the 2.35 um Metal5 plates are wide lines and need 0.24 um between them.
