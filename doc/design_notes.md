@@ -410,6 +410,24 @@ What holds: the sequence benches (`benches/sequence.inc`) cap the step at 0.5 ns
 ran through at all five corners in the last whole CI run; it is exposed to the same kind of
 stop, and the whole CI run is the check that it still runs through.
 
+## Access sequences
+
+Beside the checkerboard the macro runs short sequences of its own, each with every read and
+the end state of every cell checked, and the lowest bitline and read line at each next edge
+printed as a share of `vdda`. Runs on commit 05541d0 (before the release order and the new
+amplifier were merged), each a `signoff sim signoff/wakram.toml BENCH --corner X`:
+
+| Bench | Corner | Reads right | Lowest bitline, read line at the next edge | CPU |
+|---|---|---|---|---|
+| `random16` | fs | 6 of 6 | 1.00, 1.00 of `vdda` | 602 s |
+| `read_after_read` | ss | 3 of 3 | 1.00, 1.00 | |
+| `write_after_write` | tt, ss, fs | 2 of 2 each | 1.00, 1.00 | |
+| `fs_stop` (`make fs-stop`, 40 accesses) | fs | 21 of 21 | 1.00, 1.00 | 1351 s |
+
+The precharge is back within the deck's print resolution well before each edge, so the
+5% rows hold by a wide margin. These benches were not rerun after the merges; the whole CI
+run is their check on the merged design.
+
 ## Where the NBL droop goes
 
 In a whole-macro write at ss (-40 C, code 10) the farthest cell flips 0.13 ns after its
