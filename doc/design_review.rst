@@ -233,3 +233,52 @@ built. The findings on this change, and what the built cell does about each:
 
 Findings 1 and 2 of the same review concern the release order at the end of a write
 (plan change B), which is not part of this change.
+
+Cases of the mismatch work
+--------------------------
+
+Cases found in whole-macro runs before the read path, the dynamic write and the core were
+closed over mismatch, each with the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Covering run and result
+   * - 1
+     - The kick lands 1.45 ns after the wordline at ss, -40 C, and the farthest cell has
+       flipped 0.13 ns after the wordline, so the boost acts only in the last 0.6 ns of the
+       pulse, and there it droops from -133 to -44 mV.
+     - None yet. The droop is the flipped cell's pass gate and pull-down draining the line
+       (7.5 fC of the charge), not a leak. Moving the kick earlier needs its own review and
+       is listed (``early_kick``).
+     - ``dynamic`` under mismatch (40 samples): time margin mu/sigma 150 at ss -40 C and
+       152 at sf 85 C, every cell flipped at wordline close, the same at code 00. The pulse
+       sweep shows failures only at 0.8 V and below.
+   * - 2
+     - Floating bitlines lift about 60 mV above ``vdda`` when precharge releases, and the
+       unselected side of the written column another 60 mV when the write mux opens, so an
+       ideal bitline at ``vdda`` misjudges read stability.
+     - The half-select bench keeps the real precharge release, mux and coupling.
+     - ``halfsel`` at ff and fs, 85 C, 40 samples: lifts of 98 to 108 mV seen, least
+       storage difference mu/sigma 224 and 232.
+   * - 3
+     - The write mux closed before the clamp returned and left the boosted bitline at
+       -122 mV, floating, until precharge.
+     - Driver and clamp released at t2, mux closed at t3, start flop cleared at t4 (review
+       of the release order, above).
+     - ``flip`` and ``disturb``: the bitline rises after a 50 ps dip, +91 mV (ss) to
+       +158 mV (sf) at the precharge edge; row ``released_bitline`` with its planted fault.
+   * - 4
+     - The offset bench swept the input one way only, and the latch state biases the next
+       decision.
+     - The sweep runs up and back down and prints both switch points.
+     - ``sense``, 40 samples: 7.8 and 7.8 mV at tt, 7.3 and 7.3 mV at ss, 11.8 mV at ff
+       (rising, from the longer sweep).
+   * - 5
+     - A recorded random sequence stopped the transient at fs at 115 ns.
+     - Sequence benches cap the step at 0.5 ns; the cause is not found (design notes).
+     - ``fs_stop`` ran through with 21 of 21 reads right; ``random16`` is a CI row at fs.
