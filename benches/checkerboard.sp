@@ -38,9 +38,9 @@ rdin3 din_s din3 200
 * STORAGE START
 .include netlists/checkerboard_ic.sp
 
-* The time step is free between edges (at most 2 ns): the idle part of each cycle needs few
-* points, and the pulse sources' corners are breakpoints.
-.tran 0.2n {64.5*tck - 0.1n} 0 2n
+* The largest step is 0.5 ns. At 2 ns the merged macro stopped at ff and fs with no step
+* small enough to converge, as a recorded random sequence had; the design notes keep the runs.
+.tran 0.2n {64.5*tck - 0.1n} 0 0.5n
 .control
 run
 rusage all

@@ -406,9 +406,12 @@ at fs at 35 ns. We did not find the cause.
 
 What holds: the sequence benches (`benches/sequence.inc`) cap the step at 0.5 ns, with which
 `random16` ran through at fs with every read right (`signoff sim signoff/wakram.toml random16
---corner fs`, before the rshunt trial). The checkerboard keeps its 2 ns limit, with which it
-ran through at all five corners in the last whole CI run; it is exposed to the same kind of
-stop, and the whole CI run is the check that it still runs through.
+--corner fs`, before the rshunt trial). The checkerboard first kept its 2 ns limit, with
+which it had run through at all five corners. The whole CI run of commit 8beaeaf, after the
+release order, the new amplifier and the extracted core were merged, then stopped the
+checkerboard the same way at ff (115 ns) and at fs (245 ns), so the checkerboard now caps
+its step at 0.5 ns as well. The cause is still not found, and a circuit change can bring
+such a stop back.
 
 ## Access sequences
 
