@@ -59,62 +59,56 @@ the edge at ss, 1.08 V, -40 C).
 
 ## Results
 
-All figures come from the schematic with estimated wire loads (nothing is drawn or
-extracted yet), on nominal devices unless the row says mismatch. They are from one whole
-sign-off run, `make test` through `.ci/run` in a clean clone of commit a3d8a6d on
-2026-12-24 (`signoff run signoff/wakram.toml`, which writes the same table to
-`build/signoff/wakram/spec/table.md`). Later commits changed documents only.
+The figures below come from one whole sign-off run, `make test` through `.ci/run` in a clean
+clone of commit 8beaeaf on 2026-12-24 (`signoff run signoff/wakram.toml`, which writes the
+same table to `build/signoff/wakram/spec/table.md`). In that run the NBL generator, the write
+drivers and the column mux are the extracted core (capacitance only); every other block is
+the schematic with estimated wire loads. Rows without "mismatch" are on nominal devices.
+Later commits changed the checkerboard's largest step and documents only.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | Checkerboard and inverse, 100 MHz, typical | 32 words min | 32 | tt |
-| Checkerboard and inverse, 100 MHz, every corner | 32 words min | 32 at every corner | all five |
-| Checkerboard and inverse, 150 MHz (stretch) | 32 words min | 32 at sf; at ss no figure (every other access skipped) | ss, sf |
-| Write energy per word | 1.5 pJ max | 2.24 (not met) | tt |
-| NBL depth at code 10 | 120 mV min | 132.3 (up to 136.5) | sf, -40 C |
-| NBL depth, every code | 300 mV max | 202.2 | fs, code 11, -40 C |
-| Wordline rise to flip of the farthest cell | 1.5 ns max | 0.126 | ss |
-| Write margin mu/sigma, 40 samples | 6 min | 14.0 (mean 330 mV) | sf, -40 C |
-| Write margin mu/sigma at 0.95 V, 40 samples (stretch) | 6 min | 12.2 | ss, -40 C |
+| Checkerboard and inverse, 100 MHz, every corner | 32 words min | no figure at ff and fs (transient stopped, see below) | all five |
+| Checkerboard and inverse, 150 MHz (stretch) | 32 words min | no figure at ss or sf | ss, sf |
+| Write energy per word | 1.5 pJ max | 2.85 (not met) | tt |
+| NBL depth at code 10 (extracted core) | 120 mV min | 127.4 | sf, -40 C |
+| NBL depth, every code (extracted core) | 300 mV max | 207.7 | fs, code 11, -40 C |
+| Wordline rise to flip of the farthest cell (extracted core) | 1.5 ns max | 0.126 | ss |
+| Write margin mu/sigma, mismatch, 40 samples | 6 min | 12.0 (mean 333 mV) | sf, -40 C |
+| Write margin mu/sigma at 0.95 V, mismatch (stretch) | 6 min | 11.5 | ss, -40 C |
 | Half-selected cells kept, code 11 | 12 min | 12 | ff, fs, 85 C |
 | Boosted-column cells kept, code 11 | 60 min | 60 | ff, fs, 85 C |
 | Array standby leakage | 1 uA max | 0.49 | ff |
-| Sense offset sigma, 40 samples (the plan's bound) | 15 mV max | 21.1 (14.2 at ss, not met) | ff |
+| Zero-side bitline at the precharge edge (extracted core) | 0 mV min | -127.2 (not met) | ss |
+| Sense offset sigma, rising and falling sweep, mismatch, 40 samples | 15 mV max | 11.8 | ff |
+| Read margin mu/sigma, mismatch, 8 samples | 6 min | no figure (one operating point failed at ss) | ss, ff |
+| Half-selected storage difference mu/sigma, mismatch, 40 samples | 6 min | 234 (mean 1157 mV) | ff, 85 C |
+| Dynamic write time margin mu/sigma, mismatch, 40 samples | 6 min | 198 (mean 1.91 ns) | ss, -40 C |
+| Boosted-column storage difference mu/sigma, code 11, mismatch, 40 samples | 6 min | 4256 (mean 1318 mV) | ff, 85 C |
+| Wrong reads, random sequence of 16 accesses | 0 max | 0 | fs |
+| Wrong reads, read after read and write after write | 0 max | 0 | ss; tt, ss, fs |
+| Lowest bitline and read line at the next edge | 0.95 of `vdda` min | 1.00 | tt, ss, fs |
 
-The rows added since (dynamic write margin, boosted-column retention under mismatch, and the
-bitline level at the precharge edge) come from `signoff sim` runs on the sequencer with the
-mended release order, not from a whole run. The checkerboard and the write energy above
-were not run again on that sequencer, which closes the write mux one delay cell later and
-raises `ready` 0.09 to 0.22 ns later:
+The project's own rows (from the zero-side bitline down) are not in the locked limits. The
+checkerboard at ff and fs stopped with "Timestep too small" at 115 and 245 ns, as a recorded
+random sequence had at fs; with the largest step at 0.5 ns such sequences ran through, and
+the checkerboard now uses it too (design notes, transient stop on a random sequence at fs).
+The write energy rose from 2.24 to 2.85 pJ with the release order, the new amplifier and the
+extracted core, and has not been split by block yet. These and every part not built yet are
+in `signoff/pending`.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| Dynamic write time margin mu/sigma, 40 samples | 6 min | 150 (mean 1.64 ns) | ss -40 C, sf 85 C |
-| Written cell flipped at the wordline close, 40 samples | every sample | 40 of 40 | ss, sf |
-| Dynamic write margin mu/sigma at code 00 (stretch) | 6 min | 150 | ss, sf |
-| Boosted-column least storage difference mu/sigma, code 11, 40 samples | 6 min | 3700 (mean 1318 mV) | ff, fs, 85 C |
-| Boosted-column cells kept, code 11, 40 samples | 15 in every sample | 15 | ff, fs, 85 C |
-| Zero-side bitline at the precharge edge | 0 mV min | 91 | ss |
-
-Against the plan's budgets: the write energy at tt is 2.24 pJ per word against about
-1.0 pJ planned, because the sequencer alone takes about 1.3 pJ, and the NBL peak at code 10
-on sf is 132.3 mV against the planned 135 mV. At ss a write outlasts the 6.67 ns period of
-150 MHz, so the stretch row is missed there. These and every part not built yet are in
-`signoff/pending`, and the design notes record each attempt.
-
-The whole-macro benches run ngspice at reltol 3e-4 with the KLU solver: at the default
-1e-3 the time step collapsed at ss and at tt. One checkerboard takes 1509 to 2053 CPU
-seconds (1991 s at ss, against the plan's 20 minutes), and the whole `.ci/run` took
-38 min 3 s on this machine's 8 cores.
+The whole-macro benches run ngspice at reltol 3e-4 with the KLU solver. In the run above one
+checkerboard took 1976 to 2172 CPU seconds (tt 2129 s, ss 2172 s), and the whole `.ci/run`
+took 50 min 24 s on this machine's 8 cores, against the 30 minutes aimed at. The seven
+checkerboards dominate it; the mismatch benches of the read path and the dynamic write add
+about 100 CPU minutes between them.
 
 ### Drawn core
 
-The figures above are from the schematic core. On the extracted core, with the ballast
-set again to four units, `signoff sim signoff/wakram.toml nbl` reads 127.4 mV at code 10
-(sf, -40 C, the worst of ss and sf at both temperatures) and 207.7 mV at code 11 (fs,
--40 C), and `flip` at ss reads 0.125 ns. `signoff run signoff/core.toml` holds DRC, LVS
-and the NBL depth of the drawn core at tt, ss and ff. The other benches have not been
-rerun on the extracted core (design notes, drawn core).
+The drawn core is the NBL generator, the write drivers and the column mux of one slice.
+`signoff run signoff/core.toml` holds DRC, LVS and the NBL depth of the drawn core at tt,
+ss and ff, and passed in the run above.
 
 ![Drawn core](doc/core_layout.png)
 
