@@ -93,7 +93,9 @@ Later commits changed the checkerboard's largest step and documents only.
 The project's own rows (from the zero-side bitline down) are not in the locked limits. The
 checkerboard at ff and fs stopped with "Timestep too small" at 115 and 245 ns, as a recorded
 random sequence had at fs; with the largest step at 0.5 ns such sequences ran through, and
-the checkerboard now uses it too (design notes, transient stop on a random sequence at fs).
+the checkerboard now uses it too. With it the checkerboard read 32 words at ff and at fs
+(`signoff sim` on commit 5d9d2fc, not a whole run; design notes, transient stop on a random
+sequence at fs).
 The write energy rose from 2.24 to 2.85 pJ with the release order, the new amplifier and the
 extracted core, and has not been split by block yet. These and every part not built yet are
 in `signoff/pending`.

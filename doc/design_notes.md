@@ -410,7 +410,9 @@ What holds: the sequence benches (`benches/sequence.inc`) cap the step at 0.5 ns
 which it had run through at all five corners. The whole CI run of commit 8beaeaf, after the
 release order, the new amplifier and the extracted core were merged, then stopped the
 checkerboard the same way at ff (115 ns) and at fs (245 ns), so the checkerboard now caps
-its step at 0.5 ns as well. The cause is still not found, and a circuit change can bring
+its step at 0.5 ns as well. With it the checkerboard read 32 words at ff (2061 CPU s) and at fs
+(2200 CPU s), and 32 words at 150 MHz on both (`signoff sim signoff/wakram.toml checkerboard
+--corner ff` and `--corner fs` on commit 5d9d2fc). tt, ss and sf were not rerun at 0.5 ns. The cause is still not found, and a circuit change can bring
 such a stop back.
 
 ## Access sequences
