@@ -754,3 +754,25 @@ contacted P+ tie outside NWell, as a Minkowski sum with an inscribed 256-gon) an
 space beside wide lines on Metal1 to Metal5 and TopMetal2. `make layout` runs it on the
 three GDS files and fails on a violation; all three read 0 violations. The MIM unit pitch
 is 2.6 um because the 2.35 um Metal5 plates are wide lines and need 0.24 um between them.
+
+## Failures of the first whole run after the merges
+
+The whole `.ci/run` of commit 8beaeaf (clean clone, empty HOME, 50 min 24 s) was the first
+run of the release order, the double-tail amplifier and the extracted core together. It
+ended SIGNOFF FAIL. Besides the checkerboard stops at ff and fs (see the transient stop
+above), it showed four failures whose causes are not found yet:
+
+- `released_bitline`: the zero-side bitline sat at -127.2 mV (ss) and -101.3 mV (sf) at the
+  precharge edge, where the schematic core had read +91 and +158 mV. In the ss flip the
+  driver was off 2.08 ns after the wordline rose, the write mux closed at 2.34 ns and the
+  clamp returned at 2.45 ns, so the clamp now comes back after the mux closes, as before
+  the mend. The extracted core carries the drawn kick chain and clamp buffer, which is the
+  first place to look. The row and its planted fault are pending.
+- `read_margin`: sample 4 at ss failed its operating point ("timestep too small"), so the
+  row has no figure. The other samples were not inspected.
+- `func_150mhz` (stretch) gave no figure at sf either: 16 cells ended with the wrong data,
+  as at ss, so a write now outlasts 6.67 ns at sf too.
+- `write_energy` rose from 2.24 to 2.85 pJ at tt. The energy has not been split by block
+  since the merges.
+
+No fix is made for these yet; each stands in `signoff/pending` with its figure.
