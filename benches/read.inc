@@ -1,3 +1,8 @@
+* SOLVER
+* The sparse solver found no operating point for the second read of one mismatch sample at
+* ss, where gmin and source stepping both failed; KLU finds it.
+.options klu
+
 * SUPPLY
 vsup sup 0 {vdd}
 rsup sup vdd 1

@@ -4,7 +4,7 @@
 module sequencer #(
   parameter int N1 = 2,  // long delay cells from done_any to t1 (wordline pulse after done)
   parameter int N2 = 1,  // short delay cells from t1 to t2
-  parameter int N3 = 1,  // short delay cells from t2 to t3
+  parameter int N3 = 2,  // short delay cells from t2 to t3, the drawn driver's release
   parameter int N4 = 1   // short delay cells from t3 to t4
 ) (
   input  logic       clk,
