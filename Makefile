@@ -77,7 +77,7 @@ fs-stop: build
 	$(SIGNOFF) sim $(LONG) fs_stop --corner fs --out build/long/fs_stop
 
 code00-checkerboard: build
-	$(SIGNOFF) sim signoff/wakram.toml checkerboard --corner sf,ss --at nbl_code=0 -j 2 --out build/long/code00
+	$(SIGNOFF) sim signoff/wakram.toml checkerboard --corner sf,ss --at nbl_code=0 -j 4 --out build/long/code00
 
 # Each block's shortest bench where the specification's ranges cross.
 crossings: build

@@ -270,8 +270,9 @@ closed over mismatch, each with the run that now covers it.
        -122 mV, floating, until precharge.
      - Driver and clamp released at t2, mux closed at t3, start flop cleared at t4 (review
        of the release order, above).
-     - ``flip`` and ``disturb``: the bitline rises after a 50 ps dip, +91 mV (ss) to
-       +158 mV (sf) at the precharge edge; row ``released_bitline`` with its planted fault.
+     - ``flip`` and ``disturb``: on the schematic core the bitline rose after a 50 ps dip,
+       +91 mV (ss) to +158 mV (sf) at the precharge edge. On the extracted core see case 6.
+       Row ``released_bitline`` with its planted fault.
    * - 4
      - The offset bench swept the input one way only, and the latch state biases the next
        decision.
@@ -282,3 +283,11 @@ closed over mismatch, each with the run that now covers it.
      - A recorded random sequence stopped the transient at fs at 115 ns.
      - Sequence benches cap the step at 0.5 ns; the cause is not found (design notes).
      - ``fs_stop`` ran through with 21 of 21 reads right; ``random16`` is a CI row at fs.
+   * - 6
+     - On the extracted core the zero-side bitline was left at -127 mV (ss) and -101 mV (sf)
+       at the precharge edge. The drawn write driver took 0.33 ns from ``wen`` to release
+       its line, as long as the one delay cell before the write mux closed.
+     - Wider release devices in the write driver (schematic and drawing), and two short
+       delay cells from ``t2`` to ``t3``, which make precharge 0.20 ns later at ss.
+     - ``flip`` on the extracted core: +340 mV (ss) and +386 mV (sf) at the precharge edge;
+       ``disturb`` at code 11, 85 C: +527 mV (ff) and +464 mV (fs).

@@ -760,19 +760,74 @@ is 2.6 um because the 2.35 um Metal5 plates are wide lines and need 0.24 um betw
 The whole `.ci/run` of commit 8beaeaf (clean clone, empty HOME, 50 min 24 s) was the first
 run of the release order, the double-tail amplifier and the extracted core together. It
 ended SIGNOFF FAIL. Besides the checkerboard stops at ff and fs (see the transient stop
-above), it showed four failures whose causes are not found yet:
+above), it showed four failures:
 
 - `released_bitline`: the zero-side bitline sat at -127.2 mV (ss) and -101.3 mV (sf) at the
   precharge edge, where the schematic core had read +91 and +158 mV. In the ss flip the
   driver was off 2.08 ns after the wordline rose, the write mux closed at 2.34 ns and the
   clamp returned at 2.45 ns, so the clamp now comes back after the mux closes, as before
-  the mend. The extracted core carries the drawn kick chain and clamp buffer, which is the
-  first place to look. The row and its planted fault are pending.
+  the mend. The cause was the drawn write driver, not the clamp (see bitline release on
+  the drawn core below).
 - `read_margin`: sample 4 at ss failed its operating point ("timestep too small"), so the
-  row has no figure. The other samples were not inspected.
+  row has no figure. The other samples were not inspected. See read margin operating point
+  at ss below.
 - `func_150mhz` (stretch) gave no figure at sf either: 16 cells ended with the wrong data,
   as at ss, so a write now outlasts 6.67 ns at sf too.
 - `write_energy` rose from 2.24 to 2.85 pJ at tt. The energy has not been split by block
   since the merges.
 
-No fix is made for these yet; each stands in `signoff/pending` with its figure.
+The last two are not mended and stand in `signoff/pending` with their figures.
+
+## Bitline release on the drawn core
+
+The failure of `released_bitline` in the whole run of 8beaeaf came from the drawn write
+driver, not from the clamp. On the extracted cell the release path from `wen` to the line
+driver's gate (`wen` to `gt` to `ht`) took 0.33 ns at ss, because `gt` carries about 6 fF of
+drawn wire behind a 0.4 um pull-up and `ht` falls through a 0.5 um NMOS. One short delay cell
+from driver off to mux off is just as long, so `ht` fell while the mux closed, and the write
+line rose only after the mux had isolated the bitline at -148 mV. The clamp's late return
+did not matter, since with the driver's pull-down off the clamp has no path to the bitline.
+Waveforms of the farthest cell's slice were read from a scratch copy of the `flip` deck at ss.
+
+- Attempt 1: the `wen`-gated pull-ups of the driver went from 0.4 to 0.8 um and the NMOS of
+  the `ht` and `hc` inverters from 0.5 to 1.0 um, in the schematic and the drawing. `ht` then
+  fell 0.16 ns after `wen`, but the line still read -94 mV at ss and -19 mV at sf, since the
+  write line now rose while the mux gate was already falling, and an NMOS pass gate near
+  its threshold passes little of a rising line.
+- Attempt 2: besides the wider driver, the write mux closes two short delay cells after `t2`
+  instead of one (`N3` of the sequencer).
+
+Release edges of the first write at the farthest cell on the extracted core after attempt 2,
+in ns after the wordline rise:
+
+| Corner | Code | Driver off | Clamp on | Mux off | Precharge | Lowest after close | At precharge |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C | 10 | 2.085 | 2.456 | 2.532 | 3.189 | -108.2 mV | +340.2 mV |
+| sf, 85 C | 10 | 1.844 | 2.131 | 2.193 | 2.714 | -72.6 mV | +385.7 mV |
+| ff, 85 C | 11 | 1.128 | 1.286 | 1.323 | 1.618 | -90.8 mV | +527.2 mV |
+| fs, 85 C | 11 | 1.313 | 1.509 | 1.553 | 1.909 | -109.4 mV | +463.6 mV |
+
+The lowest level is again a dip at the wordline close that lasts about 50 ps, and the clamp
+is back before the mux closes at every corner (76 ps at ss, 37 ps at ff). The extra cell moves
+precharge and `ready` 0.20 ns later at ss (3.189 against 2.989 ns after the wordline rise)
+and 0.15 ns later at sf, for reads as well as writes, since the start flop clears at `t4`.
+The kick lands 1.61 ns after the wordline rise at ss on the extracted core, against 1.46 ns on
+the schematic, so the rows of `dynamic` now take their edges from these extracted runs.
+
+Runs: `signoff sim signoff/wakram.toml flip --corner ss` and `--corner sf` (before, attempt 1
+and attempt 2), and `signoff sim signoff/wakram.toml disturb --corner ff --at nbl_code=3 --at
+temp=85` and `--corner fs` (attempt 2), all on the extracted core. Attempt 2 is commit
+035f5ab.
+
+## Read margin operating point at ss
+
+In the whole run of 8beaeaf, the second read (data 1) of mismatch sample 4 at ss found no
+operating point: dynamic gmin, true gmin and source stepping all failed under the sparse
+solver. The same deck, rerun from that run's folder, fails the same way, and passes with
+`klu` or with `noopiter`; more gmin and source steps (`itl1=1000 gminsteps=100
+srcsteps=100`) did not help. The read benches now use KLU, as the whole-macro benches do.
+With KLU the eight samples at ss give the same figures as the sparse solver does on the
+current core, where sample 4 no longer fails either: mu/sigma 24.9 and mean 373.0 mV in
+both (`signoff sim signoff/wakram.toml read --corner ss`, with KLU on commit 035f5ab and
+with the sparse solver on the same circuits before that commit). The cause of the
+failed start was not found.
