@@ -831,3 +831,62 @@ current core, where sample 4 no longer fails either: mu/sigma 24.9 and mean 373.
 both (`signoff sim signoff/wakram.toml read --corner ss`, with KLU on commit 035f5ab and
 with the sparse solver on the same circuits before that commit). The cause of the
 failed start was not found.
+
+## Write energy after the merges
+
+The whole run of 8beaeaf read 2.85 pJ per write word at tt, against 2.24 pJ before the
+release order, the double-tail amplifier and the extracted core were merged. We split the
+first write of `flip` at tt again by block group, in a scratch copy of its deck on commit
+035f5ab with one 0 V source per group inside the macro (the charge over the 10 ns cycle
+times the supply):
+
+| Block group | Energy (pJ) |
+|---|---|
+| Sequencer, its registers and output buffers | 1.49 |
+| NBL generators (4, extracted) | 0.60 |
+| Write drivers (4, extracted) | 0.20 |
+| Replica column and write-line replica | 0.13 |
+| Predecoders and row drivers | 0.10 |
+| Sense amplifiers | 0.00 |
+| Precharge and array (`vdda`) | 0.22 |
+| Total at the pins | 2.74 |
+
+Against the first split above, the sequencer gained 0.11 pJ (two more short delay cells in
+the write release), the NBL generators 0.15 pJ (the drawn wire on the kick chain and stages
+twice the schematic's first cut), and the write drivers 0.08 pJ (drawn wire and the wider
+release devices). The sequencer's kit flops and delay cells are still more than half of the
+write energy, so the next step is still a sequencer of fewer kit cells. The row stays listed.
+
+## Long runs outside CI
+
+These make targets ran on commit 035f5ab, after the release mend above, with the extracted
+core wherever it takes part.
+
+### Crossings of the passives
+
+`make crossings` runs each block's shortest benches where the transistors and the passives
+(MIM and wiring) sit at opposite corners: `ss_cbcs` (slow devices, best-case MIM and wire,
+1.08 V, -40 C) and `ff_cwcs` (fast devices, worst-case MIM and wire, 1.32 V, 85 C), beside
+ss, and ff with its supply moved to 1.08 V. The mismatch benches take 10 samples.
+
+| Figure | ss | ss_cbcs | ff_cwcs | ff at 1.08 V | Limit |
+|---|---|---|---|---|---|
+| NBL depth, code 10, -40 C and 85 C | 138.0, 139.5 mV | 125.7, 127.3 mV | 172.6, 172.0 mV | 128.0, 129.1 mV | 120 mV min |
+| NBL depth, code 11, -40 C | 169.2 mV | 153.9 mV | 211.4 mV | 156.7 mV | 300 mV max |
+| Wordline rise to flip | 0.125 ns | 0.124 ns | 0.055 ns | 0.077 ns | 1.5 ns max |
+| Zero-side bitline at the precharge edge | +340 mV | +343 mV | +517 mV | +408 mV | 0 mV min |
+| Write margin mu/sigma, -40 C and 85 C | 16.0, 17.6 | 15.5, 17.1 | 23.0, 23.3 | 16.9, 18.3 | 6 min |
+| Sense offset sigma | 5.5 mV | 5.5 mV | 11.1 mV | 7.7 mV | 15 mV max |
+
+Every row holds at the crossings. The least NBL depth is at `ss_cbcs`, where the small MIM
+units meet the largest device capacitance: 125.7 mV against 120 mV, a margin of 5.7 mV. The
+sense amplifier is a schematic block, so its offset does not move with the passives' corner.
+
+### Checkerboard at code 00
+
+`make code00-checkerboard` runs the checkerboard and its inverse with the assist off at sf
+(85 C) and ss (-40 C), both at 1.08 V. Both read all 32 words at 100 MHz (1966 and 2138 CPU
+seconds), so the cell writes without the assist at the slow corners. The write energy is
+1.70 pJ at sf and ss with the kick off, still over 1.5 pJ at 1.08 V. The 150 MHz variant
+(which the target also runs, since the stretch row names ss and sf) failed at both, with 16
+cells left with the wrong data, as at code 10 (`ss_150mhz` in the pending list).
