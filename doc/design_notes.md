@@ -890,3 +890,10 @@ seconds), so the cell writes without the assist at the slow corners. The write e
 1.70 pJ at sf and ss with the kick off, still over 1.5 pJ at 1.08 V. The 150 MHz variant
 (which the target also runs, since the stretch row names ss and sf) failed at both, with 16
 cells left with the wrong data, as at code 10 (`ss_150mhz` in the pending list).
+
+### Random sequence of 40 accesses
+
+`make random40` runs the seeded 40-access sequence at every corner. At all five corners the
+20 reads gave the right data and every cell ended as the model of the sequence expects; the
+lowest bitline and read line at each next edge were at least 0.99999 of `vdda`. Each run
+took 1303 to 1436 CPU seconds (ff 1330, fs 1436).
