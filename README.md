@@ -126,7 +126,7 @@ is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in
 - `make pulse-sweep` runs the `dynamic` bench at lowered supplies and shorter wordline pulses
   and writes the failure counts to `doc/pulse_sweep.tsv` (about 40 CPU minutes on 2 cores).
 - `make random40`, `make fs-stop`, `make code00-checkerboard` and `make crossings` are
-  the longer whole-macro and crossing runs kept out of CI (20 to 70 CPU minutes each
+  the longer whole-macro and crossing runs kept out of CI (up to about two CPU hours each,
   on up to 5 cores); their results are in the design notes.
 - `make layout` draws the core into `build/layout/` and measures its LU.b and wide-line
   spacing. `make build` includes it.
