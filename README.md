@@ -60,57 +60,56 @@ the edge at ss, 1.08 V, -40 C).
 ## Results
 
 The figures below come from one whole sign-off run, `make test` through `.ci/run` in a clean
-clone of commit 8beaeaf on 2026-12-24 (`signoff run signoff/wakram.toml`, which writes the
-same table to `build/signoff/wakram/spec/table.md`). In that run the NBL generator, the write
-drivers and the column mux are the extracted core (capacitance only); every other block is
-the schematic with estimated wire loads. Rows without "mismatch" are on nominal devices.
-Later commits changed the checkerboard's largest step and documents only.
+clone of commit c9ace1a on 2026-12-24 with an empty HOME (`signoff run
+signoff/wakram.toml`, which writes the same table to `build/signoff/wakram/spec/table.md`).
+It ended SIGNOFF OPEN, with every failure on the pending list. The source column says what
+the bench simulates: "extracted core" means the NBL generators, write drivers and column
+muxes are extracted from the drawing (capacitance only) and every other block is the
+schematic with estimated wire loads, and "schematic" means no drawn block takes part. Rows
+without "mismatch" are on nominal devices.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| Checkerboard and inverse, 100 MHz, typical | 32 words min | 32 | tt |
-| Checkerboard and inverse, 100 MHz, every corner | 32 words min | no figure at ff and fs (transient stopped, see below) | all five |
-| Checkerboard and inverse, 150 MHz (stretch) | 32 words min | no figure at ss or sf | ss, sf |
-| Write energy per word | 1.5 pJ max | 2.85 (not met) | tt |
-| NBL depth at code 10 (extracted core) | 120 mV min | 127.4 | sf, -40 C |
-| NBL depth, every code (extracted core) | 300 mV max | 207.7 | fs, code 11, -40 C |
-| Wordline rise to flip of the farthest cell (extracted core) | 1.5 ns max | 0.126 | ss |
-| Write margin mu/sigma, mismatch, 40 samples | 6 min | 12.0 (mean 333 mV) | sf, -40 C |
-| Write margin mu/sigma at 0.95 V, mismatch (stretch) | 6 min | 11.5 | ss, -40 C |
-| Half-selected cells kept, code 11 | 12 min | 12 | ff, fs, 85 C |
-| Boosted-column cells kept, code 11 | 60 min | 60 | ff, fs, 85 C |
-| Array standby leakage | 1 uA max | 0.49 | ff |
-| Zero-side bitline at the precharge edge (extracted core) | 0 mV min | -127.2 (not met) | ss |
-| Sense offset sigma, rising and falling sweep, mismatch, 40 samples | 15 mV max | 11.8 | ff |
-| Read margin mu/sigma, mismatch, 8 samples | 6 min | no figure (one operating point failed at ss) | ss, ff |
-| Half-selected storage difference mu/sigma, mismatch, 40 samples | 6 min | 234 (mean 1157 mV) | ff, 85 C |
-| Dynamic write time margin mu/sigma, mismatch, 40 samples | 6 min | 198 (mean 1.91 ns) | ss, -40 C |
-| Boosted-column storage difference mu/sigma, code 11, mismatch, 40 samples | 6 min | 4256 (mean 1318 mV) | ff, 85 C |
-| Wrong reads, random sequence of 16 accesses | 0 max | 0 | fs |
-| Wrong reads, read after read and write after write | 0 max | 0 | ss; tt, ss, fs |
-| Lowest bitline and read line at the next edge | 0.95 of `vdda` min | 1.00 | tt, ss, fs |
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| Checkerboard and inverse, 100 MHz, every corner | 32 words min | 32 | all five | extracted core |
+| Checkerboard and inverse, 150 MHz (stretch) | 32 words min | no figure, 16 cells wrong (not met) | ss, sf | extracted core |
+| Write energy per word | 1.5 pJ max | 2.89 (not met) | tt | extracted core |
+| NBL depth at code 10 | 120 mV min | 127.4 | sf, -40 C | extracted core |
+| NBL depth, every code | 300 mV max | 207.8 | fs, code 11, -40 C | extracted core |
+| Wordline rise to flip of the farthest cell | 1.5 ns max | 0.125 | ss | extracted core |
+| Write margin mu/sigma, mismatch, 40 samples | 6 min | 12.0 (mean 333 mV) | sf, -40 C | extracted core |
+| Write margin mu/sigma at 0.95 V, mismatch (stretch) | 6 min | 11.5 | ss, -40 C | extracted core |
+| Half-selected cells kept, code 11 | 12 min | 12 | ff, fs, 85 C | extracted core |
+| Boosted-column cells kept, code 11 | 60 min | 60 | ff, fs, 85 C | extracted core |
+| Array standby leakage | 1 uA max | 0.49 | ff | schematic |
+| Zero-side bitline at the precharge edge | 0 mV min | +340 | ss | extracted core |
+| Sense offset sigma, rising and falling sweep, mismatch, 40 samples | 15 mV max | 11.8 | ff | schematic |
+| Read margin mu/sigma, mismatch, 8 samples | 6 min | 24.9 (mean 373 mV) | ss | extracted core |
+| Half-selected storage difference mu/sigma, mismatch, 40 samples | 6 min | 234 (mean 1157 mV) | ff, 85 C | extracted core |
+| Dynamic write time margin mu/sigma, mismatch, 40 samples | 6 min | 198 (mean 1.92 ns) | ss, -40 C | extracted core |
+| Boosted-column storage difference mu/sigma, code 11, mismatch, 40 samples | 6 min | 4253 (mean 1318 mV) | ff, 85 C | extracted core |
+| Wrong reads, random sequence of 16 accesses | 0 max | 0 | fs | extracted core |
+| Wrong reads, read after read and write after write | 0 max | 0 | ss; tt, ss, fs | extracted core |
+| Lowest bitline and read line at the next edge | 0.95 of `vdda` min | 1.00 | tt, ss, fs | extracted core |
 
 The project's own rows (from the zero-side bitline down) are not in the locked limits. The
-checkerboard at ff and fs stopped with "Timestep too small" at 115 and 245 ns, as a recorded
-random sequence had at fs; with the largest step at 0.5 ns such sequences ran through, and
-the checkerboard now uses it too. With it the checkerboard read 32 words at ff and at fs
-(`signoff sim` on commit 5d9d2fc, not a whole run; design notes, transient stop on a random
-sequence at fs).
-The write energy rose from 2.24 to 2.85 pJ with the release order, the new amplifier and the
-extracted core, and has not been split by block yet. These and every part not built yet are
-in `signoff/pending`.
+write energy is 2.33 pJ at ss and sf, and 3.66 pJ at ff, 1.32 V. At 150 MHz a write at ss
+and sf outlasts the 6.67 ns period. Both rows, and every part not built yet, are in
+`signoff/pending`. The longer runs kept out of CI (a 40-access random sequence at every
+corner, the checkerboard at code 00, and the crossings of the passives' corners) are in the
+design notes with their commits.
 
-The whole-macro benches run ngspice at reltol 3e-4 with the KLU solver. In the run above one
-checkerboard took 1976 to 2172 CPU seconds (tt 2129 s, ss 2172 s), and the whole `.ci/run`
-took 50 min 24 s on this machine's 8 cores, against the 30 minutes aimed at. The seven
-checkerboards dominate it; the mismatch benches of the read path and the dynamic write add
-about 100 CPU minutes between them.
+The whole-macro benches run ngspice at reltol 3e-4 with the KLU solver and a largest step of
+0.5 ns. The whole `.ci/run` took 54 min 21 s on this machine's 8 cores (396 CPU minutes),
+against the 30 minutes aimed at. The seven checkerboards dominate it: 1151 to 2159 CPU
+seconds each (tt 2085 s, ss 2077 s, fs 2159 s), 214 of the 247 CPU minutes of analysis time
+that ngspice reports for the rows' runs. Of the wall time the rows took 50 min 28 s, the
+planted faults 141 s, the Python tests 62 s and the drawn core's checks under a minute.
 
 ### Drawn core
 
 The drawn core is the NBL generator, the write drivers and the column mux of one slice.
 `signoff run signoff/core.toml` holds DRC, LVS and the NBL depth of the drawn core at tt,
-ss and ff, and passed in the run above.
+ss and ff, and ended SIGNOFF PASS in the run above.
 
 ![Drawn core](doc/core_layout.png)
 

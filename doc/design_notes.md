@@ -897,3 +897,13 @@ cells left with the wrong data, as at code 10 (`ss_150mhz` in the pending list).
 20 reads gave the right data and every cell ended as the model of the sequence expects; the
 lowest bitline and read line at each next edge were at least 0.99999 of `vdda`. Each run
 took 1303 to 1436 CPU seconds (ff 1330, fs 1436).
+
+## Whole run after the release mend
+
+The whole `.ci/run` of commit c9ace1a (clean clone, empty HOME, nothing else running) took
+54 min 21 s and ended SIGNOFF OPEN. Every failure of the run of 8beaeaf above is gone except
+the write energy (2.89 pJ at tt) and the 150 MHz stretch row at ss and sf. The checkerboard
+read all 32 words at every corner with the 0.5 ns step, `released_bitline` read +340 mV
+(ss) and +386 mV (sf), the planted fault `mux_closes_with_driver` was caught, and the read
+margin gave mu/sigma 24.9 at ss and 27.5 at ff. The seven checkerboards took 214 of the
+247 CPU minutes of analysis that ngspice reports for the rows' runs.
