@@ -412,8 +412,9 @@ release order, the new amplifier and the extracted core were merged, then stoppe
 checkerboard the same way at ff (115 ns) and at fs (245 ns), so the checkerboard now caps
 its step at 0.5 ns as well. With it the checkerboard read 32 words at ff (2061 CPU s) and at fs
 (2200 CPU s), and 32 words at 150 MHz on both (`signoff sim signoff/wakram.toml checkerboard
---corner ff` and `--corner fs` on commit 5d9d2fc). tt, ss and sf were not rerun at 0.5 ns. The cause is still not found, and a circuit change can bring
-such a stop back.
+--corner ff` and `--corner fs` on commit 5d9d2fc). In the whole CI run of commit c9ace1a
+the checkerboard ran through at all five corners at 0.5 ns. The cause is still not found,
+and a circuit change can bring such a stop back.
 
 ## Access sequences
 
