@@ -253,8 +253,9 @@ closed over mismatch, each with the run that now covers it.
        flipped 0.13 ns after the wordline, so the boost acts only in the last 0.6 ns of the
        pulse, and there it droops from -133 to -44 mV.
      - None yet. The droop is the flipped cell's pass gate and pull-down draining the line
-       (7.5 fC of the charge), not a leak. Moving the kick earlier needs its own review and
-       is listed (``early_kick``).
+       (7.5 fC of the charge), not a leak. The time margin is not short at 1.08 V, so the
+       kick stays; moving it earlier is a proposal in the design notes that needs its own
+       review.
      - ``dynamic`` under mismatch (40 samples): time margin mu/sigma 150 at ss -40 C and
        152 at sf 85 C, every cell flipped at wordline close, the same at code 00. The pulse
        sweep shows failures only at 0.8 V and below.

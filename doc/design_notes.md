@@ -852,10 +852,11 @@ times the supply):
 | Precharge and array (`vdda`) | 0.22 |
 | Total at the pins | 2.74 |
 
-Against the first split above, the sequencer gained 0.11 pJ (two more short delay cells in
-the write release), the NBL generators 0.15 pJ (the drawn wire on the kick chain and stages
-twice the schematic's first cut), and the write drivers 0.08 pJ (drawn wire and the wider
-release devices). The sequencer's kit flops and delay cells are still more than half of the
+Against the first split above, the sequencer gained 0.11 pJ, the NBL generators 0.15 pJ and
+the write drivers 0.08 pJ. The likely causes are the two short delay cells added to the
+write release, the drawn wire on the kick chain with its stages twice the schematic's first
+cut, and the drawn wire and wider release devices of the driver; the split does not separate
+them further. The sequencer's kit flops and delay cells are still more than half of the
 write energy, so the next step is still a sequencer of fewer kit cells. The row stays listed.
 
 ## Long runs outside CI
