@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := netlists/wakram.sp netlists/array.sp
 
-.PHONY: all build netlists layout rules picture checkerboard pulse-sweep test clean random40 fs-stop code00-checkerboard crossings
+.PHONY: all build netlists layout rules picture checkerboard pulse-sweep test clean random40 fs-stop code00-checkerboard crossings full-array
 
 # The main job: build, then the checkerboard at the typical corner.
 all: checkerboard
@@ -73,6 +73,10 @@ LONG := signoff/long/wakram.toml
 random40: build
 	$(SIGNOFF) sim $(LONG) random40 --corner tt,ss,ff,sf,fs -j 5 --out build/long/random40
 
+# The checkerboard and its inverse on all 64 words; about 2.5 CPU hours a corner.
+full-array: build
+	$(SIGNOFF) sim $(LONG) full_array --corner tt,ss -j 2 --out build/long/full_array
+
 fs-stop: build
 	$(SIGNOFF) sim $(LONG) fs_stop --corner fs --out build/long/fs_stop
 
@@ -88,3 +92,43 @@ crossings: build
 
 clean:
 	rm -rf build
+
+# DATASHEET
+# The plots are drawn from the committed table doc/datasheet_points.tsv. PLOT_PYTHON needs
+# matplotlib. datasheet-runs remakes every run behind the table (about 70 CPU minutes on
+# 2 cores) and datasheet-points collects them.
+PLOT_PYTHON ?= $(PYTHON)
+
+.PHONY: datasheet datasheet-runs datasheet-points
+
+datasheet:
+	$(PLOT_PYTHON) scripts/plots.py draw
+
+datasheet-runs: build
+	$(PYTHON) scripts/plots.py run
+
+datasheet-points:
+	$(PYTHON) scripts/plots.py collect
+
+# SEQUENCER BENCHES AND FLOW
+# The Icarus benches take seconds; the flow about two CPU minutes, under build/flow.
+.PHONY: logic reset flow
+
+logic: build/sequencer.v
+	$(PYTHON) scripts/logic_bench.py logic
+
+reset: build/sequencer.v
+	$(PYTHON) scripts/logic_bench.py reset
+
+flow: build/sequencer.v
+	$(PYTHON) scripts/flow.py
+
+# ERROR MODEL
+# The transistor points of the model's plot, wm at ss and -40 C from 0.75 to 1.08 V with 16
+# samples each (about 16 CPU minutes), then the plot (needs matplotlib). Both are committed.
+.PHONY: model-points plot-model
+model-points: build
+	$(PYTHON) scripts/model_points.py -j 2
+
+plot-model:
+	$(PYTHON) scripts/plot_model.py

@@ -84,8 +84,10 @@ First review
      - serious
      - Start flop set by the rising edge and cleared by the end of the access (``t3``); a
        watchdog flop on the falling edge; ``done`` clocks a flop of its own.
-     - Structure built in ``rtl/sequencer.sv``. The flow's recovery and removal report
-       and the Icarus sweep of the ``done`` delay come with the logic bench (pending).
+     - Structure built in ``rtl/sequencer.sv``. ``flow`` times recovery and removal at the
+       start flop against ``clk`` with no exception (slack 2.10 and 0.89 ns at slow, 4.67
+       and 0.36 ns at fast). ``logic`` draws the ``done`` delay from 0.2 to 2.4 ns and finds
+       no failure.
    * - 9
      - The first plan's CI needed about 400 CPU minutes.
      - fatal
@@ -292,3 +294,59 @@ closed over mismatch, each with the run that now covers it.
        delay cells from ``t2`` to ``t3``, which make precharge 0.20 ns later at ss.
      - ``flip`` on the extracted core: +340 mV (ss) and +386 mV (sf) at the precharge edge;
        ``disturb`` at code 11, 85 C: +527 mV (ff) and +464 mV (fs).
+
+Cases of the logic bench, the model and the full array
+------------------------------------------------------
+
+Cases found while the sequencer got its Icarus bench and flow, the error model its bench,
+and the macro its full-array run, each with the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Covering run and result
+   * - 1
+     - A clock edge while an access still ran (as at 150 MHz on ss) started nothing, but the
+       input registers took its address, data and write enable, so the running access spent
+       its last phases on the next access's inputs.
+     - The registers load only while ``accept = !busy & !t4`` is high; ``ready`` follows
+       ``accept``.
+     - ``logic`` drives edges during the access, after its watchdog edge and during the
+       drain: 0 failures at the RTL and on the netlist at three Liberty corners.
+   * - 2
+     - ``ready`` rose when the start flop cleared, while that flop stays in reset until the
+       delay chain has drained, so an edge soon after ``ready`` was lost.
+     - ``ready`` waits for the drain (same change). At ss a write's ``ready`` now rises
+       8.87 ns after the edge.
+     - ``logic`` (back-to-back edges 0.6 ns after ``ready``); ``access`` at tt and ss.
+   * - 3
+     - With the first fix the start flop left reset as ``t4`` fell, about 0.24 ns (fast)
+       before ``accept`` reached the register selects, so an edge in that gap started an
+       access on the last access's inputs and ``ready`` pulsed.
+     - ``accept`` has its own buffer, and the start flop's reset releases a delay cell
+       after it.
+     - ``logic``: 360 failures at the RTL before, 0 after. ``flip`` at ss still writes
+       (+348 mV at the precharge edge).
+   * - 4
+     - From the kit flop models' unknown power-up state no input clears the start loop, so
+       every output stays unknown in a four-state simulation.
+     - None. The smallest fix is a power-on reset input, which the specification's pin
+       list does not have.
+     - ``reset``: 26 of 26 outputs unknown; listed in the pending list.
+   * - 5
+     - The planted pull-up fault crashed the model bench instead of failing its row: the
+       nbl post refused a kick that reached no depth.
+     - The model's command reads the nbl deck's raw depths, and a droop share of 0 is an
+       input of the model.
+     - The fault is caught by ``model_write_ss`` (write failure per cell from about 1e-53
+       to nearly 1 at ss).
+   * - 6
+     - The full-array sequence at ss stopped at 663 ns, in its second read, with
+       "timestep too small" at the supply node; a short copy of cycles 60 to 67 ran through
+       on both the old and the new sequencer.
+     - None yet; the cause is not found (design notes, full array).
+     - ``make full-array``; results in the design notes.

@@ -33,24 +33,34 @@ module sequencer #(
   localparam int TAP3 = N1 + N2 + N3;
   localparam int TAP4 = N1 + N2 + N3 + N4;
 
+  logic busy, go, done_l, wd, done_any;
+  logic t1, t2, t3, t4;
+  logic accept, accept_i, accept_late;
+
   // INPUT REGISTERS
+  // An edge while an access runs, or while its delay chain drains, starts nothing, so the
+  // registers hold with it. Left open, they gave the running access's last phases the next
+  // access's address, data and write enable.
   logic [5:0] addr_q;
   logic [3:0] din_q;
   logic       we_q;
   logic [1:0] nbl_q;
 
   always_ff @(posedge clk) begin
-    addr_q <= addr;
-    din_q  <= din;
-    we_q   <= we;
-    nbl_q  <= nbl;
+    if (accept) begin
+      addr_q <= addr;
+      din_q  <= din;
+      we_q   <= we;
+      nbl_q  <= nbl;
+    end
   end
 
   // START, DONE AND WATCHDOG FLOPS
-  logic busy, go, done_l, wd, done_any;
-  logic t1, t2, t3, t4;
 
-  (* keep *) sg13g2_dfrbpq_1 busy_flop (.Q(busy), .CLK(clk), .D(1'b1), .RESET_B(!t4));
+  // The start flop leaves reset only a delay cell after accept has reached the input
+  // registers and the ready pin. Released by t4 alone, it let an edge in the gap start an
+  // access on the last access's inputs while ready was still low, and ready then pulsed.
+  (* keep *) sg13g2_dfrbpq_1 busy_flop (.Q(busy), .CLK(clk), .D(1'b1), .RESET_B(!t4 & (accept_late | busy)));
   (* keep *) sg13g2_dfrbpq_1 done_flop (.Q(done_l), .CLK(done), .D(1'b1), .RESET_B(busy));
   (* keep *) sg13g2_dfrbpq_1 watchdog_flop (.Q(wd), .CLK(!clk), .D(1'b1), .RESET_B(busy));
 
@@ -87,7 +97,9 @@ module sequencer #(
   logic ready_i, pch_i, wen_i, wmux_i, rd_i, wl_en_i, sae_i, clamp_i;
   logic [3:0] wsel_i, rsel_b_i;
 
-  assign ready_i = !busy;
+  // The start flop stays in reset until t4 has drained, so ready waits for it too.
+  assign accept_i = !busy & !t4;
+  assign ready_i  = accept;
   assign pch_i   = busy;
   assign row     = addr_q[5:2];
   assign dq      = din_q;
@@ -108,6 +120,10 @@ module sequencer #(
   end
 
   assign kick_en = {nbl_q == 2'b11, nbl_q[1], nbl_on};
+
+  // ACCEPT
+  (* keep *) sg13g2_buf_4 accept_driver (.X(accept), .A(accept_i));  // 13 register selects
+  (* keep *) sg13g2_dlygate4sd1_1 accept_delay (.X(accept_late), .A(accept));
 
   // OUTPUT DRIVERS
   // sized for the array loads: pch 16 precharge cells, wl_en 16 row gates, sae 4 latches

@@ -87,6 +87,22 @@ def sequencer_state(prefix):
     return "\n".join(lines) + "\n"
 
 
+# Flops of the setup and hold bench that hold 1 in its pattern A, every other input register.
+PATTERN_A_ONES = ["xaddr_q_1", "xaddr_q_3", "xaddr_q_5", "xdin_q_1", "xdin_q_3", "xnbl_q_0"]
+
+
+def register_state(prefix, ones):
+    """As sequencer_state, with the named flops' slaves at 1 (net5 high, net2 and net1 low)."""
+    lines = []
+    for flop in SEQUENCER_FLOPS:
+        node = f"{prefix}{flop}"
+        if flop in ones:
+            lines.append(f".ic v({node}.net5)={{vdd}} v({node}.net2)=0 v({node}.net1)=0")
+        else:
+            lines.append(f".ic v({node}.net5)=0 v({node}.net2)={{vdd}} v({node}.net1)={{vdd}}")
+    return "\n".join(lines) + "\n"
+
+
 def top():
     ports = ["clk"] + [f"addr{b}" for b in range(6)] + [f"din{i}" for i in range(SLICES)]
     ports += ["we", "nbl0", "nbl1"] + [f"dout{i}" for i in range(SLICES)]
@@ -199,6 +215,7 @@ if __name__ == "__main__":
         HEADER + initial_state("xarr0.", solid)
         + initial_state("xarr1.", {cell: 1 for cell in solid}))
     (OUT / "sequencer_ic.sp").write_text(HEADER + sequencer_state("xmem.xseq."))
+    (OUT / "setup_hold_ic.sp").write_text(HEADER + register_state("xseq.", PATTERN_A_ONES))
     (OUT / "disturb_ic.sp").write_text(
         HEADER + initial_state("xmem.xarray.", disturb_start()) + latches("xmem.", 1))
     (OUT / "checkerboard_ic.sp").write_text(

@@ -158,3 +158,28 @@ def test_disturb_groups_match_word_63():
 def test_half_selected_cells_hold_each_value_in_half():
     half, _, _ = patterns.disturb_groups()
     assert sorted(half.values()) == [0] * 6 + [1] * 6
+
+
+def test_full_array_writes_and_reads_every_word_in_each_pass():
+    cycles = patterns.full_array_cycles()
+    assert len(cycles) == 256
+    for start in range(0, 256, 64):
+        block = cycles[start:start + 64]
+        assert len({(row, select) for _, _, row, select, _ in block}) == 64
+        assert len({write for _, write, *_ in block}) == 1
+    assert [write for _, write, *_ in cycles[::64]] == [True, False, True, False]
+
+
+def test_full_array_changes_select_at_every_access():
+    selects = [select for _, _, _, select, _ in patterns.full_array_cycles()]
+    assert all(a != b for a, b in zip(selects, selects[1:]))
+
+
+def test_full_array_reads_expect_the_checkerboard_then_its_inverse():
+    cycles = patterns.full_array_cycles()
+    reads = patterns.sequence_reads(patterns.checkerboard_start(), cycles)
+    for cycle, _, row, select, _ in cycles[64:128]:
+        assert reads[cycle] == patterns.checkerboard_word(row, select, False)
+    for cycle, _, row, select, _ in cycles[192:]:
+        assert reads[cycle] == patterns.checkerboard_word(row, select, True)
+    assert reads[64] != reads[192]

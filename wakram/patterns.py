@@ -56,6 +56,23 @@ def checkerboard_cycles():
     return cycles
 
 
+def full_array_cycles():
+    """(cycle, write, row, select, word): the checkerboard and its inverse on all 64 words,
+    64 writes then 64 reads each time.
+
+    In the k-th access of a pass, the word sits at row k mod 16 and select (k + k div 16)
+    mod 4, so the select changes at every access and every word is reached once.
+    """
+    cycles = []
+    for inverse in (False, True):
+        for write in (True, False):
+            for k in range(ROWS * SELECTS):
+                row, select = k % ROWS, (k + k // ROWS) % SELECTS
+                word = checkerboard_word(row, select, inverse) if write else None
+                cycles.append((len(cycles), write, row, select, word))
+    return cycles
+
+
 def checkerboard_end():
     """Cell contents once the sequence has run: the last data written, else the start data."""
     data = checkerboard_start()

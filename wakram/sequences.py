@@ -7,7 +7,7 @@ from wakram import patterns
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "tests" / "fixtures" / "fs-timestep-stop.json"
 
-NAMES = ("random16", "random40", "read_after_read", "write_after_write", "fs_stop")
+NAMES = ("random16", "random40", "read_after_read", "write_after_write", "fs_stop", "full_array")
 
 
 def fixture_sequence(path=FIXTURE):
@@ -32,6 +32,8 @@ def load(name):
         return patterns.read_after_read(), patterns.read_after_read_start(), 1
     if name == "write_after_write":
         return patterns.write_after_write(), patterns.checkerboard_start(), 1
+    if name == "full_array":
+        return patterns.full_array_cycles(), patterns.checkerboard_start(), 1
     if name == "fs_stop":
         accesses, start, _ = fixture_sequence()
         return accesses, start, 1

@@ -1,0 +1,58 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("plots", ROOT / "scripts" / "plots.py")
+plots = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(plots)
+
+
+def nbl_points(corner, depths):
+    return [("nbl", f"{corner}_nbl_code_{code}.0_temp_-40.0", "depth_mv", depth)
+            for code, depth in depths.items()]
+
+
+def table(points):
+    lines = ["# test table", "\t".join(plots.COLUMNS)]
+    lines += ["\t".join((bench, run, figure, f"{value:g}")) for bench, run, figure, value in points]
+    return "\n".join(lines) + "\n"
+
+
+def test_depth_by_code_reads_each_code_of_its_corner():
+    points = nbl_points("ss", {3: 169.2, 0: 1.4, 2: 138.0, 1: 76.1}) + nbl_points("fs", {2: 170.0})
+    assert plots.depth_by_code(points, "ss") == {0: 1.4, 1: 76.1, 2: 138.0, 3: 169.2}
+
+
+def test_depth_by_code_missing_code_fails():
+    with pytest.raises(ValueError, match="codes"):
+        plots.depth_by_code(nbl_points("ss", {0: 1.4, 1: 76.1, 3: 169.2}), "ss")
+
+
+def test_spread_known_answer():
+    mean, sigma, ratio = plots.spread([1.0, 2.0, 3.0])
+    assert (mean, sigma, ratio) == (2.0, 1.0, 2.0)
+
+
+def test_points_garbled_row_fails(tmp_path):
+    path = tmp_path / "points.tsv"
+    path.write_text(table([("nbl", "ss", "depth_mv", 1.0)]) + "nbl\tss\tdepth_mv\n")
+    with pytest.raises(ValueError, match="fields"):
+        plots.read_points(path)
+    path.write_text("bench run figure value\n")
+    with pytest.raises(ValueError, match="first line"):
+        plots.read_points(path)
+
+
+def test_draw_writes_small_pictures(tmp_path):
+    points = []
+    for corner in ("ss", "ff", "fs"):
+        points += nbl_points(corner, {0: 1.0, 1: 80.0, 2: 150.0, 3: 190.0})
+    points += [("wm", f"ss_temp_-40_sample_{n}", "wm_mv", 350.0 + n) for n in range(1, 41)]
+    points += [("dynamic", f"{plots.DYNAMIC_RUN}{n}", "margin_ns", 1.9 + 0.001 * n) for n in range(1, 41)]
+    path = tmp_path / "points.tsv"
+    path.write_text(table(points))
+    written = plots.draw(plots.read_points(path), tmp_path)
+    assert {p.name for p in written} == {"nbl_depth.png", "write_margin.png"}
+    assert all(0 < p.stat().st_size < 100_000 for p in written)

@@ -48,10 +48,14 @@ Bit i of the word at row r and column select s sits in column 4i+s. Slice i hold
 | `we` | in | 1 writes, 0 reads |
 | `nbl[1:0]` | in | NBL depth: 00 off, 01 shallow (2 units), 10 default (4 units), 11 deepest (5 units) |
 | `dout[3:0]` | out | Read data, held until the next read completes |
-| `ready` | out | Low from the rising edge until the access has completed |
+| `ready` | out | Low from the rising edge until the access has completed and its delay chain has drained. An edge while it is low is ignored |
 | `vdd` | supply | Periphery, sequencer and input registers |
 | `vdda` | supply | Bitcells and bitline precharge |
 | `vss` | supply | Ground |
+
+The datasheet, `doc/datasheet.md`, gives the access timing at tt and ss, the operating
+range, the start procedure and every figure with its source. An edge starts an access once
+`ready` has been high for 0.6 ns.
 
 The minimum clock high time comes from the watchdog. A falling clock edge ends an access
 whose `done` has not yet come, so the clock must stay high until `done` (about 3 ns after
@@ -60,28 +64,34 @@ the edge at ss, 1.08 V, -40 C).
 ## Results
 
 The figures below come from one whole sign-off run, `make test` through `.ci/run` in a clean
-clone of commit c9ace1a on 2026-12-24 with an empty HOME (`signoff run
+clone of commit bd5d272 on 2026-12-24 with an empty HOME (`signoff run
 signoff/wakram.toml`, which writes the same table to `build/signoff/wakram/spec/table.md`).
 It ended SIGNOFF OPEN, with every failure on the pending list. The source column says what
 the bench simulates: "extracted core" means the NBL generators, write drivers and column
 muxes are extracted from the drawing (capacitance only) and every other block is the
-schematic with estimated wire loads, and "schematic" means no drawn block takes part. Rows
-without "mismatch" are on nominal devices.
+schematic with estimated wire loads, "schematic" means no drawn block takes part, "model"
+is the Python error model on block runs at the corner, and "logic" and "flow" are the
+sequencer in Icarus and through OpenROAD. Rows without "mismatch" are on nominal devices.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Checkerboard and inverse, 100 MHz, every corner | 32 words min | 32 | all five | extracted core |
 | Checkerboard and inverse, 150 MHz (stretch) | 32 words min | no figure, 16 cells wrong (not met) | ss, sf | extracted core |
-| Write energy per word | 1.5 pJ max | 2.89 (not met) | tt | extracted core |
+| Write energy per word | 1.5 pJ max | 3.20 (not met) | tt | extracted core |
 | NBL depth at code 10 | 120 mV min | 127.4 | sf, -40 C | extracted core |
 | NBL depth, every code | 300 mV max | 207.8 | fs, code 11, -40 C | extracted core |
-| Wordline rise to flip of the farthest cell | 1.5 ns max | 0.125 | ss | extracted core |
+| Wordline rise to flip of the farthest cell | 1.5 ns max | 0.126 | ss | extracted core |
 | Write margin mu/sigma, mismatch, 40 samples | 6 min | 12.0 (mean 333 mV) | sf, -40 C | extracted core |
 | Write margin mu/sigma at 0.95 V, mismatch (stretch) | 6 min | 11.5 | ss, -40 C | extracted core |
 | Half-selected cells kept, code 11 | 12 min | 12 | ff, fs, 85 C | extracted core |
 | Boosted-column cells kept, code 11 | 60 min | 60 | ff, fs, 85 C | extracted core |
 | Array standby leakage | 1 uA max | 0.49 | ff | schematic |
-| Zero-side bitline at the precharge edge | 0 mV min | +340 | ss | extracted core |
+| Model write-margin mean against the transistors | 15 mV max | 13.4 | tt | model |
+| Sequencer bench failures | 0 max | 0 | three Liberty corners | logic |
+| Unknown outputs after the start procedure | 0 max | 26 (not met) | | logic |
+| Routing violations of the sequencer | 0 max | 0 | | flow |
+| Setup and hold slack, 5% derate | 0 ns min | 1.823 and 0.388 (slow), 3.139 and 0.162 (fast) | | flow |
+| Zero-side bitline at the precharge edge | 0 mV min | +348 | ss | extracted core |
 | Sense offset sigma, rising and falling sweep, mismatch, 40 samples | 15 mV max | 11.8 | ff | schematic |
 | Read margin mu/sigma, mismatch, 8 samples | 6 min | 24.9 (mean 373 mV) | ss | extracted core |
 | Half-selected storage difference mu/sigma, mismatch, 40 samples | 6 min | 234 (mean 1157 mV) | ff, 85 C | extracted core |
@@ -90,20 +100,27 @@ without "mismatch" are on nominal devices.
 | Wrong reads, random sequence of 16 accesses | 0 max | 0 | fs | extracted core |
 | Wrong reads, read after read and write after write | 0 max | 0 | ss; tt, ss, fs | extracted core |
 | Lowest bitline and read line at the next edge | 0.95 of `vdda` min | 1.00 | tt, ss, fs | extracted core |
+| Model write failure per cell, -log10 | 9 min | 53.0 | ss | model |
+| Model read failure per cell, -log10 | 9 min | 192.7 | ss | model |
 
 The project's own rows (from the zero-side bitline down) are not in the locked limits. The
-write energy is 2.33 pJ at ss and sf, and 3.66 pJ at ff, 1.32 V. At 150 MHz a write at ss
-and sf outlasts the 6.67 ns period. Both rows, and every part not built yet, are in
-`signoff/pending`. The longer runs kept out of CI (a 40-access random sequence at every
-corner, the checkerboard at code 00, and the crossings of the passives' corners) are in the
-design notes with their commits.
+write energy is 2.57 pJ at ss, 2.58 pJ at sf, 4.09 pJ at ff and 3.91 pJ at fs. It rose by
+about 0.3 pJ at tt with the input registers' hold (design notes, checkerboard at ss on the
+final sequencer). At 150 MHz a write at ss and sf outlasts the 6.67 ns period. These rows,
+the power-up test, and every part not built yet are in `signoff/pending`. The longer runs
+kept out of CI (the full array, a 40-access random sequence at every corner, the
+checkerboard at code 00, and the crossings of the passives' corners) are in the design
+notes with their commits.
 
 The whole-macro benches run ngspice at reltol 3e-4 with the KLU solver and a largest step of
-0.5 ns. The whole `.ci/run` took 54 min 21 s on this machine's 8 cores (396 CPU minutes),
-against the 30 minutes aimed at. The seven checkerboards dominate it: 1151 to 2159 CPU
-seconds each (tt 2085 s, ss 2077 s, fs 2159 s), 214 of the 247 CPU minutes of analysis time
-that ngspice reports for the rows' runs. Of the wall time the rows took 50 min 28 s, the
-planted faults 141 s, the Python tests 62 s and the drawn core's checks under a minute.
+0.5 ns. The whole `.ci/run` of commit bd5d272 took 101 min 31 s on this machine's 8 cores
+(542 CPU minutes), against the 30 minutes aimed at. Beside it ran the full-array runs of the make
+target (one core each, at tt for its first hour and at ss throughout) and, for its first ten
+minutes, a checkerboard at ss, so the machine was oversubscribed and every run took longer
+than alone: the seven checkerboards took 2114 to 4091 CPU seconds each (3698 to 4091 at 100 MHz),
+against 1151 to 2159 in the run of commit c9ace1a (54 min 21 s with nothing beside it). They dominate it, with 397
+of the 448 CPU minutes of analysis time that ngspice reports for the decks' runs. The planted
+faults took 454 s and the Python tests 98 s.
 
 ### Drawn core
 
@@ -127,13 +144,22 @@ is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in
 - `make random40`, `make fs-stop`, `make code00-checkerboard` and `make crossings` are
   the longer whole-macro and crossing runs kept out of CI (up to about two CPU hours each,
   on up to 5 cores); their results are in the design notes.
+- `make full-array` writes and reads the checkerboard and its inverse on all 64 words at tt
+  and ss (about 2.5 CPU hours a corner); its results are in the design notes.
+- `make logic`, `make reset` and `make flow` run the sequencer's Icarus bench, its power-up
+  test and its place and route through the PDK's stock OpenROAD flow (seconds, and about
+  two CPU minutes for the flow).
+- `make datasheet-runs`, `make datasheet-points` and `make datasheet` remake the runs behind
+  `doc/datasheet.md`, the table of their figures and its plots; `make model-points` and
+  `make plot-model` do the same for the error model's plot. The plots need matplotlib.
 - `make layout` draws the core into `build/layout/` and measures its LU.b and wide-line
   spacing. `make build` includes it.
 - `make test` runs the Python tests and `signoff run` on every configuration in `signoff/`,
   then prints `signoff/pending`. CI calls it through `.ci/run`.
 
-Tools used from this machine's image: ngspice 45, Yosys with `read_slang`, the IHP SG13G2
-kit under `$PDK_ROOT`, Python 3 with pytest and the `klayout` package, and `signoff`.
+Tools used from this machine's image: ngspice 45, Yosys with `read_slang`, Icarus Verilog,
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under
+`$PDK_ROOT`, Python 3 with pytest, matplotlib and the `klayout` package, and `signoff`.
 
 ## Layout of the repository
 
@@ -143,9 +169,10 @@ kit under `$PDK_ROOT`, Python 3 with pytest and the `klayout` package, and `sign
 | `layout/` | The drawn core (`core.py`), the project's own LU.b and wide-line spacing measure (`rules.py`) and the picture of the core |
 | `netlists/` | Array, slice and top level, and the benches' start states, typed out by `scripts/gen_netlists.py` (generated, committed) |
 | `rtl/` | The sequencer in SystemVerilog |
-| `flow/`, `scripts/` | Synthesis to the kit's cells and its SPICE netlist |
-| `benches/` | The ngspice decks |
+| `flow/`, `scripts/` | Synthesis to the kit's cells and its SPICE netlist, the sequencer's OpenROAD flow, the runners of the Icarus benches and the plot scripts |
+| `benches/` | The ngspice decks, and the sequencer's Icarus benches in `benches/logic/` |
+| `model/` | The error model and its command bench |
 | `wakram/` | Bench figures, start patterns and the write-margin extraction |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, `cases/` (inputs the project writes) and `faults/` (planted bugs) |
-| `doc/` | Design notes and the design review table |
+| `doc/` | Datasheet, design notes, the design review table and the plots |

@@ -909,3 +909,499 @@ read all 32 words at every corner with the 0.5 ns step, `released_bitline` read 
 (ss) and +386 mV (sf), the planted fault `mux_closes_with_driver` was caught, and the read
 margin gave mu/sigma 24.9 at ss and 27.5 at ff. The seven checkerboards took 214 of the
 247 CPU minutes of analysis that ngspice reports for the rows' runs.
+
+## Clock edge while an access runs
+
+The input registers took the address, data and write enable at every rising edge, while
+the start flop only sets when no access runs. An edge that came while an access was still
+running (as at 150 MHz on ss) started nothing, but the running access spent its last
+phases on the next access's address, data and write enable: the write mux and driver
+follow the registered select and data until the write phase closes. A second hole sat
+after the access. `ready` rose with the start flop's clear, while that flop stays in reset
+until the delay chain has drained through t4, so an edge soon after `ready` was dropped.
+
+Fix: the registers load only while `accept = !busy & !t4` is high (a mux2 in front of each
+of the 13 flops), and `ready` is `accept`. An edge with `ready` low now leaves the running
+access and every register as they were, and the access asked for at that edge is not
+performed. `ready` rises later by the chain's drain. The write path is unchanged: `signoff
+sim signoff/wakram.toml flip --corner ss` on commit 1c22247 gave wl_to_flip 0.125 ns and
+the bitline at precharge +347.7 mV (+340 before), and every edge after the wordline within
+11 ps of the run that set the dynamic rows' timing (kick 1.606 ns, close 2.081, driver
+2.076, mux 2.524, clamp 2.447, precharge 3.200).
+## Datasheet measurements
+
+The datasheet's own figures come from four benches with no rows of their own, beside runs
+of the existing `nbl`, `wm`, `dynamic` and `leakage` benches. Every run below was made on
+commit 1c22247 with its sequencer (an edge is ignored while an access runs or its delay
+chain drains) and the extracted core wherever it takes part, one core at a time (`-j 1`).
+Each command is `signoff sim signoff/wakram.toml` followed by the arguments given, with
+`--out build/datasheet/NAME` for the run named; `make datasheet-runs` repeats them all. The
+four benches have since moved to `signoff/long/wakram.toml`, which includes that file, so
+that CI does not run them.
+
+### Benches
+
+- `access` runs the whole macro for four cycles at the corner's clock: a write of 0000,
+  a read, a write of 1111 and a read, all to word 63. It prints clock to `ready` low and
+  high, to `done` and to `dout` (each bit, the read moving it), how long `dout` settles
+  before `ready` rises, and how far `dout` moves during a write. About 3 CPU minutes at tt.
+- `setup_hold` runs the sequencer alone from `build/sequencer.sp`. Its registers start in a
+  pattern by `.ic`, the one clock edge must register the inverse, and half of the inputs
+  rise while the other half fall. Two bisections of ten runs each (both bounds, then eight
+  midpoints) find the least setup (to 6 ps) and hold (to 8 ps). About 4 CPU minutes a corner.
+- `standby` is the whole macro with the clock low, from a transient of 40 ns, with every
+  bitcell, output latch and sequencer flop started by `.ic`. It prints the mean current
+  of each supply pin from 20 to 40 ns, and voids the run when it differs from that of 10
+  to 20 ns by more than 10%.
+- `sense_noise` finds the DC level of `sae` that holds the preamplifier's di nodes at
+  vdd/2, then runs `.noise` from the read-line input to the di pair. It does not use KLU,
+  which breaks `.noise`.
+
+### Failures met on the way
+
+- The first `setup_hold` registered pattern A on a first clock edge and the inverse on a
+  second edge 14 ns later, after the watchdog had ended the first access. Each run took
+  40 s at tt, so the 20 runs would have passed 10 CPU minutes. The registers now start in
+  pattern A from `.ic` (net5 high, net2 and net1 low for a 1), and each run takes 12 s.
+- The hold search found the data pin's falling edge only after the clock edge, so a
+  negative hold printed a pin time of -1e9 ns. It now looks for the fall after the rise,
+  and the post script voids a run whose pin times stray from the sources' by over 50 ps.
+- At ss, -40 C, the operating point of `setup_hold` failed with the default solver
+  (dynamic and true gmin stepping and source stepping all failed) once registers held 1.
+  With KLU it converged, as it does for the whole macro, so the deck sets KLU.
+- In `sense_noise`, a vector made in the operating point's plot could not be read after the
+  DC sweep ("let: too many args"), so the bias search failed. The levels are now carried in
+  shell variables, as `read.sp` does.
+
+### Results
+
+Access timing, `access --corner tt` and `access --corner ss` (runs `access_tt` and
+`access_ss`), in ns from the clock pin's 50% point:
+
+| Figure | tt | ss |
+|---|---|---|
+| Clock to `ready` low | 0.62 | 1.00 |
+| Clock to `done`, write and read | 1.77, 1.09 | 2.92, 1.77 |
+| Clock to `dout`, read (latest bit) | 2.10 | 3.25 |
+| Clock to `ready` high, write and read | 6.08, 5.40 | 9.43, 8.30 |
+
+At ss a write leaves `ready` high 0.57 ns before the
+next edge at 100 MHz. `ready` now waits for the delay chain to drain as well as for the
+start flop, so an access at ss takes nearly the whole 10 ns period. The checkerboard at
+ss has not been rerun on this sequencer here, so we do not know whether its edges still
+fall after `ready`.
+
+Setup and hold, `setup_hold --corner tt,ss`: setup 0.193 ns at tt and 0.333 ns at ss,
+hold -0.141 ns at tt and -0.226 ns at ss, each the least passing step of its bisection
+(brackets of 5.9 and 7.8 ps). The negative hold comes from the mux in front of each
+register, which delays the data against the clock.
+
+Standby, `standby --corner tt,ff`: `vdd` 0.030 uA and `vdda` 0.0066 uA at tt, `vdd`
+1.48 uA and `vdda` 0.49 uA at ff, with the means of 10 to 20 ns and of 20 to 40 ns equal to
+four digits. `leakage --corner tt,ff` gave 0.0065 and 0.49 uA for the array.
+
+Sense noise, `sense_noise --corner tt,ss,ff`: 0.88, 1.51 and 0.80 mV rms from 1 MHz to
+1 GHz, at `sae` levels of 0.576, 0.475 and 0.686 V where the preamplifier's gain (5.3, 4.4
+and 3.5) is highest. The first bias, `sae` at the level that holds di at vdd/2, left the
+tail so weak that the di nodes sat below the tail node and the gain was 0.07, so the
+post script voided those runs.
+
+NBL depth, `nbl --corner ss --at nbl_code=0,1,2,3 --at temp=-40` and `nbl --corner ff,fs`
+with the same sweep: 1.4, 76.1, 138.0 and 169.2 mV at ss, 0.1, 89.4, 158.3 and 193.3 mV at
+ff, and 0.2, 95.1, 169.7 and 207.8 mV at fs, for codes 00 to 11.
+
+Write margins: `wm --corner ss --samples 40` gave mu/sigma 13.6 (mean 375 mV) at -40 C,
+15.4 (414 mV) at 85 C, and 11.5 (313 mV) at 0.95 V and -40 C. `dynamic --corner ss
+--samples 40` with the timing of the row `dynamic_margin_ss` gave mu/sigma 198 (mean
+1.921 ns). The same run also ran the rows at 85 C that name other corners, which the
+datasheet does not use.
+
+ngspice's elapsed time for one corner was 188 s (tt) and 259 s (ss) for `access`, 61 s
+and 73 s (tt, ff) for `standby`, 184 s and 251 s (tt, ss) for the 20 runs of `setup_hold`,
+and about 1 s for `sense_noise`, so every new bench stays under 10 CPU minutes a corner.
+
+Not run: access timing at ff, sf and fs, and under mismatch; setup and hold at ff, sf and
+fs; the noise at sf and fs; a start from an unknown state; the least clock low time; the
+whole checkerboard on this sequencer.
+
+## Sequencer logic bench and flow
+
+The sequencer now has a self-checking Icarus bench, a power-up test and a place and route
+through the stock OpenROAD flow (`make logic`, `make reset`, `make flow`, and the command
+benches `logic`, `reset` and `flow` in the sign-off configuration).
+
+### Logic bench
+
+The bench drives the sequencer against a behavioural replica column: `done` rises 0.2 to
+2.4 ns after the wordline enable and falls 0.05 to 0.4 ns after precharge is back on, and
+`wdone` follows `wen` the same way (0.1 to 1.0 ns up, 0.05 to 0.4 ns down). Each run makes
+400 accesses from a fixed seed, with random address, data and write enable, every NBL code
+in turn, a `done` that never comes in every thirteenth access, a back-to-back edge 0.6 ns
+after `ready` in every fourth, and clock high times of 3.5 to 6 ns. Extra rising edges are
+placed while the access still runs after its watchdog edge, just after `busy` has fallen,
+and in the last 0.1 ns of the drain.
+
+It checks, at every event:
+
+- precharge off before the write or read phase opens, and no phase open while precharge is
+  on;
+- `wdone` of this access before the wordline in a write, and one wordline pulse an access;
+- the clamp off only in a write with the assist on, after `done` or the watchdog edge, with
+  the wordline and the write phase open and the registered kick code;
+- the wordline closed before the driver releases, before the clamp returns and before
+  precharge, and the write mux closed only after the driver has released;
+- `sae` only in a read, after `done` or the watchdog edge;
+- `done` only while the start flop is set, so never into the done flop's reset;
+- one write or read select, the registered column, and the registered row, data and kick
+  code unchanged while any phase is open and until the access ends;
+- every accepted edge starts exactly one access, an edge while `ready` is low starts none,
+  and `ready` rises only once every phase is closed and the delay chain has drained.
+
+It counts its checks (13,600 to 15,800 a run). A run that checked fewer than 5,000 times
+prints no figure, and too few watchdog ends, late edges or writes at one code count as
+failures.
+The RTL runs with the kit cells that it instantiates at their cell type's mean typical
+delay. The synthesised netlist runs with every cell's delay from OpenSTA (`flow/sdf.tcl`)
+at the slow (1.08 V, 125 C), typical and fast (1.32 V, -40 C) Liberty corners, at the late
+end of the 5% derate at slow and typical and the early end at fast. The kit's Verilog models
+need two workarounds in Icarus: edge-sensitive `ifnone` paths are rejected, so
+`scripts/icarus_models.py` writes a copy with one plain path for each pin pair, and escaped
+instance names are split at their dots, so the netlist and its SDF get plain names.
+
+### Edge at the end of the drain
+
+The bench found a fault in the sequencer of commit 1c22247. The start flop left reset as
+soon as `t4` fell (through one inverter), while `accept` still had to reach the thirteen
+input register selects through a heavily loaded NOR2, and `ready` through its buffer. At
+the fast corner the gap was about 0.24 ns. An edge in it set the start flop with the input
+registers still holding, so a second access ran on the last access's address, data and
+write enable while `ready` was low, and `ready` then pulsed high for about 0.16 ns before
+falling again. A user who took that pulse as ready would have had the next edge ignored.
+
+Fix: `accept` now has its own kept `buf_4` to the registers and the `ready` buffer, and the
+start flop's reset is `!t4 & (accept_late | busy)`, with `accept_late` a `dlygate4sd1` after
+`accept`. The reset still asserts when `t4` rises, so the access timing barely moves (below).
+It releases only a delay cell after the registers have switched to the inputs and `ready`
+has risen. An edge before that starts nothing, and an edge after it is a normal access.
+
+| Run | Commit 1c22247 | This fix |
+|---|---|---|
+| RTL, typical cell delays | 360 failures | 0 |
+| Netlist, slow | 25 | 0 |
+| Netlist, typical | 252 | 0 |
+| Netlist, fast | 161 | 0 |
+
+Both columns come from `python3 scripts/logic_bench.py logic` after `make build/sequencer.v`.
+The whole-macro check, `signoff sim signoff/wakram.toml flip --corner ss`, wrote both cells
+before and after the fix:
+
+| Figure | Commit 1c22247 | This fix |
+|---|---|---|
+| Wordline rise to flip (ns) | 0.1248 | 0.1256 |
+| Zero-side bitline at the precharge edge (mV) | +347.7 | +348.4 |
+| Kick after wordline rise (ns) | 1.606 | 1.611 |
+| Precharge after wordline rise (ns) | 3.200 | 3.240 |
+
+Precharge comes 40 ps later because the start flop's reset now passes a compound gate
+rather than an inverter. No other whole-macro bench was rerun with the new sequencer, and
+its two extra cells add to the write energy.
+
+For the datasheet: a rising clock edge while `ready` is low is ignored. It neither starts
+an access nor changes the access that is running or its registered inputs, and it is not
+kept for later. An edge starts an access only once `ready` has been high for 0.6 ns (the
+bench's back-to-back spacing, shown in Icarus with the Liberty delays only). In a scratch
+sweep of that spacing, one edge at 0.2 ns was missed at slow and none at 0.3 to 0.5 ns.
+Icarus does not apply the flops' setup and recovery checks, which add up to about 0.2 ns
+at slow, so 0.6 ns is what we state. Those checks are the flow's.
+
+### Power-up
+
+The reset test powers the sequencer up from the kit flop models' unknown state, applies one
+rising edge with `we` low, keeps the clock high for 10 ns and low for 30 ns, and counts the
+unknown output bits. All 26 stay unknown, at the RTL and on the netlist. The start flop is
+reset only by `t4`, the done and watchdog flops only by `busy`, and `t4` comes from those
+two flops, so an unknown state is never cleared by the clock or any input. We expect the
+loop to settle in silicon within one clock cycle from any state (a set start flop ends at
+`done` or at the falling edge, and a set `t4` clears the start flop), but an
+unknown-propagating simulation cannot show it, and no run here does. No change that uses only the present pins clears the loop in
+such a simulation. The smallest change we see is an active-low power-on reset input ANDed
+into the start flop's reset. The start procedure is then the reset low, followed by one
+read, which loads the input registers and leaves every output known. A scratch copy with
+`rst_n` ANDed into the start flop's reset (not committed) gave 0 unknown outputs at the RTL
+and on the netlist, with `rst_n` low for the first 5 ns and then the same edge
+(`python3 scripts/logic_bench.py reset`). The specification's pin list has no such pin,
+so the row stays open.
+
+### Place and route
+
+`scripts/flow.py` runs the synthesised netlist itself (with tie cells from
+`flow/orfs_netlist.tcl`) through the stock flow to detailed route, in about two CPU
+minutes, then extracts it with OpenRCX and times it one Liberty corner a session with a 5%
+derate. The kept delay cells and output drivers are marked do-not-touch, except during
+`repair_design`, which cannot buffer a net with a kept load. The script checks that each of
+them is still the same cell after routing. Timing-driven global placement is off for the
+same reason. The routed netlist gains clock buffers, fanout buffers on `busy` and `accept`,
+and buffers between the registers and their output pins, so its figures are not those of
+the netlist that the macro simulates.
+
+The constraints time `clk` at 10 ns with its fall at the least high time of 3.5 ns, and
+`done` as a clock of the same period with a source latency of 0.4 to 3.0 ns. The exceptions:
+
+- The loop `busy`, done and watchdog flop resets, chain, start flop reset is cut at the
+  start flop's reset-to-Q arc. Recovery and removal at the start flop stay timed against
+  `clk`, with slacks of 2.10 and 0.89 ns at slow and 4.67 and 0.36 ns at fast.
+- `busy` to the done flop's reset is false. `done` can only follow the wordline, which opens
+  after `go`, so the order is causal. Timed against the fixed latency, hold repair put 12
+  delay cells on that reset. The logic bench covers it with the cell delays.
+- `wdone` has no clock, and the array outputs other than `ready` have no output delay,
+  because nothing clocked captures them. Their orderings are the logic bench's.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Setup slack (ns) | 1.823 | 3.139 |
+| Hold slack (ns) | 0.388 | 0.162 |
+| Input setup needed (ns) | 0.716 | 0.294 |
+| Input hold needed (ns) | -0.388 | -0.162 |
+| Clock to `ready` falling (ns) | 2.255 | 0.947 |
+
+Detailed route ended with 0 violations. The figures come from
+`signoff sim signoff/wakram.toml logic reset flow --corner tt -j 1` on the fixed sequencer,
+which also gave `logic.failures` 0 and `reset.unknown_outputs` 26. Clock to `ready`
+includes two fanout buffers that the flow added, and the Liberty slow corner is at 125 C
+rather than the macro's -40 C.
+
+### Planted fault
+
+`tests/faults/wordline_ignores_wdone.patch` drops the `wdone` term from the wordline
+enable, so a write opens the wordline before the zero side is at ground. On a clean copy
+with the patch, after `make build/sequencer.v`, `signoff sim signoff/wakram.toml logic
+--corner tt` counted 197 to 216 failures a run, 837 in all. `signoff run --only faults`
+was started as well but stopped, because its clean run simulates every row, the
+checkerboards included. Before it was stopped, `mux_closes_with_driver` still failed
+`released_bitline` on the new sequencer (-109.2 mV at ss), its patch applying at an offset
+of 12 lines.
+
+## Error model
+
+`model/wakram_model.py` gives the write and read failure probability of one cell from the
+mean and sigma of its margins, each taken as normal, as in "RAPIDO Testing of Assisted Write
+and Read operations for SRAMs", Section 3 (Modeling of bitcells marginalities). A cell fails
+when its margin is below zero, so P = Phi(-mu/sigma), carried as log10 because a sound cell
+lies far below what a float holds (past mu/sigma = 30 the tail series replaces erfc).
+
+- Write: the static margin is shifted by the NBL depth, mu'_WM = mu_WM - NBL (Section 3.3,
+  equation 1). mu_WM and sigma are the unassisted bitline trip point of the cell alone under
+  mismatch, and the depth below ground is added to it. The sigma is that of the trip point,
+  since the boosted level varies by only 1.5 to 2.3 mV over the samples.
+- Depth: VDD*k*Cu/(5*Cu + Cnode) times a share fitted by least squares to the nbl bench on
+  nominal devices at codes 10 and 11. Cu is one MIM unit simulated at the corner (2.17 fF at
+  tt, 2.37 fF at ss with cap wcs). Cnode is read from the netlist: the ballast units counted
+  in the extracted `nbl_gen`, the drawn wire on the boosted nets of `nbl_gen`, `write_driver`
+  and `column_mux` (19.3 fF, couplings between two boosted nets left out) and the column's
+  16 bitline wire loads, 31.8 fF at tt. The devices' own junction and gate capacitance is not
+  in the netlist as capacitors, so the share (0.60) holds both it and the droop through the
+  written cell.
+- Pulse width: a pulse of tp takes A*exp(-tp/tau) off the static margin, so a long pulse
+  tends to the static figure and a short one fails more often. A and tau are the
+  maximum-likelihood fit of the binomial failure counts of the four code 00 records of the
+  pulse sweep with valid samples (0.8 V at 0.82 and 0.40 ns, 0.75 V at 1.34 and 0.82 ns),
+  each against the static trip point at its supply, ss and -40 C from `doc/model_points.tsv`.
+  The code 10 records are left out because their kick lands at the wordline close, so the
+  static shift does not apply to them, and the code 10 point at 0.75 V is voided. The fit
+  gives A = 562 mV and tau = 0.531 ns. The term is taken as independent of supply, which is
+  pessimistic above 0.8 V, where the cell flips sooner.
+- Read: a wrong decision (read margin of the `read` bench) or a flip while half-selected
+  (`halfsel`), whichever happens, and the array figure is the chance that any of the 256
+  cells fails.
+
+The pulse fit against the records it came from:
+
+| Supply | Pulse | Static trip mean, sigma | Penalty | Model | Records |
+|---|---|---|---|---|---|
+| 0.80 V | 0.82 ns | 109.2, 23.0 mV | 120 mV | 0.68 | 10 of 16 |
+| 0.80 V | 0.40 ns | 109.2, 23.0 mV | 264 mV | 1.00 | 1 of 1 |
+| 0.75 V | 1.34 ns | 81.8, 22.4 mV | 45 mV | 0.05 | 1 of 16 |
+| 0.75 V | 0.82 ns | 81.8, 22.4 mV | 119 mV | 0.95 | 16 of 16 |
+
+At the macro's own wordline pulse the penalty is 37 mV at tt (1.446 ns, from `flip` at tt)
+and 11 mV at ss (2.086 ns).
+
+### Model bench
+
+`model` is a command bench (`python3 -m model.bench`). At the corner it runs, the command
+simulates every parameter of the model itself through the corner's header and netlist, and
+fails on any run that fails or that its measurement code refuses. Because the row names no
+samples, signoff hands the command the nominal header, so the command switches the kit's
+model sections to their mismatch variants and sets seeds 1 to N, as signoff does for the
+samples of a deck. The transistors' figure is the mean `wm_mv` of 20 samples of the `wm`
+bench itself, and the model's trip point comes from 64 samples of the cell alone
+(`benches/model_trip.sp`), which draw other mismatch than the cell in the `wm` deck.
+
+| Runs | Count | CPU each (ss) |
+|---|---|---|
+| MIM unit and wire load (`benches/model_unit.sp`) | 1 | 0.2 s |
+| `nbl` at code 11, which also runs code 10 | 1 | 17 to 22 s |
+| Trip point of the cell alone | 64 | 0.46 to 0.71 s |
+| `wm`, the transistors' figure | 20 | 12 to 14.5 s |
+| `read` | 3 | 54 to 58 s |
+| `halfsel` | 4 | 8 to 10.4 s |
+
+The CPU time of a run moves by about 20% with the load on the machine's shared cores. With
+four read samples the bench took 531 CPU seconds at tt and 539 at ss, and 631 s at tt in a
+rerun beside a parallel pytest run, over the 10 minutes a corner. The read count was cut to
+three, and the 93 runs then took 559 s at tt and 571 s at ss on a loaded machine (about 480 s
+by the light-load figures above). Three read samples give a loose sigma; the read rows hold
+by a wide margin either way.
+
+Results (`signoff sim signoff/wakram.toml model --corner tt -j 1` and `--corner ss`):
+
+| Figure | tt, 27 C, 1.2 V | ss, -40 C, 1.08 V |
+|---|---|---|
+| Model write margin mean (trip plus depth) | 480.5 mV | 369.6 mV |
+| Transistors' `wm_mv` mean, 20 samples | 493.9 mV | 382.7 mV |
+| `wm_error_mv` | 13.4 mV | 13.1 mV |
+| Standard error of that difference | 6.3 mV | 6.3 mV |
+| Trip point of the cell alone, mean and sigma | 333.9, 22.8 mV | 233.2, 23.3 mV |
+| Model depth at code 10, worst fit residual | 146.6 mV, 1.9 mV | 136.4 mV, 1.6 mV |
+| Write mu'/sigma | 21.1 | 15.9 |
+| Write failure per cell, static, -log10 | 98.4 | 56.2 |
+| Write failure per cell with the pulse term, -log10 | 84.1 | 53.0 |
+| Read margin mu/sigma (3 samples), half-selected mu/sigma (4) | 31.4, 258 | 29.6, 229 |
+| Read failure per cell, -log10 | 216.0 | 192.7 |
+| Array failure (256 cells), -log10 | 81.7 | 50.6 |
+
+The locked agreement row (15 mV at tt) is met at 13.4 mV, but not at the 5 mV we aimed at.
+Of the 13.4 mV, 10.8 mV is the trip point (344.7 mV in the 20 `wm` samples against 333.9 mV
+for the cell alone) and 2.6 mV the depth (149.2 mV in `wm` against 146.6 mV). The trip part
+is the sampling of the transistors' 20-sample mean: seeds 21 to 40 of the same `wm` deck at
+tt (a scratch run, not committed) gave a trip mean of 332.5 mV and a `wm_mv` mean of
+480.9 mV, so over 40 samples the difference would be 6.9 mV. At ss the depth agrees with the
+`nbl` bench rows (137.9 mV at code 10, 169.2 mV at code 11, against 136.4 and 170.5 mV from
+the model). Forty `wm` samples would cost about 4 more CPU minutes a corner, over the bench's
+budget, so the bench keeps 20 and prints the standard error beside the figure.
+
+The project's own rows `model_write_ss` and `model_read_ss` hold the model's write failure
+(with the pulse term at the macro's pulse) and read failure at ss to at most 1e-9 per cell
+(-log10 of at least 9), the normal tail at mu/sigma = 6.
+
+### Planted fault
+
+`tests/faults/bitcell_pullup_decimal.patch` enters the bitcell's pull-ups at 1.50 um
+instead of 0.15 um, and `model_write_ss` catches it. Pull-ups of 0.40, 0.80 and 1.00 um
+(nominal trip points at ss of 176, 65 and 18 mV in scratch runs of the cell alone, against
+232 mV) would keep the assisted margin above 6 sigma with the sound cell's 136 mV of depth,
+so a real bound would not catch them. The model bench was not run on them.
+
+The first run with the patch stopped after 19 s: the command measured its nbl run with the
+nbl bench's own post, whose code-step check refused a code 11 that was no deeper than code
+10. Under the patch the 16 cells of the column hold the boosted bitline above ground against
+the kick, so the nbl deck reads no depth at any code. The command now takes the raw depths
+of the deck (with its log and storage pairs checked), and the droop share may be 0, since a
+kick of no depth is an input of the model, not a failed run.
+
+Both runs are `signoff sim signoff/wakram.toml model --corner ss -j 1`, the second in a copy
+of the worktree with the patch applied, both with four read samples (before the cut to three):
+
+| Figure at ss | Without the patch | With the patch |
+|---|---|---|
+| Trip point of the cell alone, mean and sigma | 233.2, 23.3 mV | -85.7, 31.6 mV |
+| Model depth at code 10 | 136.4 mV | 0 mV |
+| Write mu'/sigma | 15.9 | -2.7 |
+| Write failure per cell with the pulse term, -log10 | 53.0 | 0.0005 |
+| `wm_error_mv` | 13.1 mV | 17.3 mV |
+| Read failure per cell, -log10 | 276.3 | 275.6 |
+
+The write failure per cell goes from about 1e-53 to nearly 1, so `model_write_ss` fails,
+and the read figure does not move. The run with the patch took 521 CPU seconds.
+
+The fault was also planted by signoff itself, with `signoff run --only faults -j 2` on a
+scratch copy of `signoff/wakram.toml` that held this fault alone: in its copy
+`model_write_ss` failed at 0.00048 at ss (632 s). The clean pass that followed reruns every
+row of the configuration, checkerboards included, and was stopped, so that run gave no
+verdict.
+
+### Plot
+
+`scripts/plot_model.py` draws the model's write failure against supply at ss and -40 C into
+`doc/failure_vs_supply.png`, with the transistor points of `doc/model_points.tsv`
+(`scripts/model_points.py`, which runs `signoff sim signoff/wakram.toml wm --corner ss
+--samples 16 --at vdd=0.75,0.8,0.9,0.95,1.08 --at temp=-40`, 80 runs, about 16 CPU minutes)
+and the counted failures of the pulse sweep at 0.82 ns. At 0.75 and 0.8 V the slice's
+edges, set at 1.08 V, leave the boosted column above ground on average (+535 and +69 mV), so
+the `wm` points there are left off the plot. The depth of the code 10 curve is taken as linear in VDD from its
+value at 1.08 V.
+
+![Write failure against supply](failure_vs_supply.png)
+
+Not run: the model bench at sf, ff and fs, the points at 85 C, and the pulse term at any
+supply between 0.8 and 1.08 V (no records there).
+
+## Checkerboard at ss on the final sequencer
+
+`ready` at ss now rises 8.87 ns after the edge of a write, so we ran the checkerboard at ss
+and 100 MHz before the whole run: `signoff sim signoff/wakram.toml checkerboard --corner ss
+--at tck_ns=10` on commit 446f92a read all 32 words (3404 CPU seconds on a loaded machine).
+The write energy there is 2.57 pJ against 2.33 pJ in the CI run of commit c9ace1a. The
+likely cause of the 0.24 pJ is the register hold: the `accept` net toggles twice an access
+into 13 mux selects through its buffer, and the delay cell after it. A clock gate on the
+input registers in place of the muxes would save most of it; it was not tried.
+
+## Dynamic rows' timing on the final sequencer
+
+The dynamic and retention rows take their edges after the wordline rise from whole-macro
+runs with the extracted core. After the start-flop release above, they were taken again on
+commit 446f92a: `signoff sim signoff/wakram.toml flip --corner ss` and `--corner sf`, and
+`signoff sim signoff/wakram.toml disturb --corner ff --at nbl_code=3 --at temp=85` and the
+same at fs.
+
+| Corner | Kick | Close | Driver off | Mux off | Clamp on | Precharge | Bitline at precharge |
+|---|---|---|---|---|---|---|---|
+| ss | 1.611 | 2.087 | 2.082 | 2.530 | 2.454 | 3.240 | +348.4 mV |
+| sf | 1.209 | 1.838 | 1.846 | 2.194 | 2.132 | 2.755 | +400.3 mV |
+| ff, code 11, 85 C | 0.670 | 1.134 | 1.128 | 1.323 | 1.286 | 1.640 | +540.8 mV |
+| fs, code 11, 85 C | 0.842 | 1.327 | 1.313 | 1.553 | 1.509 | 1.936 | +483.1 mV |
+
+Times are in ns after the wordline rise at the farthest cell. Precharge comes 22 to 51 ps
+later than on commit 035f5ab, because the start flop's reset passes a compound gate, and
+every other edge moved by 5 ps at most. The rows in `signoff/wakram.toml` now carry these
+figures.
+
+## Full array
+
+`make full-array` writes the checkerboard into all 64 words, reads them, then writes and
+reads its inverse (256 accesses, `benches/full_array.sp`, the sequence in
+`wakram/patterns.py`), with the extracted core, at tt and ss at 100 MHz. The select changes
+at every access. The target's run (`signoff sim signoff/long/wakram.toml full_array --corner
+tt,ss -j 2`) was made with the sequencer of commit 1c22247, before the start flop's release
+was moved after `accept` (sequencer logic bench and flow).
+
+- tt: all 128 reads right, and the lowest bitline and read line at each next edge 1.00 of
+  `vdda`. 10,625 CPU seconds of analysis.
+- ss: ngspice stopped at 663.2 ns with "timestep too small" and the supply node `dec` named,
+  in access 65 (the second read), 8.2 ns after its edge, after 2,689 CPU seconds. The 64
+  writes had run. At that point of a read at ss, `accept` rises (7.78 ns) and `ready`
+  follows (8.30 ns), so the 13 register muxes and the `ready` buffer switch on a slow edge.
+  Whether that is the cause is not known.
+- A short copy of accesses 60 to 67 at ss, started from the cells that the first 60 accesses
+  leave (a scratch bench, not committed), ran through with its 4 reads right on the sequencer
+  of commit 8626e07 and on that of 1c22247, so the stop needs the long run's history, as the
+  recorded stop at fs did (transient stop on a random sequence at fs).
+- The ss run was started again on the final sequencer (`signoff sim signoff/long/wakram.toml
+  full_array --corner ss --out build/long/full_array_ss`, commit 446f92a), whose `accept`
+  has its own buffer. It had not finished when these notes were written (over two hours in,
+  on a loaded machine), so it has no result here, and tt was not run again on the final
+  sequencer.
+
+## Whole run on the final sequencer
+
+The whole `.ci/run` of commit bd5d272 (clean clone, empty HOME) took 101 min 31 s and ended
+SIGNOFF OPEN, with 451 Python tests passed, the drawn core's configuration SIGNOFF PASS and
+the four planted faults of the macro's configuration caught. The two rows that failed are on
+the pending list: the write energy (3.20 pJ at tt, up from 2.89 pJ in the run of commit
+c9ace1a, likely from the register hold; checkerboard at ss on the final sequencer above) and
+the power-up test (26 unknown outputs). Every other row of the locked limits was met,
+among them the checkerboard at all five corners, the model's agreement (13.4 mV at tt), the
+logic bench (0 failures) and the flow's slacks. The 150 MHz stretch row again left 16 cells
+wrong at ss and sf. The run was slow because the full-array runs and, at first, a
+checkerboard at ss ran beside it on the same 8 cores: each checkerboard at 100 MHz took
+3698 to 4091 CPU seconds against about 2100 alone.
