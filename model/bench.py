@@ -8,7 +8,7 @@ import sys
 
 from model import wakram_model as equations
 from model.wakram_model import ModelError
-from wakram import MeasureError
+from wakram import MeasureError, timing
 from wakram.post import BenchError, check_pairs, need, read_figures, read_pairs, wm as wm_figures
 from wakram.read import half_selected, read_margin
 from wakram.storage import check_log
@@ -25,9 +25,8 @@ READ_SAMPLES = 3
 HALF_SAMPLES = 4
 NBL_RUNS = (3,)                 # the run also gives the default code, one below
 
-# The macro's wordline pulse after the rise at each corner, from the whole-macro flip and
-# disturb runs on the extracted core (the edges of the dynamic rows, and flip at tt).
-PULSE_NS = {"tt": 1.446, "ss": 2.086, "sf": 1.837, "ff": 1.133, "fs": 1.326}
+# The macro's wordline pulse at each corner is the dynamic rows' close edge (wakram.timing).
+PULSE_CORNERS = ("tt", "ss", "sf", "ff", "fs")
 
 # BOOSTED NODE
 # Nets of the zero-side path during a write of 1 in slice select 3, by cell.
@@ -242,7 +241,7 @@ def figures_at(corner, vdd, code, unit_ff, wire_ff, node, depths, trip, transist
     trip_mu, trip_sigma = trip
     margin = equations.assisted_margin_mv(trip_mu, depth)
     static = equations.log10_write_failure(trip_mu, trip_sigma, depth)
-    pulse = PULSE_NS[corner] if corner in PULSE_NS else None
+    pulse = timing.pulse_ns(corner) if corner in PULSE_CORNERS else None
     dynamic = equations.log10_write_failure(trip_mu, trip_sigma, depth, pulse, pulse_term) if pulse else static
     read_failure = equations.log10_read_failure(*read, *half)
     cell = equations.log10_either(dynamic, read_failure)

@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import wakram_model as model  # noqa: E402
-from model.bench import PULSE_NS  # noqa: E402
+from wakram.timing import pulse_ns  # noqa: E402
 
 OUT = ROOT / "doc" / "failure_vs_supply.png"
 TEMPERATURE = -40.0
@@ -58,8 +58,8 @@ def main():
     supplies = [low + (high - low) * i / 200 for i in range(201)]
     curves = {
         f"model, NBL off, {SWEEP_PULSE_NS:g} ns pulse": (0.0, SWEEP_PULSE_NS, "C1", "--"),
-        f"model, NBL off, {PULSE_NS['ss']:g} ns pulse": (0.0, PULSE_NS["ss"], "C1", "-"),
-        f"model, code 10, {PULSE_NS['ss']:g} ns pulse": (1.0, PULSE_NS["ss"], "C0", "-"),
+        f"model, NBL off, {pulse_ns('ss'):g} ns pulse": (0.0, pulse_ns("ss"), "C1", "-"),
+        f"model, code 10, {pulse_ns('ss'):g} ns pulse": (1.0, pulse_ns("ss"), "C0", "-"),
     }
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=90)
     for label, (assist, pulse, colour, style) in curves.items():

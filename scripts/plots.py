@@ -10,14 +10,18 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from wakram import timing  # noqa: E402
+
 POINTS = ROOT / "doc" / "datasheet_points.tsv"
 RUNS = ROOT / "build" / "datasheet"
 COLUMNS = ("bench", "run", "figure", "value")
 
 # RECORDED RUNS
 # Each folder under build/datasheet and the command that fills it (make datasheet-runs).
-DYNAMIC_SS = ("--at nbl_code=2 --at kick_ns=1.606 --at close_ns=2.086 --at driver_off_ns=2.085 "
-              "--at mux_off_ns=2.532 --at clamp_on_ns=2.456 --at precharge_ns=3.189")
+# The dynamic run at ss takes the edges of the row dynamic_margin_ss (wakram.timing).
+DYNAMIC_SS = " ".join(f"--at {name}={value}" for name, value in
+                      {"nbl_code": 2, **timing.dynamic_edges("ss")}.items())
 COMMANDS = {
     "nbl_ss": "nbl --corner ss --at nbl_code=0,1,2,3 --at temp=-40",
     "nbl_fast": "nbl --corner ff,fs --at nbl_code=0,1,2,3 --at temp=-40",
@@ -30,8 +34,7 @@ COMMANDS = {
     "setup_hold": "setup_hold --corner tt,ss",
     "sense_noise": "sense_noise --corner tt,ss,ff",
 }
-DYNAMIC_RUN = ("ss_clamp_on_ns_2.456_close_ns_2.086_driver_off_ns_2.085_kick_ns_1.606_mux_off_ns_2.532"
-               "_nbl_code_2.0_precharge_ns_3.189_sample_")
+DYNAMIC_RUN = "ss_"             # the dynamic bench runs at ss only
 KEPT = {"nbl": ("depth_mv",), "wm": ("wm_mv",), "dynamic": ("margin_ns",)}
 
 
