@@ -1,7 +1,7 @@
 """Access timing of the whole macro: clock to ready, done and dout, and the held output."""
 import sys
 
-from wakram import Parser, patterns, post
+from wakram import patterns, post
 from wakram.post import BenchError, check_pairs, need, read_figures, read_pairs, read_table
 
 ROW, SELECT = 15, 3
@@ -95,10 +95,7 @@ def measure(run):
 
 
 def main(argv=None):
-    parser = Parser(prog="python3 -m wakram.access")
-    post.add_dir_argument(parser)
-    args = parser.parse_args(argv)
-    return post.report("access", measure, args.dir)
+    return post.command("python3 -m wakram.access", {"access": measure}, argv)
 
 
 if __name__ == "__main__":

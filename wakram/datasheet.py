@@ -2,7 +2,7 @@
 import math
 import sys
 
-from wakram import Parser, post
+from wakram import post
 from wakram.post import BenchError, check_pairs, need, read_figures, read_pairs, read_table
 
 SEARCHES = {0: "setup", 1: "hold"}
@@ -100,11 +100,7 @@ BENCHES = {"setup_hold": setup_hold, "standby": standby, "sense_noise": sense_no
 
 
 def main(argv=None):
-    parser = Parser(prog="python3 -m wakram.datasheet")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    post.add_dir_argument(parser)
-    args = parser.parse_args(argv)
-    return post.report(args.bench, BENCHES[args.bench], args.dir)
+    return post.command("python3 -m wakram.datasheet", BENCHES, argv)
 
 
 if __name__ == "__main__":

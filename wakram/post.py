@@ -275,12 +275,19 @@ def report(name, measure, folder):
     return 0
 
 
-def main(argv=None):
-    parser = Parser(prog="python3 -m wakram.post")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+def command(prog, benches, argv=None):
+    """The post command of a module: its bench by name (when it has more than one) and --dir."""
+    parser = Parser(prog=prog)
+    if len(benches) > 1:
+        parser.add_argument("bench", choices=sorted(benches))
     add_dir_argument(parser)
     args = parser.parse_args(argv)
-    return report(args.bench, BENCHES[args.bench], args.dir)
+    name = args.bench if len(benches) > 1 else next(iter(benches))
+    return report(name, benches[name], args.dir)
+
+
+def main(argv=None):
+    return command("python3 -m wakram.post", BENCHES, argv)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 import sys
 
-from wakram import Parser, post
+from wakram import post
 from wakram.post import BenchError, check_pairs, need, read_figures, read_pairs, read_table
 from wakram.sense import bit
 
@@ -97,11 +97,7 @@ BENCHES = {"read": read_margin, "halfsel": half_selected}
 
 
 def main(argv=None):
-    parser = Parser(prog="python3 -m wakram.read")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    post.add_dir_argument(parser)
-    args = parser.parse_args(argv)
-    return post.report(args.bench, BENCHES[args.bench], args.dir)
+    return post.command("python3 -m wakram.read", BENCHES, argv)
 
 
 if __name__ == "__main__":

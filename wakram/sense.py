@@ -1,6 +1,6 @@
 import sys
 
-from wakram import Parser, post
+from wakram import post
 from wakram.post import BenchError, check_pairs, need, read_figures, read_pairs, read_table
 
 RAIL_SHARE = 0.1            # a decision lies within this share of VDD of a rail
@@ -95,10 +95,7 @@ def offset(run):
 
 
 def main(argv=None):
-    parser = Parser(prog="python3 -m wakram.sense")
-    post.add_dir_argument(parser)
-    args = parser.parse_args(argv)
-    return post.report("sense", offset, args.dir)
+    return post.command("python3 -m wakram.sense", {"sense": offset}, argv)
 
 
 if __name__ == "__main__":
