@@ -59,9 +59,12 @@ def collect(runs, out):
         spec = runs / name / "spec"
         if not spec.is_dir():
             raise SystemExit(f"plots: {spec} missing; run: {command(name)}")
-        for log in sorted(spec.glob("*/*/post.log")):
-            bench, run = log.parent.parent.name, log.parent.name
-            figures = read_post(log)
+        folders = sorted(log.parent for log in spec.glob("*/*/run.log"))
+        if not folders:
+            raise SystemExit(f"plots: {spec} holds no run; run: {command(name)}")
+        for folder in folders:
+            bench, run, log = folder.parent.name, folder.name, folder / "post.log"
+            figures = read_post(log) if log.is_file() else {}
             if not figures:
                 raise SystemExit(f"plots: {log} holds no figure, so that run was voided")
             for figure, value in figures.items():
@@ -172,9 +175,13 @@ def main(argv=None):
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc")
     args = parser.parse_args(argv)
     if args.step == "run":
+        # signoff sim exits 1 when a row misses at a run's conditions (the nbl rows at codes
+        # other than 10, say), so its status is printed; collect then fails on a run that
+        # left no figures.
         for name in COMMANDS:
             print(f"plots: {command(name)}", flush=True)
-            subprocess.run(shlex.split(command(name)) + ["-j", "2"], cwd=ROOT, check=True)
+            status = subprocess.run(shlex.split(command(name)) + ["-j", "2"], cwd=ROOT).returncode
+            print(f"plots: {name}: signoff sim exited {status}", flush=True)
         return 0
     if args.step == "collect":
         print(f"plots: {collect(args.runs, args.points)} points written to {args.points}")

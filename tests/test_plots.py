@@ -56,3 +56,37 @@ def test_draw_writes_small_pictures(tmp_path):
     written = plots.draw(plots.read_points(path), tmp_path)
     assert {p.name for p in written} == {"nbl_depth.png", "write_margin.png"}
     assert all(0 < p.stat().st_size < 100_000 for p in written)
+
+
+def recorded_run(runs, name, bench, run, post):
+    folder = runs / name / "spec" / bench / run
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("")
+    if post is not None:
+        (folder / "post.log").write_text(post)
+
+
+def test_collect_keeps_the_plotted_figures(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "COMMANDS", {"nbl_ss": "nbl --corner ss"})
+    recorded_run(tmp_path, "nbl_ss", "nbl", "ss_nbl_code_2.0", "depth_mv = 138\nclose_mv = 35\n")
+    out = tmp_path / "points.tsv"
+    assert plots.collect(tmp_path, out) == 1
+    assert plots.read_points(out) == [("nbl", "ss_nbl_code_2.0", "depth_mv", 138.0)]
+
+
+@pytest.mark.parametrize("post", [None, "", "no figure here\n"])
+def test_collect_fails_on_a_run_without_figures(tmp_path, monkeypatch, post):
+    monkeypatch.setattr(plots, "COMMANDS", {"nbl_ss": "nbl --corner ss"})
+    recorded_run(tmp_path, "nbl_ss", "nbl", "ss_nbl_code_2.0", "depth_mv = 138\n")
+    recorded_run(tmp_path, "nbl_ss", "nbl", "ss_nbl_code_3.0", post)
+    with pytest.raises(SystemExit, match="ss_nbl_code_3.0"):
+        plots.collect(tmp_path, tmp_path / "points.tsv")
+
+
+def test_collect_fails_on_a_missing_or_empty_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "COMMANDS", {"nbl_ss": "nbl --corner ss"})
+    with pytest.raises(SystemExit, match="missing"):
+        plots.collect(tmp_path, tmp_path / "points.tsv")
+    (tmp_path / "nbl_ss" / "spec").mkdir(parents=True)
+    with pytest.raises(SystemExit, match="holds no run"):
+        plots.collect(tmp_path, tmp_path / "points.tsv")
