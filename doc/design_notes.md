@@ -1366,6 +1366,12 @@ later than on commit 035f5ab, because the start flop's reset passes a compound g
 every other edge moved by 5 ps at most. The rows in `signoff/wakram.toml` now carry these
 figures.
 
+The ff and fs tuples were made again on commit d4576b2 (`signoff sim signoff/wakram.toml
+disturb --corner ff --at nbl_code=3 --at temp=85`, and the same at fs): every edge within
+0.5 ps of the table (ff 0.670, 1.134, 1.128, 1.323, 1.286, 1.640; fs 0.842, 1.327, 1.313,
+1.553, 1.509, 1.936 ns). The ss and sf tuples are checked by the `flip` runs of the whole
+CI run (whole run on the final sequencer).
+
 ## Full array
 
 `make full-array` writes the checkerboard into all 64 words, reads them, then writes and
@@ -1405,3 +1411,20 @@ logic bench (0 failures) and the flow's slacks. The 150 MHz stretch row again le
 wrong at ss and sf. The run was slow because the full-array runs and, at first, a
 checkerboard at ss ran beside it on the same 8 cores: each checkerboard at 100 MHz took
 3698 to 4091 CPU seconds against about 2100 alone.
+
+## Commits that did not land
+
+The commits 1c22247, 446f92a and bd5d272 named in the sections above were made on
+2026-12-24 on a machine that was shut down before they landed, so they are not in this
+repository's history. Their work, up to and including bd5d272 and the notes written after
+it, stands in commit f21a8ed. What each named:
+
+- 1c22247: the sequencer with the register hold but before the start flop's release was
+  moved after `accept` (edge at the end of the drain). Its figures above are kept as the
+  record of that fault; they cannot be made again from this repository, as the sequencer
+  they ran on is gone.
+- 446f92a: the final sequencer. The dynamic rows' timing, the checkerboard at ss on it and
+  the datasheet's access, setup-and-hold and standby runs were made there.
+- bd5d272: the whole CI run of 2026-12-24 (whole run on the final sequencer).
+
+The runs below were made again on the commits of this repository that they name.
