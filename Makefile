@@ -95,8 +95,8 @@ clean:
 
 # DATASHEET
 # The plots are drawn from the committed table doc/datasheet_points.tsv. PLOT_PYTHON needs
-# matplotlib. datasheet-runs remakes every run behind the table (about 70 CPU minutes on
-# 2 cores) and datasheet-points collects them.
+# matplotlib. datasheet-runs remakes every run behind the table (45 minutes on 2 cores,
+# beside other runs, on commit d4576b2) and datasheet-points collects them.
 PLOT_PYTHON ?= $(PYTHON)
 
 .PHONY: datasheet datasheet-runs datasheet-points

@@ -34,7 +34,13 @@ COMMANDS = {
     "setup_hold": "setup_hold --corner tt,ss",
     "sense_noise": "sense_noise --corner tt,ss,ff",
 }
-DYNAMIC_RUN = "ss_"             # the dynamic bench runs at ss only
+# The dynamic run at ss also runs the rows' 85 C condition; the plot takes the -40 C samples,
+# whose run names carry no temperature.
+DYNAMIC_RUN = "ss_"
+
+
+def at_minus_40(run):
+    return "_temp_" not in run
 KEPT = {"nbl": ("depth_mv",), "wm": ("wm_mv",), "dynamic": ("margin_ns",)}
 
 
@@ -119,6 +125,13 @@ def spread(values):
 
 # DRAW
 
+def write_margin_samples(points):
+    """Static (mV) and dynamic (ns) write margins of the mismatch samples at ss and -40 C."""
+    static = [v for _, v in select(points, "wm", "wm_mv", "ss_temp_-40_sample_")]
+    dynamic = [v for run, v in select(points, "dynamic", "margin_ns", DYNAMIC_RUN) if at_minus_40(run)]
+    return static, dynamic
+
+
 def draw(points, out_dir):
     import matplotlib
     matplotlib.use("Agg")
@@ -144,8 +157,7 @@ def draw(points, out_dir):
     plt.close(figure)
     written.append(path)
 
-    static = [v for _, v in select(points, "wm", "wm_mv", "ss_temp_-40_sample_")]
-    dynamic = [v for _, v in select(points, "dynamic", "margin_ns", DYNAMIC_RUN)]
+    static, dynamic = write_margin_samples(points)
     for name, values in (("static", static), ("dynamic", dynamic)):
         if len(values) < 2:
             raise ValueError(f"{name} write margin: {len(values)} samples recorded")

@@ -51,6 +51,7 @@ def test_draw_writes_small_pictures(tmp_path):
         points += nbl_points(corner, {0: 1.0, 1: 80.0, 2: 150.0, 3: 190.0})
     points += [("wm", f"ss_temp_-40_sample_{n}", "wm_mv", 350.0 + n) for n in range(1, 41)]
     points += [("dynamic", f"{plots.DYNAMIC_RUN}{n}", "margin_ns", 1.9 + 0.001 * n) for n in range(1, 41)]
+    points += [("dynamic", f"{plots.DYNAMIC_RUN}temp_85_{n}", "margin_ns", -5.0) for n in range(1, 41)]
     path = tmp_path / "points.tsv"
     path.write_text(table(points))
     written = plots.draw(plots.read_points(path), tmp_path)
@@ -90,3 +91,11 @@ def test_collect_fails_on_a_missing_or_empty_run(tmp_path, monkeypatch):
     (tmp_path / "nbl_ss" / "spec").mkdir(parents=True)
     with pytest.raises(SystemExit, match="holds no run"):
         plots.collect(tmp_path, tmp_path / "points.tsv")
+
+
+def test_dynamic_samples_at_85_c_are_left_out():
+    points = [("dynamic", f"ss_close_ns_2.1_sample_{n}", "margin_ns", 1.9) for n in range(1, 4)]
+    points += [("dynamic", f"ss_close_ns_2.1_temp_85_sample_{n}", "margin_ns", -5.0) for n in range(1, 4)]
+    points += [("wm", f"ss_temp_-40_sample_{n}", "wm_mv", 350.0) for n in range(1, 4)]
+    points += [("wm", f"ss_temp_85_sample_{n}", "wm_mv", -1.0) for n in range(1, 4)]
+    assert plots.write_margin_samples(points) == ([350.0] * 3, [1.9] * 3)

@@ -274,15 +274,14 @@ its extraction replaces those three schematics in every deck above marked "extra
 
 ## Runs
 
-Each run below is `signoff sim` with the arguments shown. The runs `access_tt`, `access_ss`,
-`setup_hold` and `standby` were made on commit 446f92a with `signoff/long/wakram.toml`, which
-holds the datasheet's four benches (`access`, `setup_hold`, `sense_noise`, `standby`) and
-includes `signoff/wakram.toml`, so that CI does not run them. The others were made on commit
-1c22247 (same circuits but for the sequencer's start-flop release) with those benches then in
-`signoff/wakram.toml`. `make datasheet-runs` makes them all again. The `model` figures come
-from the CI run (the bench runs at tt and ss there), and the flow's figures from `signoff sim
-signoff/wakram.toml logic reset flow --corner tt` on commit 446f92a, which the CI run
-repeated with the same figures. Their figures
+Each run below is `signoff sim signoff/long/wakram.toml` with the arguments shown, and every
+one of them was made on commit d4576b2 by `make datasheet-runs` (2 cores). That file holds
+the datasheet's four benches (`access`, `setup_hold`, `sense_noise`, `standby`) and
+includes `signoff/wakram.toml`, so that CI does not run them. The same runs made earlier on
+a commit that did not land (446f92a, design notes, commits that did not land) gave the same
+figures, but for the dynamic margin's mean (1.921 ns then, on edges up to 51 ps older). The
+`model` figures come from the CI run (the bench runs at tt and ss there), and the flow's
+figures from the same run. The runs' figures
 are in `datasheet_points.tsv`, written by `scripts/plots.py collect` (`make
 datasheet-points`), and the plots are drawn from that table by `make datasheet`.
 

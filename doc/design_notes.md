@@ -1024,6 +1024,15 @@ Not run: access timing at ff, sf and fs, and under mismatch; setup and hold at f
 fs; the noise at sf and fs; a start from an unknown state; the least clock low time; the
 whole checkerboard on this sequencer.
 
+The figures above are those of commit 1c22247, before the start flop's release was moved
+(edge at the end of the drain). Every run was made again on commit d4576b2 with the final
+sequencer (`make datasheet-runs`, 2 cores, beside other runs): clock to `ready` low 0.52 and
+0.82 ns, to `ready` high 5.75 and 8.87 ns after a write and 5.06 and 7.68 ns after a read
+(tt, ss); setup 0.19 and 0.33 ns, hold -0.12 and -0.17 ns; standby at ff `vdd` 1.50 uA. The
+NBL depths, write margins, leakage and noise are as above, and the dynamic margin's mean is
+1.922 ns (mu/sigma 198) on the retaken edges. These are the datasheet's figures, and they
+equal, to the table's digits, those of the same runs on commit 446f92a.
+
 ## Sequencer logic bench and flow
 
 The sequencer now has a self-checking Icarus bench, a power-up test and a place and route
