@@ -64,7 +64,7 @@ the edge at ss, 1.08 V, -40 C).
 ## Results
 
 The figures below come from one whole sign-off run, `make test` through `.ci/run` in a clean
-clone of commit bd5d272 on 2026-12-24 with an empty HOME (`signoff run
+clone of commit 72d2082 on 2026-12-25 with an empty HOME (`signoff run
 signoff/wakram.toml`, which writes the same table to `build/signoff/wakram/spec/table.md`).
 It ended SIGNOFF OPEN, with every failure on the pending list. The source column says what
 the bench simulates: "extracted core" means the NBL generators, write drivers and column
@@ -113,14 +113,14 @@ checkerboard at code 00, and the crossings of the passives' corners) are in the 
 notes with their commits.
 
 The whole-macro benches run ngspice at reltol 3e-4 with the KLU solver and a largest step of
-0.5 ns. The whole `.ci/run` of commit bd5d272 took 101 min 31 s on this machine's 8 cores
-(542 CPU minutes), against the 30 minutes aimed at. Beside it ran the full-array runs of the make
-target (one core each, at tt for its first hour and at ss throughout) and, for its first ten
-minutes, a checkerboard at ss, so the machine was oversubscribed and every run took longer
-than alone: the seven checkerboards took 2114 to 4091 CPU seconds each (3698 to 4091 at 100 MHz),
-against 1151 to 2159 in the run of commit c9ace1a (54 min 21 s with nothing beside it). They dominate it, with 397
-of the 448 CPU minutes of analysis time that ngspice reports for the decks' runs. The planted
-faults took 454 s and the Python tests 98 s.
+0.5 ns. The whole `.ci/run` of commit 72d2082 took 94 min 0 s on this machine's 8 cores,
+against the 30 minutes aimed at. Beside it ran the two full-array runs of the make target
+(one core each, tt and ss, throughout), so the machine was oversubscribed and every run
+took longer than alone: the five checkerboards at 100 MHz took 3273 to 3656 CPU seconds
+each and the two at 150 MHz 1933 and 2019, against 1151 to 2159 in the run of commit
+c9ace1a (54 min 21 s with nothing beside it). They dominate it, with 353 of the 407 CPU
+minutes of analysis time that ngspice reports for the decks' runs. The planted faults took
+452 s and the Python tests 70 s.
 
 ### Drawn core
 

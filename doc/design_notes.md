@@ -1421,6 +1421,18 @@ wrong at ss and sf. The run was slow because the full-array runs and, at first, 
 checkerboard at ss ran beside it on the same 8 cores: each checkerboard at 100 MHz took
 3698 to 4091 CPU seconds against about 2100 alone.
 
+The whole `.ci/run` was made again on commit 72d2082 (clean clone, empty HOME), the work of
+bd5d272 landed with the datasheet runs made again and the model and plots reading the write
+edges from the rows. It took 94 min 0 s, beside the two full-array runs of the make target,
+and ended SIGNOFF OPEN with 461 Python tests passed, the core's configuration SIGNOFF PASS
+and the four planted faults caught. Every figure of the README's table came out as in the
+run of bd5d272, among them the write energy (3.20 pJ at tt) and the 26 unknown outputs, the
+two rows that failed. The `flip` runs at ss and sf gave the dynamic rows' edges to the
+picosecond (ss 1.611, 2.087, 2.082, 2.530, 2.454, 3.240 ns; sf 1.209, 1.838, 1.846, 2.194,
+2.132, 2.755 ns), so the rows' tuples hold on this commit at all four corners. The model's
+pulse at ss moved from 2.086 to 2.087 ns, and its figures at the one decimal of the README
+and datasheet did not move (write failure -log10 52.979 at ss, 53.0 before).
+
 ## Commits that did not land
 
 The commits 1c22247, 446f92a and bd5d272 named in the sections above were made on
