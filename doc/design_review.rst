@@ -348,5 +348,6 @@ and the macro its full-array run, each with the run that now covers it.
      - The full-array sequence at ss stopped at 663 ns, in its second read, with
        "timestep too small" at the supply node; a short copy of cycles 60 to 67 ran through
        on both the old and the new sequencer.
-     - None yet; the cause is not found (design notes, full array).
-     - ``make full-array``; results in the design notes.
+     - None; the cause is not found (design notes, full array).
+     - ``make full-array`` on the final sequencer: 128 of 128 reads right at tt and at ss,
+       with no stop. Which change moved the stop away is not known.

@@ -145,7 +145,7 @@ is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in
   the longer whole-macro and crossing runs kept out of CI (up to about two CPU hours each,
   on up to 5 cores); their results are in the design notes.
 - `make full-array` writes and reads the checkerboard and its inverse on all 64 words at tt
-  and ss (about 2.5 CPU hours a corner); its results are in the design notes.
+  and ss (2.7 and 2.8 CPU hours on a loaded machine); its results are in the design notes.
 - `make logic`, `make reset` and `make flow` run the sequencer's Icarus bench, its power-up
   test and its place and route through the PDK's stock OpenROAD flow (seconds, and about
   two CPU minutes for the flow).

@@ -1386,8 +1386,8 @@ CI run (whole run on the final sequencer).
 `make full-array` writes the checkerboard into all 64 words, reads them, then writes and
 reads its inverse (256 accesses, `benches/full_array.sp`, the sequence in
 `wakram/patterns.py`), with the extracted core, at tt and ss at 100 MHz. The select changes
-at every access. The target's run (`signoff sim signoff/long/wakram.toml full_array --corner
-tt,ss -j 2`) was made with the sequencer of commit 1c22247, before the start flop's release
+at every access. The target's first run (`signoff sim signoff/long/wakram.toml full_array
+--corner tt,ss -j 2`) was made with the sequencer of commit 1c22247, before the start flop's release
 was moved after `accept` (sequencer logic bench and flow).
 
 - tt: all 128 reads right, and the lowest bitline and read line at each next edge 1.00 of
@@ -1401,11 +1401,15 @@ was moved after `accept` (sequencer logic bench and flow).
   leave (a scratch bench, not committed), ran through with its 4 reads right on the sequencer
   of commit 8626e07 and on that of 1c22247, so the stop needs the long run's history, as the
   recorded stop at fs did (transient stop on a random sequence at fs).
-- The ss run was started again on the final sequencer (`signoff sim signoff/long/wakram.toml
-  full_array --corner ss --out build/long/full_array_ss`, commit 446f92a), whose `accept`
-  has its own buffer. It had not finished when these notes were written (over two hours in,
-  on a loaded machine), so it has no result here, and tt was not run again on the final
-  sequencer.
+- On the final sequencer both corners ran through: `make full-array` (`signoff sim
+  signoff/long/wakram.toml full_array --corner tt,ss -j 2 --out build/long/full_array`) on
+  commit f21a8ed, whose circuits and benches are those of commit 72d2082, read all 128 words
+  right at tt and at ss, and the lowest bitline and read line at each next edge were 1.00 of
+  `vdda` at both. 9,667 CPU seconds of analysis at tt and 10,181 at ss, beside the whole CI
+  run and the datasheet runs. The stop at ss on the sequencer of commit 1c22247 did not come
+  back, but its cause was never found, so a change of the start flop's release, the
+  `accept` buffer or the step history may each have moved it away. The run at 663 ns of
+  that sequencer is the only record of it.
 
 ## Whole run on the final sequencer
 
@@ -1448,4 +1452,6 @@ it, stands in commit f21a8ed. What each named:
   the datasheet's access, setup-and-hold and standby runs were made there.
 - bd5d272: the whole CI run of 2026-12-24 (whole run on the final sequencer).
 
-The runs below were made again on the commits of this repository that they name.
+The runs that still set figures were made again on commits of this repository, as the
+sections above say: the datasheet runs and the ff and fs write edges on d4576b2, the full
+array on f21a8ed, and the whole CI run on 72d2082.
