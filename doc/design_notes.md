@@ -972,6 +972,12 @@ that CI does not run them.
 - In `sense_noise`, a vector made in the operating point's plot could not be read after the
   DC sweep ("let: too many args"), so the bias search failed. The levels are now carried in
   shell variables, as `read.sp` does.
+- `make datasheet-runs` stopped after its first run: `signoff sim` exits 1 when a row misses
+  at the run's conditions, and the nbl rows miss at code 00 by design. The script now goes
+  on, prints each exit status, and `collect` fails on any run folder that left no figures.
+- When the dynamic run's timing came to be read from the rows, its run folders were picked
+  by the prefix `ss_` alone, which also took the rows' 85 C samples into the -40 C plot. The
+  plot now leaves out run names that carry a temperature, and a test holds it.
 
 ### Results
 
