@@ -25,8 +25,8 @@ READ_SAMPLES = 3
 HALF_SAMPLES = 4
 NBL_RUNS = (3,)                 # the run also gives the default code, one below
 
-# The macro's wordline pulse at each corner is the dynamic rows' close edge (wakram.timing).
-PULSE_CORNERS = ("tt", "ss", "sf", "ff", "fs")
+# The macro's wordline pulse at each corner is the dynamic rows' close edge (wakram.timing);
+# a corner without one gives no figure.
 
 # BOOSTED NODE
 # Nets of the zero-side path during a write of 1 in slice select 3, by cell.
@@ -241,8 +241,7 @@ def figures_at(corner, vdd, code, unit_ff, wire_ff, node, depths, trip, transist
     trip_mu, trip_sigma = trip
     margin = equations.assisted_margin_mv(trip_mu, depth)
     static = equations.log10_write_failure(trip_mu, trip_sigma, depth)
-    pulse = timing.pulse_ns(corner) if corner in PULSE_CORNERS else None
-    dynamic = equations.log10_write_failure(trip_mu, trip_sigma, depth, pulse, pulse_term) if pulse else static
+    dynamic = equations.log10_write_failure(trip_mu, trip_sigma, depth, timing.pulse_ns(corner), pulse_term)
     read_failure = equations.log10_read_failure(*read, *half)
     cell = equations.log10_either(dynamic, read_failure)
     return {
@@ -295,7 +294,7 @@ def main():
                                                           HALF_SAMPLES, header, netlist)], "half-selected")
         figures = figures_at(corner, vdd, code, unit_ff, wire_ff, node, depths, trip, transistors,
                              read, half, pulse_term)
-    except (RunError, ModelError, OSError) as error:
+    except (RunError, ModelError, timing.TimingError, OSError) as error:
         print(f"model: no figure: {error}", file=sys.stderr)
         return 1
 

@@ -6,6 +6,7 @@ import pytest
 from model import bench
 from model import wakram_model as model
 from model.wakram_model import ModelError
+from wakram import timing
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -248,3 +249,11 @@ def test_bench_error_is_the_distance_either_side(offset):
 
 def ideal_depth():
     return model.ideal_depth_mv(1.08, 2, 2.17, 4 * 2.17 + 20.0 + 4.0)
+
+
+def test_bench_at_a_corner_without_a_pulse_gives_no_figure():
+    ideal = ideal_depth()
+    depths = {2: 0.6 * ideal, 3: 0.6 * ideal * 5 / 4}
+    with pytest.raises(timing.TimingError, match="no dynamic row at xx"):
+        bench.figures_at("xx", 1.08, 2, 2.17, 1.0, (4, 20.0, 4.0), depths, (200.0, 20.0),
+                         (300.0, 20.0), (300.0, 10.0), (1000.0, 5.0), (562.0, 0.53))
