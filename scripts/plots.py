@@ -34,13 +34,6 @@ COMMANDS = {
     "setup_hold": "setup_hold --corner tt,ss",
     "sense_noise": "sense_noise --corner tt,ss,ff",
 }
-# The dynamic run at ss also runs the rows' 85 C condition; the plot takes the -40 C samples,
-# whose run names carry no temperature.
-DYNAMIC_RUN = "ss_"
-
-
-def at_minus_40(run):
-    return "_temp_" not in run
 KEPT = {"nbl": ("depth_mv",), "wm": ("wm_mv",), "dynamic": ("margin_ns",)}
 
 
@@ -128,7 +121,8 @@ def spread(values):
 def write_margin_samples(points):
     """Static (mV) and dynamic (ns) write margins of the mismatch samples at ss and -40 C."""
     static = [v for _, v in select(points, "wm", "wm_mv", "ss_temp_-40_sample_")]
-    dynamic = [v for run, v in select(points, "dynamic", "margin_ns", DYNAMIC_RUN) if at_minus_40(run)]
+    # The dynamic run also holds the rows' 85 C samples; those at -40 C carry no temperature.
+    dynamic = [v for run, v in select(points, "dynamic", "margin_ns", "ss_") if "_temp_" not in run]
     return static, dynamic
 
 

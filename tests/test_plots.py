@@ -50,8 +50,8 @@ def test_draw_writes_small_pictures(tmp_path):
     for corner in ("ss", "ff", "fs"):
         points += nbl_points(corner, {0: 1.0, 1: 80.0, 2: 150.0, 3: 190.0})
     points += [("wm", f"ss_temp_-40_sample_{n}", "wm_mv", 350.0 + n) for n in range(1, 41)]
-    points += [("dynamic", f"{plots.DYNAMIC_RUN}{n}", "margin_ns", 1.9 + 0.001 * n) for n in range(1, 41)]
-    points += [("dynamic", f"{plots.DYNAMIC_RUN}temp_85_{n}", "margin_ns", -5.0) for n in range(1, 41)]
+    points += [("dynamic", f"ss_close_ns_2.1_sample_{n}", "margin_ns", 1.9 + 0.001 * n) for n in range(1, 41)]
+    points += [("dynamic", f"ss_close_ns_2.1_temp_85_sample_{n}", "margin_ns", -5.0) for n in range(1, 41)]
     path = tmp_path / "points.tsv"
     path.write_text(table(points))
     written = plots.draw(plots.read_points(path), tmp_path)
