@@ -18,11 +18,13 @@ def config(tmp_path, *rows):
     return path
 
 
-def test_every_corner_of_the_rows_agrees():
+def test_every_corner_of_the_generated_rows_agrees():
+    assert timing.ROWS.name == "dynamic_rows.toml" and timing.ROWS.is_file()
     for corner in ("ss", "sf", "ff", "fs"):
         edges = timing.dynamic_edges(corner)
         assert set(edges) == set(timing.EDGES)
         assert 0 < edges["kick_ns"] < edges["close_ns"] < edges["precharge_ns"]
+        assert timing.pulse_ns(corner) == edges["close_ns"]
 
 
 def test_pulse_is_the_close_edge(tmp_path):

@@ -1,13 +1,13 @@
 """The macro's write edges after the wordline rise at the farthest cell, by corner.
 
-The dynamic and retention rows of signoff/wakram.toml carry them, taken from whole-macro
-runs on the extracted core; the model and the plots read them from there, so that a new
-timing is typed once per row and nowhere else.
+The dynamic and retention rows carry them. scripts/edges.py writes those rows from
+whole-macro runs on the extracted core into one file, which signoff/wakram.toml includes
+and the model and the plots read.
 """
 import pathlib
 import tomllib
 
-CONFIG = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "wakram.toml"
+ROWS = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "generated" / "dynamic_rows.toml"
 EDGES = ("kick_ns", "close_ns", "driver_off_ns", "mux_off_ns", "clamp_on_ns", "precharge_ns")
 
 # Wordline pulse at tt, which no dynamic row runs: `signoff sim signoff/wakram.toml flip
@@ -19,7 +19,7 @@ class TimingError(ValueError):
     pass
 
 
-def dynamic_edges(corner, config=CONFIG):
+def dynamic_edges(corner, config=ROWS):
     """{edge: ns} of the dynamic bench's rows at one corner; all of them must agree."""
     try:
         specs = tomllib.loads(pathlib.Path(config).read_text()).get("spec", [])
@@ -43,7 +43,7 @@ def dynamic_edges(corner, config=CONFIG):
     return first
 
 
-def pulse_ns(corner, config=CONFIG):
+def pulse_ns(corner, config=ROWS):
     """Wordline pulse width at one corner in ns."""
     if corner == "tt":
         return PULSE_TT_NS

@@ -132,6 +132,15 @@ ss and ff, and ended SIGNOFF PASS in the run above.
 
 ## Use
 
+On a fresh machine of this image, `make` runs from a clean clone as it is, since the kit,
+the EDA tools and the `klayout` package come with the image. The image has no pytest, so
+the tests run from a virtual environment `.venv` made as `.ci/run` makes it:
+
+```
+make
+python3 -m venv .venv && .venv/bin/pip install pytest klayout==0.30.12 matplotlib==3.11.2 && PATH="$PWD/.venv/bin:$PATH" make test
+```
+
 `signoff` is a tool that this project needs: it supplies the kit's models and corners to
 every bench and judges each figure against the specification. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in
