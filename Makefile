@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := netlists/wakram.sp netlists/array.sp
 
-.PHONY: all build netlists layout rules picture checkerboard pulse-sweep test clean random40 fs-stop code00-checkerboard crossings full-array
+.PHONY: all build netlists layout rules picture checkerboard energy pulse-sweep test clean random40 fs-stop code00-checkerboard crossings full-array
 
 # The main job: build, then the checkerboard at the typical corner.
 all: checkerboard
@@ -17,6 +17,10 @@ build: build/sequencer.sp build/stdcells.sp netlists layout
 
 checkerboard: build
 	$(SIGNOFF) sim signoff/wakram.toml checkerboard --corner tt
+
+# One write's energy split by block group at the typical corner, about two CPU minutes.
+energy: build
+	$(SIGNOFF) sim signoff/wakram.toml energy --corner tt
 
 # SEQUENCER
 build/sequencer.v build/sequencer.json &: rtl/sequencer.sv flow/synth.tcl

@@ -38,6 +38,13 @@ rdin3 din_s din3 200
 * STORAGE START
 .include netlists/checkerboard_ic.sp
 
+* SAVED NODES
+* only what the control section reads, every storage node for the end check
+.save v(vdd) v(vdda) i(vpin) i(vpina) v(tck_n) v(code_n) v(clk) v(dout0) v(dout1) v(dout2) v(dout3)
+.save v(xmem.pch) v(xmem.wsel0) v(xmem.wsel1) v(xmem.wsel2) v(xmem.wsel3) v(xmem.xseq.start_clear_b)
+.save v(xmem.xgen0.cg) v(xmem.xgen0.ba)
+.include netlists/checkerboard_saves.sp
+
 * The largest step is 0.5 ns. At 2 ns the merged macro stopped at ff and fs with no step
 * small enough to converge, as a recorded random sequence had; the design notes keep the runs.
 .tran 0.2n {64.5*tck - 0.1n} 0 0.5n
@@ -61,6 +68,9 @@ let wl_release = 1
 let phase_precharge = 1
 let zero_side = -1
 let missing = 0
+let recovery = 1
+let removal = 1
+let high_left = 1
 let n = 0
 while n < 64
   let t_edge = (n + 0.5)*tck
@@ -69,6 +79,32 @@ while n < 64
   let k = n - 16*floor(n/16)
   let s = k - 4*floor(k/4)
   let block = floor(n/16)
+
+  * START LATCH RESET
+  * stop asserts and releases the start latch's reset inside the high phase; the release
+  * must keep clear of both clock edges around it
+  let t_rise = -1
+  let t_stop = -1
+  let t_clear = -1
+  let t_fall = -1
+  let t_before = t_edge - 0.1n
+  meas tran t_rise when v(clk)=$&vth rise=1 td=$&t_before
+  meas tran t_stop when v(xmem.xseq.start_clear_b)=$&vth fall=1 td=$&t_edge
+  meas tran t_clear when v(xmem.xseq.start_clear_b)=$&vth rise=1 td=$&t_edge
+  meas tran t_fall when v(clk)=$&vth fall=1 td=$&t_edge
+  if t_rise < 0 or t_stop < 0 or t_clear < t_stop or t_fall < 0
+    let missing = 1
+  else
+    if t_rise + tck - t_clear < recovery
+      let recovery = t_rise + tck - t_clear
+    end
+    if t_clear - t_rise < removal
+      let removal = t_clear - t_rise
+    end
+    if t_fall - t_stop < high_left
+      let high_left = t_fall - t_stop
+    end
+  end
   if block = 1 or block = 3
     meas tran d0 find v(dout0) at=$&t_sample
     meas tran d1 find v(dout1) at=$&t_sample
@@ -134,6 +170,12 @@ echo "writes $&writes" >> figures.txt
 echo "edges_missing $&missing" >> figures.txt
 let phase_precharge_ns = 1e9*phase_precharge
 echo "write_phase_to_precharge_ns $&phase_precharge_ns" >> figures.txt
+let recovery_ns = 1e9*recovery
+let removal_ns = 1e9*removal
+let high_left_ns = 1e9*high_left
+echo "start_reset_recovery_ns $&recovery_ns" >> figures.txt
+echo "start_reset_removal_ns $&removal_ns" >> figures.txt
+echo "stop_before_clock_fall_ns $&high_left_ns" >> figures.txt
 if code > 0
   let clamp_kick_ns = 1e9*clamp_kick
   let wl_release_ns = 1e9*wl_release

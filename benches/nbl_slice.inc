@@ -16,9 +16,11 @@ let code = v(code_n)[0]
 let vdd = v(vdd)[0]
 echo "vdd $&vdd" > figures.txt
 echo "code $&code" >> figures.txt
-meas tran vneg min v(blb3) from=1.2n to=2.4n
-meas tran vclose find v(blb3) at=2.4n
-meas tran vzero find v(blb3) at=1.2n
+let t_kick = v(tkick_n)[0]
+let t_wloff = v(twloff_n)[0]
+meas tran vneg min v(blb3) from=$&t_kick to=$&t_wloff
+meas tran vclose find v(blb3) at=$&t_wloff
+meas tran vzero find v(blb3) at=$&t_kick
 let depth = -1000*vneg
 let close = -1000*vclose
 let zero = 1000*vzero
@@ -57,7 +59,9 @@ if code > 0
   alterparam code = $&lower
   reset
   run
-  meas tran vlow min v(blb3) from=1.2n to=2.4n
+  let t_kick = v(tkick_n)[0]
+  let t_wloff = v(twloff_n)[0]
+  meas tran vlow min v(blb3) from=$&t_kick to=$&t_wloff
   let depth_lower = -1000*vlow
   echo "depth_lower_mv $&depth_lower" >> figures.txt
 end

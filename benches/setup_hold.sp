@@ -1,13 +1,13 @@
-setup_hold: least input setup and hold of the sequencer's registers, by bisection
+setup_hold: least input setup and hold of the sequencer's input latches, by bisection
 
 * SUPPLY
 vsup sup 0 {vdd}
 rsup sup vdd 1
 
 * TIMING
-* The registers start holding pattern A from .ic, and the one clock edge at t2 must register
-* B, the inverse of A. The inputs change from A to B tsu before the edge and back to A th
-* after it (50% points of the sources).
+* The input latches are transparent while the clock is low and follow pattern A, and the one
+* clock edge at t2 must leave them holding B, the inverse of A. The inputs change from A to B
+* tsu before the edge and back to A th after it (50% points of the sources).
 .param tr = 50p
 .param t2 = 2n
 .param thigh = 3.5n
@@ -17,7 +17,7 @@ vclk clk_s 0 pulse(0 {vdd} {t2-tr/2} {tr} {tr} {thigh-tr} {4*thigh})
 rclk clk_s clk 200
 
 * STIMULUS
-* Inputs of the rising group hold 0 in A, those of the falling group 1, so every register
+* Inputs of the rising group hold 0 in A, those of the falling group 1, so every latch
 * moves and both directions are timed in each run.
 vrise rise_s 0 pwl(0 0 {t2-tsu-tr/2} 0 {t2-tsu+tr/2} {vdd} {t2+th-tr/2} {vdd} {t2+th+tr/2} 0)
 vfall fall_s 0 pwl(0 {vdd} {t2-tsu-tr/2} {vdd} {t2-tsu+tr/2} 0 {t2+th-tr/2} 0 {t2+th+tr/2} {vdd})
@@ -46,7 +46,7 @@ xseq clk addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 we nbl0 nbl1 do
 .include build/stdcells.sp
 
 * OUTPUT LOADS
-* The registers' setup and hold do not depend on what the outputs drive. Each carries
+* The latches' setup and hold do not depend on what the outputs drive. Each carries
 * an estimated 10 fF of next-stage gates and wire.
 xcr0 row0 0 cparasitic c=10f
 xcr1 row1 0 cparasitic c=10f
@@ -78,12 +78,12 @@ xcrdy ready 0 cparasitic c=10f
 * STORAGE START
 .include netlists/setup_hold_ic.sp
 
-* With the default solver the operating point failed at ss, -40 C, with registers holding 1;
-* KLU found it, as it does for the whole macro.
+* With the default solver the operating point failed at ss, -40 C, with the first
+* sequencer's registers holding 1; KLU found it, as it does for the whole macro.
 .options klu
 
 .tran 20p {t2 + 2.5n} 0 0.1n
-.save v(vdd) v(clk) v(addr0) v(ready) v(xseq.go) v(xseq.addr_q_0) v(xseq.addr_q_1) v(row0)
+.save v(vdd) v(clk) v(addr0) v(ready) v(xseq.d1) v(xseq.addr_q_0) v(xseq.addr_q_1) v(row0)
 + v(row1) v(row2) v(row3) v(dq0) v(dq1) v(dq2) v(dq3) v(xseq.we_q) v(xseq.nbl_q_0) v(kick_en1)
 .control
 echo "# search value_ns passed accepted pin_ns" > steps.txt
@@ -91,12 +91,13 @@ echo "# search value_ns passed accepted pin_ns" > steps.txt
 * BISECTIONS
 * Search 0 moves tsu with th at 2 ns, and search 1 moves th with tsu at 1.5 ns. Each runs
 * its upper bound (which must pass), its lower bound (which must fail) and eight midpoints,
-* to 6 ps for setup and 8 ps for hold. Every run starts from the same stored state.
+* to 8 ps. The latches close a gate and a buffer after the edge, so a setup can be negative
+* and the setup search reaches 1 ns after the edge.
 set search = 0
 while $search < 2
   if $search = 0
     alterparam th = 2e-9
-    set low = -0.5e-9
+    set low = -1.0e-9
     set high = 1.0e-9
   else
     alterparam tsu = 1.5e-9
@@ -125,10 +126,10 @@ while $search < 2
     let vdd = v(vdd)[0]
     let vth = 0.5*vdd
     let t_clk = -1
-    let t_go = -1
+    let t_d1 = -1
     let t_pin = -1
     meas tran t_clk when v(clk)=$&vth rise=1
-    meas tran t_go when v(xseq.go)=$&vth rise=1 td=$&t_clk
+    meas tran t_d1 when v(xseq.d1)=$&vth rise=1 td=$&t_clk
     if $search = 0
       meas tran t_pin when v(addr0)=$&vth rise=1
       let pin_ns = 1e9*(t_clk - t_pin)
@@ -141,18 +142,18 @@ while $search < 2
     let t_before = t_clk - 0.2n
     meas tran ready_before find v(ready) at=$&t_before
     let accepted = 0
-    if ready_before > 0.8*vdd and t_go > t_clk
+    if ready_before > 0.8*vdd and t_d1 > t_clk
       let accepted = 1
     end
 
-    * REGISTERS AT GO AND 2 NS LATER
+    * LATCHES WHEN THE PHASES OPEN (D1) AND 2 NS LATER
     let passed = 1
     let t_late = t_clk + 2n
-    if t_go < t_clk
+    if t_d1 < t_clk
       let passed = 0
-      let t_go = t_late
+      let t_d1 = t_late
     end
-    set times = ( t_go t_late )
+    set times = ( t_d1 t_late )
     foreach when $times
       let t_at = $when
       meas tran q0 find v(xseq.addr_q_0) at=$&t_at

@@ -5,15 +5,19 @@ vsupa supa 0 {vdd}
 rsupa supa vdda 1
 
 * TIMING
+* The pins follow the macro's write at ss, 1.08 V, -40 C: the wordline enable 1.2 ns after the
+* driver, then from its rise the clamp off 0.28 ns later, the wordline enable off at 1.07 ns,
+* the clamp back and the driver off at 1.17 ns, precharge at 1.74 ns (design notes, second
+* sequencer timing).
 .param tr = 50p
 .param t_pch = 0.2n
 .param t_wen = 0.3n
-.param t_wl = 0.8n
-.param t_kick = 1.2n
-.param t_wloff = 2.4n
-.param t_rel = 2.8n
-.param t_pre = 3.0n
-.param t_stop = 4.0n
+.param t_wl = {t_wen + 1.2n}
+.param t_kick = {t_wl + 0.28n}
+.param t_wloff = {t_wl + 1.07n}
+.param t_rel = {t_wl + 1.17n}
+.param t_pre = {t_wl + 1.74n}
+.param t_stop = {t_pre + 1.0n}
 .param code = {nbl_code}
 .param ken0 = {code > 0 ? vdd : 0}
 .param ken1 = {code > 1 ? vdd : 0}
@@ -54,5 +58,7 @@ xpre3 bl3 blb3 pch vdda precharge
 xwl hi hi wl_en wl15 vdd 0 wl_driver
 
 
-* the code reaches the control section through this source
+* the code and the clamp and wordline edges reach the control section through these sources
 vcode code_n 0 {code}
+vtkick tkick_n 0 {t_kick}
+vtwloff twloff_n 0 {t_wloff}

@@ -1,14 +1,16 @@
 # KEPT CELLS
-# The delay cells and the output drivers set the macro's orderings, so repair may neither
-# resize nor remove them. The flops need no flag, since the kit's only other flop of their
-# footprint is not used, and the clock tree builder must move their clock pins. repair_design cannot buffer a
-# net with a kept load, so the flag is lifted for that one step (WAKRAM_KEEP = 0), and the
-# flow script checks afterwards that every kept cell is still there, unchanged.
+# Every instance kept in the RTL (the delay chains and cell, the latches, the gates of the
+# start loop and the output drivers) sets one of the macro's orderings, so repair may neither
+# resize nor remove it. scripts/flow.py lists them from the synthesised netlist.
+# repair_design cannot buffer a net with a kept load, so the flag is lifted for that one
+# step (WAKRAM_KEEP = 0), and the flow script checks afterwards that every kept cell is
+# still there, unchanged.
 set keep [expr {[info exists ::env(WAKRAM_KEEP)] ? $::env(WAKRAM_KEEP) : 1}]
+set list_file [open $::env(WAKRAM_ROOT)/build/flow/kept_cells.txt]
+set kept [split [string trim [read $list_file]] "\n"]
+close $list_file
 foreach inst [[ord::get_db_block] getInsts] {
-  set master [[$inst getMaster] getName]
-  set name [$inst getName]
-  if { [string match sg13g2_dlygate* $master] || [string match *_driver* $name] } {
+  if { [lsearch -exact $kept [string map {\\ {}} [$inst getName]]] >= 0 } {
     $inst setDoNotTouch $keep
   }
 }

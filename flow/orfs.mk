@@ -29,6 +29,7 @@ export FASTROUTE_TCL = $(WAKRAM_ROOT)/flow/fastroute.tcl
 export DONT_BUFFER_PORTS = 1
 
 # CLOCK TREE
+export PRE_CTS_TCL = $(WAKRAM_ROOT)/flow/clock_tree.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -1,5 +1,6 @@
 """Places and routes the sequencer through the stock OpenROAD flow and prints its figures."""
 
+import json
 import os
 import re
 import shutil
@@ -21,6 +22,8 @@ RESULTS = BUILD / "results" / "ihp-sg13g2" / "wakram_sequencer" / "base"
 LOGS = BUILD / "logs" / "ihp-sg13g2" / "wakram_sequencer" / "base"
 FIGURE = re.compile(r"^(\w+) = (-?\d+\.\d+)$")
 KEPT = re.compile(r"^kept (\S+) (\S+)$")
+FIGURES = ["setup_slack", "hold_slack", "recovery_slack", "removal_slack", "input_setup",
+           "input_hold", "clock_to_ready"]
 
 
 def run(command, log, env=None):
@@ -38,12 +41,13 @@ def route_violations(log=LOGS / "5_2_route.log"):
     return int(found[-1])
 
 
-def netlist_kept_cells():
-    text = (ROOT / "build" / "sequencer.v").read_text()
-    cells = {}
-    for master, name in re.findall(r"^\s*(sg13g2_\w+)\s+\\?(\S+)\s*\(", text, re.M):
-        if master.startswith("sg13g2_dlygate") or "_driver" in name:
-            cells[name] = master
+def netlist_kept_cells(netlist=ROOT / "build" / "sequencer.json"):
+    """{instance: cell type} of every instance kept in the RTL, from the synthesised netlist."""
+    module = json.loads(netlist.read_text())["modules"]["sequencer"]
+    cells = {name: cell["type"] for name, cell in module["cells"].items()
+             if str(cell.get("attributes", {}).get("keep", "0")).strip("0")}
+    if not cells:
+        sys.exit(f"flow: no kept cell in {netlist}")
     return cells
 
 
@@ -70,9 +74,8 @@ def parse_sta(text, netlist_cells, corner):
         if match:
             kept[match.group(1).replace("\\", "")] = match.group(2)
     if kept != netlist_cells:
-        sys.exit(f"flow: the routed netlist's kept cells differ from build/sequencer.v: {kept}")
-    wanted = ["setup_slack", "hold_slack", "input_setup", "input_hold", "clock_to_ready"]
-    missing = [name for name in wanted if name not in figures]
+        sys.exit(f"flow: the routed netlist's kept cells differ from the synthesised netlist's: {kept}")
+    missing = [name for name in FIGURES if name not in figures]
     if missing:
         sys.exit(f"flow: {corner} corner printed no {', '.join(missing)}")
     return figures
@@ -82,6 +85,7 @@ def main():
     # Always from scratch, since the flow's own make sees no change in the constraints.
     shutil.rmtree(BUILD, ignore_errors=True)
     BUILD.mkdir(parents=True)
+    (BUILD / "kept_cells.txt").write_text("\n".join(sorted(netlist_kept_cells())) + "\n")
     env = dict(os.environ, LIBERTY=str(LIB / "sg13g2_stdcell_typ_1p20V_25C.lib"), TMPDIR="/tmp")
     run(["yosys", "-q", "-c", str(ROOT / "flow" / "orfs_netlist.tcl")], BUILD / "netlist.log", env)
 
@@ -94,11 +98,8 @@ def main():
     print(f"route_violations = {route_violations()}")
     for corner in CORNERS:
         figures = corner_figures(corner)
-        print(f"setup_slack_{corner}_ns = {figures['setup_slack']:.4f}")
-        print(f"hold_slack_{corner}_ns = {figures['hold_slack']:.4f}")
-        print(f"input_setup_{corner}_ns = {figures['input_setup']:.4f}")
-        print(f"input_hold_{corner}_ns = {figures['input_hold']:.4f}")
-        print(f"clock_to_ready_{corner}_ns = {figures['clock_to_ready']:.4f}")
+        for name in FIGURES:
+            print(f"{name}_{corner}_ns = {figures[name]:.4f}")
 
 
 if __name__ == "__main__":

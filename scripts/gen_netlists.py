@@ -73,41 +73,36 @@ def latches(prefix, bit, names=None):
                    for name in names)
 
 
-SEQUENCER_FLOPS = ([f"xaddr_q_{b}" for b in range(6)] + [f"xdin_q_{i}" for i in range(SLICES)]
-                   + ["xwe_q", "xnbl_q_0", "xnbl_q_1", "xbusy", "xdone_l", "xwd"])
+def checkerboard_saves():
+    """Nodes that the checkerboard deck reads besides its pins: every storage pair, the
+    wordlines and the bitlines."""
+    nodes = [f"v(xmem.xarray.xr{r}c{c}.{n})" for r in range(ROWS) for c in range(COLUMNS)
+             for n in ("q", "qb")]
+    nodes += [f"v(xmem.xsa{i}.{n})" for i in range(SLICES) for n in ("q", "qb")]
+    nodes += [f"v(xmem.wl{r})" for r in range(ROWS)]
+    nodes += [f"v(xmem.{side}{c})" for c in range(COLUMNS) for side in ("bl", "blb")]
+    return "".join(".save " + " ".join(nodes[i:i + 8]) + "\n" for i in range(0, len(nodes), 8))
 
 
-def sequencer_state(prefix):
-    """Every kit flop of the sequencer starts with its slave at 0 (net5 low, net2 high).
-    The master is left free: the clock starts low, so it follows its input."""
-    lines = []
-    for flop in SEQUENCER_FLOPS:
-        node = f"{prefix}{flop}"
-        lines.append(f".ic v({node}.net5)=0 v({node}.net2)={{vdd}} v({node}.net1)={{vdd}}")
-    return "\n".join(lines) + "\n"
+def sequencer_state():
+    """The sequencer's latches start transparent (clock low, macro idle) and follow their
+    inputs, so they need no start state."""
+    return "* no start state: the sequencer's latches are transparent while the clock is low\n"
 
 
-# Flops of the setup and hold bench that hold 1 in its pattern A, every other input register.
-PATTERN_A_ONES = ["xaddr_q_1", "xaddr_q_3", "xaddr_q_5", "xdin_q_1", "xdin_q_3", "xnbl_q_0"]
+# vdd pin of each block group in the split top level; the array and precharge stay on vdda
+SPLIT_SUPPLIES = {"sequencer": "vdd_sequencer", "decode": "vdd_decode", "driver": "vdd_driver",
+                  "nbl": "vdd_nbl", "sense": "vdd_sense", "replica": "vdd_replica"}
 
 
-def register_state(prefix, ones):
-    """As sequencer_state, with the named flops' slaves at 1 (net5 high, net2 and net1 low)."""
-    lines = []
-    for flop in SEQUENCER_FLOPS:
-        node = f"{prefix}{flop}"
-        if flop in ones:
-            lines.append(f".ic v({node}.net5)={{vdd}} v({node}.net2)=0 v({node}.net1)=0")
-        else:
-            lines.append(f".ic v({node}.net5)=0 v({node}.net2)={{vdd}} v({node}.net1)={{vdd}}")
-    return "\n".join(lines) + "\n"
-
-
-def top():
+def top(name="wakram", supplies=None):
+    """The macro. With supplies, each block group takes its own vdd pin in place of vdd."""
+    supply = dict.fromkeys(SPLIT_SUPPLIES, "vdd")
+    supply.update(supplies or {})
     ports = ["clk"] + [f"addr{b}" for b in range(6)] + [f"din{i}" for i in range(SLICES)]
     ports += ["we", "nbl0", "nbl1"] + [f"dout{i}" for i in range(SLICES)]
-    ports += ["ready", "vdd", "vdda", "vss"]
-    lines = [HEADER, ".subckt wakram " + " ".join(ports)]
+    ports += ["ready"] + list(dict.fromkeys(supply.values())) + ["vdda", "vss"]
+    lines = [HEADER, f".subckt {name} " + " ".join(ports)]
 
     lines.append("\n* SEQUENCER")
     seq = ["clk"] + [f"addr{b}" for b in range(6)] + [f"din{i}" for i in range(SLICES)]
@@ -116,14 +111,14 @@ def top():
     seq += [f"wsel{s}" for s in range(SELECTS)] + ["rd"]
     seq += [f"rsel_b{s}" for s in range(SELECTS)] + ["sae"]
     seq += [f"dq{i}" for i in range(SLICES)] + ["clamp"]
-    seq += [f"kick_en{k}" for k in range(3)] + ["ready", "vdd", "vss"]
+    seq += [f"kick_en{k}" for k in range(3)] + ["ready", supply["sequencer"], "vss"]
     lines.append("xseq " + " ".join(seq) + " sequencer")
 
     lines.append("\n* ROW DECODE")
-    lines.append("xpdlo row0 row1 plo0 plo1 plo2 plo3 vdd vss predecode")
-    lines.append("xpdhi row2 row3 phi0 phi1 phi2 phi3 vdd vss predecode")
+    lines.append(f"xpdlo row0 row1 plo0 plo1 plo2 plo3 {supply['decode']} vss predecode")
+    lines.append(f"xpdhi row2 row3 phi0 phi1 phi2 phi3 {supply['decode']} vss predecode")
     for r in range(ROWS):
-        lines.append(f"xwl{r} phi{r // 4} plo{r % 4} wl_en wl{r} vdd vss wl_driver")
+        lines.append(f"xwl{r} phi{r // 4} plo{r % 4} wl_en wl{r} {supply['decode']} vss wl_driver")
 
     lines.append("\n* ARRAY AND PRECHARGE")
     bits = [f"bl{c} blb{c}" for c in range(COLUMNS)] + [f"wl{r}" for r in range(ROWS)]
@@ -137,13 +132,13 @@ def top():
     for i in range(SLICES):
         columns = " ".join(f"bl{4 * i + s} blb{4 * i + s}" for s in range(SELECTS))
         lines.append(f"xmux{i} {columns} {wsel} {rsel} rd wt{i} wc{i} rlt{i} rlc{i} vdda vss column_mux")
-        lines.append(f"xwd{i} wen dq{i} wt{i} wc{i} nblnode{i} vdd vss write_driver")
-        lines.append(f"xgen{i} nblnode{i} clamp kick_en0 kick_en1 kick_en2 vdd vss nbl_gen")
-        lines.append(f"xsa{i} rlt{i} rlc{i} sae dout{i} vdd vss sense_amp")
+        lines.append(f"xwd{i} wen dq{i} wt{i} wc{i} nblnode{i} {supply['driver']} vss write_driver")
+        lines.append(f"xgen{i} nblnode{i} clamp kick_en0 kick_en1 kick_en2 {supply['nbl']} vss nbl_gen")
+        lines.append(f"xsa{i} rlt{i} rlc{i} sae dout{i} {supply['sense']} vss sense_amp")
 
     lines.append("\n* SELF-TIMING")
-    lines.append("xrep wl_en pch wen done wdone vdd vss replica")
-    lines.append(".ends wakram")
+    lines.append(f"xrep wl_en pch wen done wdone {supply['replica']} vss replica")
+    lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 
@@ -199,6 +194,7 @@ if __name__ == "__main__":
     (OUT / "array.sp").write_text(array())
     (OUT / "slice_cells.sp").write_text(slice_cells())
     (OUT / "wakram.sp").write_text(top())
+    (OUT / "wakram_split.sp").write_text(top("wakram_split", SPLIT_SUPPLIES))
     (OUT / "column_cells.sp").write_text(column_cells())
     column = {(r, 0): 0 for r in range(ROWS)}
     (OUT / "wm_ic.sp").write_text(
@@ -214,10 +210,11 @@ if __name__ == "__main__":
     (OUT / "leakage_ic.sp").write_text(
         HEADER + initial_state("xarr0.", solid)
         + initial_state("xarr1.", {cell: 1 for cell in solid}))
-    (OUT / "sequencer_ic.sp").write_text(HEADER + sequencer_state("xmem.xseq."))
-    (OUT / "setup_hold_ic.sp").write_text(HEADER + register_state("xseq.", PATTERN_A_ONES))
+    (OUT / "sequencer_ic.sp").write_text(HEADER + sequencer_state())
+    (OUT / "setup_hold_ic.sp").write_text(HEADER + sequencer_state())
     (OUT / "disturb_ic.sp").write_text(
         HEADER + initial_state("xmem.xarray.", disturb_start()) + latches("xmem.", 1))
+    (OUT / "checkerboard_saves.sp").write_text(HEADER + checkerboard_saves())
     (OUT / "checkerboard_ic.sp").write_text(
         HEADER + initial_state("xmem.xarray.", checkerboard_start()) + latches("xmem.", 1))
     for name in sequences.NAMES:

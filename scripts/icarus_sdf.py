@@ -30,6 +30,52 @@ def plain_name(name):
     return re.sub(r"\W", "_", name)
 
 
+IOPATH = re.compile(r"\(IOPATH (\S+) (\S+) ((?:\([^()]*\)\s*)+)\)")
+
+
+def unset(values):
+    """True for an IOPATH whose every delay is zero, which OpenSTA writes for an arc it did not time."""
+    numbers = re.findall(r"-?[\d.]+", values.replace("::", " "))
+    return all(float(number) == 0 for number in numbers)
+
+
+def instance_paths(text):
+    """{(instance, from, to): [values, ...]}, the values in file order."""
+    paths = {}
+    for begin, end in blocks(text, "(CELL\n"):
+        cell = text[begin:end]
+        instance = re.search(r"\(INSTANCE ?(\S*)\)", cell).group(1)
+        for source, target, values in IOPATH.findall(cell):
+            paths.setdefault((instance, source, target), []).append(values.strip())
+    return paths
+
+
+def fill(text, other):
+    """text with each untimed IOPATH taken from the same arc of the same instance in other."""
+    spare = instance_paths(other)
+    pieces = []
+    position = 0
+    for begin, end in blocks(text, "(CELL\n"):
+        cell = text[begin:end]
+        instance = re.search(r"\(INSTANCE ?(\S*)\)", cell).group(1)
+        seen = {}
+
+        def take(match):
+            source, target, values = match.groups()
+            key = (instance, source, target)
+            index = seen[key] = seen.get(key, -1) + 1
+            if not unset(values):
+                return match.group(0)
+            choices = spare.get(key, [])
+            if index >= len(choices) or unset(choices[index]):
+                raise ValueError(f"{instance} {source} -> {target} has no delay in either SDF")
+            return f"(IOPATH {source} {target} {choices[index]})"
+
+        pieces.append(text[position:begin] + IOPATH.sub(take, cell))
+        position = end
+    return "".join(pieces) + text[position:]
+
+
 def convert(text, end, rtl=False):
     if "(DELAYFILE" not in text or "(IOPATH" not in text:
         raise ValueError("not an SDF with cell delays")
@@ -43,6 +89,9 @@ def convert(text, end, rtl=False):
             continue
         cell = re.sub(r"\s*\(TIMINGCHECK.*?\n  \)", "", cell, flags=re.S)
         instance = re.search(r"\(INSTANCE (\S+)\)", cell).group(1)
+        for source, target, values in IOPATH.findall(cell):
+            if unset(values):
+                raise ValueError(f"{instance} {source} -> {target} has no delay")
         if not rtl:
             # Icarus splits escaped names at their dots, so they get plain names here and in
             # the netlist's copy.
@@ -68,11 +117,15 @@ def convert(text, end, rtl=False):
 
 def main():
     source, end, target = Path(sys.argv[1]), sys.argv[2], Path(sys.argv[3])
-    rtl = sys.argv[4:] == ["--rtl"]
+    options = sys.argv[4:]
+    rtl = "--rtl" in options
     if end not in ("early", "late"):
         sys.exit("icarus_sdf: the end is early or late")
     try:
-        target.write_text(convert(source.read_text(), end, rtl))
+        text = source.read_text()
+        if "--fill" in options:
+            text = fill(text, Path(options[options.index("--fill") + 1]).read_text())
+        target.write_text(convert(text, end, rtl))
     except ValueError as error:
         sys.exit(f"icarus_sdf: {source}: {error}")
 

@@ -32,14 +32,17 @@ def run(command, log, env=None):
 
 
 def write_sdf(corner):
-    raw = BUILD / f"sta_{corner}.sdf"
-    env = dict(os.environ, CORNER_LIB=str(LIBERTY[corner]), SDF_FILE=str(raw),
-               TECH_LEF=str(CELLS / "lef" / "sg13g2_tech.lef"),
-               CELL_LEF=str(CELLS / "lef" / "sg13g2_stdcell.lef"))
-    run(["openroad", "-no_init", "-threads", "1", "-exit", "flow/sdf.tcl"], BUILD / f"sdf_{corner}.log", env)
+    raw = {}
+    for sdf_pass in ("main", "loops"):
+        raw[sdf_pass] = BUILD / f"sta_{corner}_{sdf_pass}.sdf"
+        env = dict(os.environ, CORNER_LIB=str(LIBERTY[corner]), SDF_FILE=str(raw[sdf_pass]),
+                   SDF_PASS=sdf_pass, TECH_LEF=str(CELLS / "lef" / "sg13g2_tech.lef"),
+                   CELL_LEF=str(CELLS / "lef" / "sg13g2_stdcell.lef"))
+        run(["openroad", "-no_init", "-threads", "1", "-exit", "flow/sdf.tcl"],
+            BUILD / f"sdf_{corner}_{sdf_pass}.log", env)
     sdf = BUILD / f"sequencer_{corner}.sdf"
-    run([sys.executable, "scripts/icarus_sdf.py", str(raw), DERATE_END[corner], str(sdf)],
-        BUILD / f"icarus_sdf_{corner}.log")
+    run([sys.executable, "scripts/icarus_sdf.py", str(raw["main"]), DERATE_END[corner], str(sdf),
+         "--fill", str(raw["loops"])], BUILD / f"icarus_sdf_{corner}.log")
     return sdf
 
 

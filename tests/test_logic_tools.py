@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import pytest
@@ -29,6 +30,33 @@ def test_sdf_for_the_rtl_keeps_only_instantiated_cells():
 def test_sdf_garbled_fails(text):
     with pytest.raises(ValueError):
         icarus_sdf.convert(text, "late")
+
+
+def untimed(text, arc="(IOPATH A Y (0.0500::0.0700) (0.0900::0.1100))"):
+    return text.replace(arc, "(IOPATH A Y (0.0000::0.0000) (0.0000::0.0000))")
+
+
+def test_sdf_untimed_arc_fails_unless_filled():
+    text = (CASES / "sdf_two_cells.sdf").read_text()
+    with pytest.raises(ValueError, match="no delay"):
+        icarus_sdf.convert(untimed(text), "late")
+    filled = icarus_sdf.fill(untimed(text), text)
+    assert filled == text
+    assert "(IOPATH A Y (0.0700) (0.1100))" in icarus_sdf.convert(filled, "late")
+
+
+def test_sdf_fill_takes_only_untimed_arcs():
+    text = (CASES / "sdf_two_cells.sdf").read_text()
+    other = text.replace("(0.5800::0.6400)", "(0.9000::0.9900)").replace("(0.0500::0.0700)", "(0.0600::0.0800)")
+    filled = icarus_sdf.fill(untimed(text), other)
+    assert "(IOPATH A Y (0.0600::0.0800) (0.0900::0.1100))" in filled
+    assert "(IOPATH A X (0.5800::0.6400) (0.6200::0.6800))" in filled
+
+
+def test_sdf_untimed_in_both_fails():
+    text = untimed((CASES / "sdf_two_cells.sdf").read_text())
+    with pytest.raises(ValueError, match="either"):
+        icarus_sdf.fill(text, text)
 
 
 def test_model_paths_take_their_cell_types_mean_delay():
@@ -64,26 +92,47 @@ def test_route_violations_missing_fails(tmp_path):
         flow.route_violations(tmp_path / "empty.log")
 
 
-STA = """setup_slack = 1.8227
+STA = """setup_slack = 3.7838
 hold_slack = -0.0420
-input_setup = 0.7155
-input_hold = 0.0420
-clock_to_ready = 2.2554
-kept go_delay sg13g2_dlygate4sd1_1
+recovery_slack = 4.4130
+removal_slack = 4.2874
+input_setup = -0.0503
+input_hold = 0.2234
+clock_to_ready = 0.8645
+kept go_delay\\[0\\].stage sg13g2_inv_1
+kept sae_delay sg13g2_dlygate4sd3_1
 """
+KEPT = {"go_delay[0].stage": "sg13g2_inv_1", "sae_delay": "sg13g2_dlygate4sd3_1"}
 
 
 def test_sta_figures_read_with_their_sign():
-    figures = flow.parse_sta(STA, {"go_delay": "sg13g2_dlygate4sd1_1"}, "slow")
-    assert figures["setup_slack"] == pytest.approx(1.8227)
+    figures = flow.parse_sta(STA, KEPT, "slow")
+    assert figures["setup_slack"] == pytest.approx(3.7838)
     assert figures["hold_slack"] == pytest.approx(-0.042)
+    assert figures["input_setup"] == pytest.approx(-0.0503)
 
 
 def test_sta_missing_figure_or_changed_cell_fails():
     with pytest.raises(SystemExit):
-        flow.parse_sta(STA.replace("hold_slack = -0.0420\n", ""), {"go_delay": "sg13g2_dlygate4sd1_1"}, "slow")
+        flow.parse_sta(STA.replace("removal_slack = 4.2874\n", ""), KEPT, "slow")
     with pytest.raises(SystemExit):
-        flow.parse_sta(STA, {"go_delay": "sg13g2_dlygate4sd3_1"}, "slow")
+        flow.parse_sta(STA, dict(KEPT, sae_delay="sg13g2_dlygate4sd1_1"), "slow")
+    with pytest.raises(SystemExit):
+        flow.parse_sta(STA, dict(KEPT, start_latch="sg13g2_dllrq_1"), "slow")
+
+
+def test_kept_cells_are_the_netlists_keep_attributes(tmp_path):
+    netlist = tmp_path / "sequencer.json"
+    cells = {"start_latch": {"type": "sg13g2_dllrq_1", "attributes": {"keep": "00000000000000000000000000000001"}},
+             "_12_": {"type": "sg13g2_nor2_1", "attributes": {}},
+             "busy_gate": {"type": "sg13g2_and2_1", "attributes": {"keep": "1"}}}
+    netlist.write_text(json.dumps({"modules": {"sequencer": {"cells": cells}}}))
+    assert flow.netlist_kept_cells(netlist) == {"start_latch": "sg13g2_dllrq_1", "busy_gate": "sg13g2_and2_1"}
+    cells.pop("start_latch")
+    cells.pop("busy_gate")
+    netlist.write_text(json.dumps({"modules": {"sequencer": {"cells": cells}}}))
+    with pytest.raises(SystemExit):
+        flow.netlist_kept_cells(netlist)
 
 
 def test_bench_sums_failures_of_every_run():

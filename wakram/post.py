@@ -187,7 +187,8 @@ def checkerboard(run):
     if need(figures, "edges_missing")[0] != 0:
         raise BenchError("an edge of a write cycle was not found, so its orderings are unknown")
     for name in ("write_phase_to_precharge_ns", "clamp_off_to_kick_ns",
-                 "wordline_low_to_release_ns", "zero_side_at_clamp_off_mv"):
+                 "wordline_low_to_release_ns", "zero_side_at_clamp_off_mv",
+                 "start_reset_recovery_ns", "start_reset_removal_ns", "stop_before_clock_fall_ns"):
         if name in figures:
             out[name] = figures[name]
     return out

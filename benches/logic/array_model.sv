@@ -24,14 +24,15 @@ module array_model (
 
   // REPLICA BITLINE
   // done follows the wordline by the replica's swing time, and falls once precharge is back
-  // on. It never rises with precharge on, so a late draw cannot leave it high.
+  // on. The replica cells discharge the bitline only while the wordline is open, so a
+  // wordline closed before the swing gives no done, as in a short write.
   always @(posedge wl_en) begin
     done_rise_ns = uniform(0.2, 2.4);
     if (!done_blocked) begin
       fork
         begin
           #(done_rise_ns);
-          if (pch === 1'b1) done = 1'b1;
+          if (pch === 1'b1 && wl_en === 1'b1) done = 1'b1;
         end
       join_none
     end

@@ -1,4 +1,4 @@
-// Power-up of the sequencer from the kit flop models' unknown state.
+// Power-up of the sequencer from the kit latch models' unknown state.
 `timescale 1ns / 1ps
 
 module reset_tb;
@@ -37,8 +37,8 @@ module reset_tb;
     logic [25:0] outputs;
 
     // START PROCEDURE
-    // One rising edge with we low, the clock high for 10 ns (more than the watchdog's
-    // 3.5 ns), then low for 30 ns.
+    // One rising edge with we low, the clock high for 10 ns (more than the least high
+    // time of 3.5 ns), then low for 30 ns.
     #10 clk = 1'b1;
     #10 clk = 1'b0;
     #30;
@@ -46,8 +46,11 @@ module reset_tb;
     outputs = {row, wl_en, pch, wen, wsel, rd, rsel_b, sae, dq, clamp, kick_en, ready};
     $display("outputs = 26");
     $display("unknown_outputs = %0d", unknown_bits(outputs));
-    $display("state: busy %b done %b watchdog %b t4 %b ready %b pch %b", dut.busy, dut.done_l,
-             dut.wd, dut.t4, ready, pch);
+    $display("state: armed %b busy %b d1 %b d2 %b d3 %b hold_end %b sae_end %b clear_b %b",
+             dut.armed, dut.busy, dut.d1, dut.d2, dut.d3, dut.hold_end, dut.sae_end,
+             dut.start_latch.RESET_B);
+    $display("state: ready_i %b latch_open %b registered %b ready %b pch %b", dut.ready_i,
+             dut.latch_open, dut.registered, ready, pch);
     $finish;
   end
 
