@@ -87,7 +87,7 @@ rdin3 din_high_s din3 200
 .save v(xmem.xarray.xr15c3.q) v(xmem.xarray.xr15c3.qb) v(xmem.xarray.xr15c7.q) v(xmem.xarray.xr15c7.qb)
 .save v(xmem.xarray.xr15c11.q) v(xmem.xarray.xr15c11.qb) v(xmem.xarray.xr15c15.q) v(xmem.xarray.xr15c15.qb)
 
-.tran 0.2n {2.5*tck} 0 0.5n
+.tran 0.2n {2*tck} 0 0.5n
 .control
 run
 rusage all
@@ -95,12 +95,15 @@ let tck = v(tck_n)[0]
 let vdd = v(vdd)[0]
 let vth = 0.5*vdd
 let t_edge = 1.5*tck
-let t_end = 2.5*tck
+let t_from = tck
+let t_to = 2*tck
 echo "vdd $&vdd" > figures.txt
 echo "tck $&tck" >> figures.txt
 
 * ENERGY OF THE MEASURED CYCLE
-* from the clock source's rising edge to the next one, as the checkerboard integrates a write
+* One period from the input change half a period before the measured edge. The input latches
+* pass new inputs while the clock is low, so the write's address and data switch the
+* registers and the decode before its edge; the next inputs do not change.
 let p_pin = v(vdd)*i(vpin) + v(vdda)*i(vpina)
 let p_sequencer = v(vdd)*i(vsequencer)
 let p_decode = v(vdd)*i(vdecode)
@@ -109,21 +112,21 @@ let p_nbl = v(vdd)*i(vnbl)
 let p_sense = v(vdd)*i(vsense)
 let p_replica = v(vdd)*i(vreplica)
 let p_array = v(vdda)*i(vpina)
-meas tran e_pin integ p_pin from=$&t_edge to=$&t_end
-meas tran e_sequencer integ p_sequencer from=$&t_edge to=$&t_end
-meas tran e_decode integ p_decode from=$&t_edge to=$&t_end
-meas tran e_driver integ p_driver from=$&t_edge to=$&t_end
-meas tran e_nbl integ p_nbl from=$&t_edge to=$&t_end
-meas tran e_sense integ p_sense from=$&t_edge to=$&t_end
-meas tran e_replica integ p_replica from=$&t_edge to=$&t_end
-meas tran e_array integ p_array from=$&t_edge to=$&t_end
+meas tran e_pin integ p_pin from=$&t_from to=$&t_to
+meas tran e_sequencer integ p_sequencer from=$&t_from to=$&t_to
+meas tran e_decode integ p_decode from=$&t_from to=$&t_to
+meas tran e_driver integ p_driver from=$&t_from to=$&t_to
+meas tran e_nbl integ p_nbl from=$&t_from to=$&t_to
+meas tran e_sense integ p_sense from=$&t_from to=$&t_to
+meas tran e_replica integ p_replica from=$&t_from to=$&t_to
+meas tran e_array integ p_array from=$&t_from to=$&t_to
 foreach group pin sequencer decode driver nbl sense replica array
   let pj = 1e12*e_{$group}
   echo "{$group}_pj $&pj" >> figures.txt
 end
 
 * READY
-* The write must end inside the measured cycle, or its energy runs into the next one.
+* The write must end inside the measured period, or its energy runs past it.
 let t_ready_fall = -1
 let t_ready = -1
 meas tran t_ready_fall when v(ready)=$&vth fall=1 td=$&t_edge

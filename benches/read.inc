@@ -11,14 +11,15 @@ rsupa supa vdda 1
 
 * TIMING
 * The sequencer's read edges as the whole macro makes them at ss: the read phase and the
-* wordline enable 0.5 ns after precharge turns off, a 2.3 ns wordline pulse, and precharge
-* back 0.7 ns after the wordline closes. At tt and ff the macro's pulse is shorter (1.6 and
-* 1.2 ns), so the half-selected cells see at least the macro's pulse at every corner.
+* wordline enable 0.27 ns after precharge turns off, a 2.4 ns wordline pulse, and precharge
+* back 0.65 ns after the wordline closes (design notes, second sequencer timing). At tt and
+* ff the macro's pulse is shorter, so the half-selected cells see at least the macro's pulse
+* at every corner.
 .param tr = 50p
 .param t_pch = 0.1n
-.param t_go = 0.6n
-.param t_close = 2.9n
-.param t_pre = 3.6n
+.param t_go = 0.37n
+.param t_close = 2.77n
+.param t_pre = 3.42n
 .param wordline = 1
 
 * STIMULUS
@@ -29,6 +30,9 @@ vgo go_s 0 pwl(0 0 {t_go} 0 {t_go+tr} {vdd} {t_close} {vdd} {t_close+tr} 0)
 rrd go_s rd 200
 vwle wle_s 0 pwl(0 0 {t_go} 0 {t_go+tr} {vdd*wordline} {t_close} {vdd*wordline} {t_close+tr} 0)
 rwle wle_s wl_en 200
+* the replica's wordline enable pulses in the offset runs too, so that done fires sae
+vwlr wlr_s 0 pwl(0 0 {t_go} 0 {t_go+tr} {vdd} {t_close} {vdd} {t_close+tr} 0)
+rwlr wlr_s wl_rep 200
 vrsel rsel_s 0 pwl(0 {vdd} {t_go} {vdd} {t_go+tr} {vdd*(1-wordline)} {t_close} {vdd*(1-wordline)} {t_close+tr} {vdd})
 rrsel rsel_s rsel_b3 200
 vhi hi_s 0 {vdd}

@@ -18,22 +18,17 @@ xcbl2 bl2 0 cparasitic c=3.6f
 xcblb2 blb2 0 cparasitic c=3.6f
 
 * SELF-TIMING
-xrep wl_en pch 0 done wdone vdd 0 replica
+xrep wl_rep pch 0 done wdone vdd 0 replica
 
 * SAE PATH
-* The sequencer's own cells from done to sae: the done flop, the NOR2 with the watchdog, the
-* NOR2 with the read phase, and the buf_4 that drives all four slices' amplifiers. The
-* watchdog input fires sae in the offset runs, through the same two gates and buffer.
+* The sequencer's own cells from done to sae, as synthesised: the NAND2 with busy, the NOR2
+* with the registered write enable (low in a read), and the buf_4 that drives all four
+* slices' amplifiers. In the offset runs the replica's wordline still pulses, so done fires
+* sae through the same cells.
 vbusy busy_s 0 pwl(0 0 {t_pch} 0 {t_pch+tr} {vdd})
 rbusy busy_s busy 200
-vphase phase_s 0 pwl(0 {vdd} {t_go} {vdd} {t_go+tr} 0)
-rphase phase_s phase_b 200
-.param t_fire = {t_go + 0.3n}
-vwd wd_s 0 pwl(0 0 {t_fire} 0 {t_fire+tr} {vdd*(1-wordline)})
-rwd wd_s wd 200
-xdone_flop done_l done hi busy vdd 0 sg13g2_dfrbpq_1
-xnor_done n68 done_l wd vdd 0 sg13g2_nor2_1
-xnor_sae sae_i phase_b n68 vdd 0 sg13g2_nor2_1
+xnand_done done_b done busy vdd 0 sg13g2_nand2_1
+xnor_sae sae_i 0 done_b vdd 0 sg13g2_nor2_1
 xsae_driver sae sae_i vdd 0 sg13g2_buf_4
 .include build/stdcells.sp
 xsa1 hi 0 sae dout1 vdd 0 sense_amp

@@ -351,3 +351,184 @@ and the macro its full-array run, each with the run that now covers it.
      - None; the cause is not found (design notes, full array).
      - ``make full-array`` on the final sequencer: 128 of 128 reads right at tt and at ss,
        with no stop. Which change moved the stop away is not known.
+
+Second sequencer
+----------------
+
+The second sequencer was built on the reviewed plan. Its own review has three parts: the
+five findings of the plan's review, the six cases of the review of the first sequencer's
+build, and the findings of one fresh reading of the start loop chosen here (the access in
+the clock's high phase, structure B), made before it was built. Each has its covering run;
+the figures are from the runs named in the design notes (second sequencer) and from the
+whole CI run named in the README.
+
+Findings of the plan's review
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - 1
+     - A kick early in the pulse opens the clamp while the cell flips, and the flipping cell
+       lifts the floating node (about +30 mV); ``nbl_default`` passed by 5.7 mV at ss_cbcs.
+     - serious
+     - The clamp pin follows the write's wordline enable through two gates, and the NBL
+       generator fires the kick from the clamp's gate, so the clamp is still on while the
+       farthest cell flips. ``nbl`` and ``wm`` take the macro's new clamp and wordline
+       edges.
+     - ``flip`` at ss: the cell flips 0.124 ns after the wordline, the clamp is off at
+       0.227 ns, the kick lands at 0.564 ns. ``nbl``: code 10 at 129.2 mV on sf, -40 C
+       (least of ss and sf at both temperatures); code 11 in the CI run. ss_cbcs not run
+       on the new timing.
+   * - 2
+     - A clear held by the clock level is released by the edge that the start element
+       must capture, which Icarus does not check.
+     - fatal
+     - Structure B. The start latch captures ``ready`` at the rising edge as data; its reset
+       is the access's own end, asserted and released inside the high phase. No element is
+       cleared by a clock level.
+     - ``reset``: 0 of 26 outputs unknown. ``start`` from four power-up states at ss and
+       ff: every case reached ``ready`` and read back right. The checkerboard prints the
+       reset's release against both clock edges (CI run).
+   * - 3
+     - The first budget put ``ready`` at 3.3 ns at ss, which the kept blocks cannot meet.
+     - serious
+     - The timing table rebuilt from measured segments, ``ready`` budgeted at 4.5 ns.
+     - ``access`` at ss and tt: ``ready`` 5.20 ns after a write at ss (8.86 before), 0.70 ns
+       over the budget, split in the design notes. 150 MHz at ss in the CI run.
+   * - 4
+     - The budget's groups at their measured figures summed to 1.73 pJ.
+     - serious
+     - Input latches in place of flops and hold muxes; a committed per-group energy bench.
+       The single kick chain for the four slices was not built, because the split puts
+       the NBL generators' chains well under their 0.69 pJ.
+     - ``energy`` at tt: 3.08 pJ for a write that switches every input (3.39 pJ on the first
+       sequencer), the sequencer 1.61 pJ against 1.93. Checkerboard in the CI run. The row
+       stays open.
+   * - 5
+     - 13 kit flops alone exceed a 400-device sequencer, and a smaller sequencer barely
+       shortens a checkerboard.
+     - moderate
+     - 550 devices as the budget; the tolerance named as the larger lever for CI.
+     - ``make build/sequencer.sp``: 542 devices. Checkerboard at tt: 1392 CPU seconds and
+       80,884 Newton iterations at reltol 3e-4 (2150 to 2370 before). Reltol 1e-3 in the
+       design notes.
+
+Cases of the first sequencer's build
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - 1
+     - The assist did nothing in time: the kick landed at the wordline close, and the
+       dynamic margin was the same at code 00 and 10.
+     - serious
+     - The kick at a fixed gate delay after the wordline, 0.56 ns after the rise at ss
+       (1.61 ns before), 0.61 ns before the close.
+     - ``dynamic`` at ss and sf, 40 samples: mu/sigma 104 and 89 at code 10, and the same
+       to four digits at code 00, because a nominal cell flips 0.12 ns after the wordline,
+       before the kick. The low-supply counts are in the design notes (the assist on the
+       second sequencer's timing).
+   * - 2
+     - Write energy rose with each repair to 3.20 pJ.
+     - serious
+     - Second sequencer, per-group energy bench first.
+     - As finding 4 above.
+   * - 3
+     - A write held ``ready`` low for 8.87 ns at ss; at 150 MHz every other access was
+       ignored.
+     - serious
+     - Segment budgets; the access ends at the write's own end, not after a delay-cell
+       chain.
+     - ``access`` at ss: 5.20 ns. ``func_150mhz`` at ss and sf in the CI run.
+   * - 4
+     - No input cleared the start loop in a four-state simulation, and no transistor run
+       showed the settling.
+     - serious
+     - A clock-level term in ``busy``; a transistor start from the worst states.
+     - ``reset`` 0 unknown outputs; ``start`` 8 of 8 runs right at ss and ff.
+   * - 5
+     - CI took 66 to 94 minutes; ``make test`` failed on a fresh image for want of pytest.
+     - moderate
+     - The checkerboard saves only what it reads; the README opens its use with a
+       two-command set-up.
+     - The CI run's wall and CPU time in the README.
+   * - 6
+     - The dynamic rows carried one timing tuple typed by hand into fourteen rows.
+     - moderate
+     - ``scripts/edges.py`` writes the rows from ``flip`` and ``disturb`` runs into one
+       generated file that the configuration includes.
+     - ``tests/test_edges.py`` fails when the rows and the file disagree or the file is not
+       what the script renders.
+
+Reading of the start loop
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - 1
+     - ``sae`` ended two inverters after it rose, 0.3 to 0.4 ns, shorter than the
+       amplifier needs, so no read would latch.
+     - fatal
+     - ``sae`` is held by two ``dlygate4sd3_1`` cells before the read ends; one cell left
+       ``dout`` settling 15 to 40 ps before ``sae`` fell at tt and ss.
+     - ``access`` at ss, tt and ff: every read right, ``dout`` settled 2.61, 1.75 and
+       1.33 ns before ``ready``. ``read``: mu/sigma 19.8 at ss.
+   * - 2
+     - The kick cannot land 0.3 ns after the wordline with the clamp still on through the
+       flip, since the generator's own path is about 0.4 ns.
+     - serious
+     - The kick budget moved to 0.55 ns and the close to 1.17 ns after the rise.
+     - ``flip`` at ss (finding 1 above).
+   * - 3
+     - The write mux could close before the driver and clamp had let go, leaving the zero
+       side below ground.
+     - serious
+     - The mux closes two inverter pairs after the driver's release, precharge three pairs
+       later.
+     - ``flip`` at ss: driver off 1.016, clamp on 1.255, mux off 1.426 ns after the rise;
+       ``released_bitline`` +316 mV at ss and +363 mV at sf. The planted fault
+       ``mux_closes_with_driver`` gives -29.4 mV at ss.
+   * - 4
+     - An edge just after ``ready`` could start an access while the input latches were
+       still taking the new inputs.
+     - serious
+     - ``ready`` and the start latch's input come a delay cell after ``ready_i``.
+     - ``logic`` sweeps edges 0 to 0.6 ns after ``ready``: 0 failures at the RTL and at the
+       slow, typical and fast netlists.
+   * - 5
+     - The write-end chain, started in a read, could reset the start latch after ``ready``.
+     - moderate
+     - The chain starts from the write's wordline enable only, and its end is in
+       ``ready_i``.
+     - ``logic`` (cut reads followed by writes): 0 failures.
+   * - 6
+     - A read whose ``done`` never comes ends at the clock fall with the old ``dout``.
+     - minor
+     - None: the least clock high time covers ``done`` at ss; the datasheet states it.
+     - ``logic`` with blocked ``done``: the access ends and the next one runs.
+   * - 7
+     - The device count was near 550 before the fixes.
+     - minor
+     - The read selects' gates drive their pins themselves.
+     - 542 devices.

@@ -120,8 +120,13 @@ module sequencer #(
   for (genvar i = 0; i < 2*N_HOLD; i++) begin : hold_delay
     (* keep *) sg13g2_inv_1 stage (.Y(hold_chain[i+1]), .A(hold_chain[i]));
   end
-  // The amplifier needs sae for about 0.5 ns at every corner before the read may end.
-  (* keep *) sg13g2_dlygate4sd3_1 sae_delay (.X(sae_end), .A(sae_i));
+
+  // sae stays high for two delay cells and the end of the access: one cell left dout settling
+  // only 15 to 40 ps before sae fell at tt and ss.
+  logic sae_mid;
+
+  (* keep *) sg13g2_dlygate4sd3_1 sae_delay (.X(sae_mid), .A(sae_i));
+  (* keep *) sg13g2_dlygate4sd3_1 sae_hold (.X(sae_end), .A(sae_mid));
 
   assign kick     = kick_chain[2*N_KICK];
   assign hold_end = hold_chain[2*N_HOLD];

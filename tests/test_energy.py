@@ -13,7 +13,7 @@ SPLIT = {"sequencer_pj": 1.49, "nbl_pj": 0.60, "driver_pj": 0.20, "replica_pj": 
          "decode_pj": 0.10, "array_pj": 0.22, "sense_pj": 0.002}
 
 
-def energy_case(split=None, pin=2.742, ready=(0.8e-9, 7.2e-9), stays=None):
+def energy_case(split=None, pin=2.742, ready=(0.8e-9, 3.2e-9), stays=None):
     """A run of the energy deck, with ready's edges after the measured clock edge."""
     figures = {"vdd": VDD, "tck": TCK, **(SPLIT if split is None else split), "pin_pj": pin,
                "ready_fall_s": 1.5 * TCK + ready[0], "ready_s": 1.5 * TCK + ready[1]}
@@ -96,7 +96,7 @@ def test_sum_away_from_the_pins_fails(tmp_path):
 
 def test_write_running_into_the_next_cycle_fails(tmp_path):
     with pytest.raises(BenchError, match="ready"):
-        energy.measure(energy_case(ready=(0.8e-9, 10.4e-9)).write(tmp_path))
+        energy.measure(energy_case(ready=(0.8e-9, 5.4e-9)).write(tmp_path))
 
 
 def test_cell_that_did_not_flip_fails(tmp_path):

@@ -17,8 +17,8 @@ def measure(run):
 
     # WRITE INSIDE THE CYCLE
     edge = 1.5 * tck
-    if not edge < ready_fall < ready < edge + tck:
-        raise BenchError("ready does not fall and rise within the measured cycle")
+    if not edge < ready_fall < ready < edge + tck / 2:
+        raise BenchError("ready does not fall and rise between the measured edge and the period's end")
 
     # EVERY CELL OF THE WORD FLIPPED
     # pairs.txt holds each cell at the measured edge and at the last point

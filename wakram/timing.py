@@ -11,8 +11,8 @@ ROWS = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "generated" 
 EDGES = ("kick_ns", "close_ns", "driver_off_ns", "mux_off_ns", "clamp_on_ns", "precharge_ns")
 
 # Wordline pulse at tt, which no dynamic row runs: `signoff sim signoff/wakram.toml flip
-# --corner tt` (design notes, error model).
-PULSE_TT_NS = 1.446
+# --corner tt` on the second sequencer (design notes, second sequencer timing).
+PULSE_TT_NS = 0.747
 
 
 class TimingError(ValueError):

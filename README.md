@@ -19,8 +19,8 @@ every deck.
                           |
         +-----------------v------------------+        done, wdone
         | sequencer (kit standard cells)     |<-------------------------+
-        | input registers, start flop,       |                          |
-        | watchdog, phase delay chain        |                          |
+        | input latches, start latch,        |                          |
+        | phase chains                       |                          |
         +--+-------+-------+--------+--------+                          |
       row  |  wl_en|    pch|  wen,  | clamp, kick_en, sae, rd, rsel_b   |
            v       v       |  wsel  |                                   |
@@ -42,13 +42,13 @@ Bit i of the word at row r and column select s sits in column 4i+s. Slice i hold
 
 | Pin | Dir | Function |
 |---|---|---|
-| `clk` | in | Rising edge registers the inputs and starts the access. High for at least 3.5 ns |
+| `clk` | in | Rising edge registers the inputs and starts the access. High for at least 3.5 ns, low for at least 1 ns |
 | `addr[5:0]` | in | `addr[5:2]` row, `addr[1:0]` column select |
 | `din[3:0]` | in | Write data, bit i in slice i |
 | `we` | in | 1 writes, 0 reads |
 | `nbl[1:0]` | in | NBL depth: 00 off, 01 shallow (2 units), 10 default (4 units), 11 deepest (5 units) |
 | `dout[3:0]` | out | Read data, held until the next read completes |
-| `ready` | out | Low from the rising edge until the access has completed and its delay chain has drained. An edge while it is low is ignored |
+| `ready` | out | Falls within 1.2 ns of the rising edge and rises once the access has completed and drained. An edge while it is low is ignored |
 | `vdd` | supply | Periphery, sequencer and input registers |
 | `vdda` | supply | Bitcells and bitline precharge |
 | `vss` | supply | Ground |
@@ -57,9 +57,10 @@ The datasheet, `doc/datasheet.md`, gives the access timing at tt and ss, the ope
 range, the start procedure and every figure with its source. An edge starts an access once
 `ready` has been high for 0.6 ns.
 
-The minimum clock high time comes from the watchdog. A falling clock edge ends an access
-whose `done` has not yet come, so the clock must stay high until `done` (about 3 ns after
-the edge at ss, 1.08 V, -40 C).
+An access lives in the clock's high phase: a falling clock edge ends any access still
+running, so the clock must stay high until the access's own end (about 3 ns after the edge
+at ss, 1.08 V, -40 C). The input latches are open while the clock is low and the macro is
+idle, and they need the clock low for 1 ns before an edge that may start an access.
 
 ## Results
 

@@ -148,6 +148,11 @@ run (`build/dev.toml`, scratch):
    scale (every device and load halved, the same time constants): 2.32 pJ.
 3. Kick drivers of the NBL generator at half width, the last kick stage halved: 2.20 pJ,
    with the NBL depth on sf at code 10 down from 134.6 to 132.3 mV.
+4. The second sequencer (section below), with input latches, a start latch and inverter
+   chains in place of 16 flops, 11 hold muxes and 8 delay cells: 2.85 pJ per word in the
+   checkerboard at tt (`signoff sim signoff/wakram.toml checkerboard --corner tt`, on the
+   sequencer before its last three changes, which touch the read end and `ready` only),
+   against 3.20 pJ in the whole CI run of commit 72d2082.
 
 The energy was first taken from the supply sources, behind 1 ohm and the 1 nF decoupling.
 That figure moved with the time step alone: 2.27 pJ at tt with steps of at most 0.2 ns and
@@ -1378,8 +1383,9 @@ same at fs.
 
 Times are in ns after the wordline rise at the farthest cell. Precharge comes 22 to 51 ps
 later than on commit 035f5ab, because the start flop's reset passes a compound gate, and
-every other edge moved by 5 ps at most. The rows in `signoff/wakram.toml` now carry these
-figures.
+every other edge moved by 5 ps at most. The rows in `signoff/wakram.toml` carried these
+figures until the second sequencer, whose edges `scripts/edges.py` writes into
+`signoff/generated/dynamic_rows.toml` (block benches on the second sequencer's timing).
 
 The ff and fs tuples were made again on commit d4576b2 (`signoff sim signoff/wakram.toml
 disturb --corner ff --at nbl_code=3 --at temp=85`, and the same at fs): every edge within
@@ -1461,3 +1467,434 @@ it, stands in commit f21a8ed. What each named:
 The runs that still set figures were made again on commits of this repository, as the
 sections above say: the datasheet runs and the ff and fs write edges on d4576b2, the full
 array on f21a8ed, and the whole CI run on 72d2082.
+
+## Energy and segment delays of the first sequencer
+
+The second sequencer's budgets are to be rebuilt from the first sequencer's energy by block
+group and from its segment delays. We measured both on commit cb17151 with the `energy`
+bench added (a worktree of that commit, extracted core, 100 MHz, code 10).
+
+### Energy by block group
+
+`benches/energy.sp` instantiates `wakram_split`, a second top level that
+`scripts/gen_netlists.py` types out beside `wakram`. It holds the same blocks under the same
+instance names, so the start files still apply, but every block group has its own vdd pin.
+The deck keeps the macro set-up's grid, decoupling and pin sources, and puts one 0 V source
+per group behind the vdd pin's source. The vdda pin's source carries the array, the
+precharge and the column muxes. A settling cycle writes 1100 to word 0, and the measured
+cycle writes 0011 to word 63, which starts at 1100. Every address and data register, both
+predecoders and all four written cells switch in it. Each group's energy is its source's
+current times the supply, integrated from the clock edge to the next one, as the
+checkerboard integrates `write_pj`. The post command gives no figure unless `ready` falls
+and rises inside the measured cycle, every cell of the word flipped, and the groups add up to
+the pin figure within 1%.
+
+`make energy` (`signoff sim signoff/wakram.toml energy --corner tt`, 116 CPU seconds of
+analysis):
+
+| Block group | Split at 035f5ab (pJ) | This bench (pJ) | Budget (pJ) |
+|---|---|---|---|
+| Sequencer, its registers and output buffers | 1.49 | 1.93 | 0.60 |
+| NBL generators (4) | 0.60 | 0.69 | 0.30 |
+| Write drivers (4) | 0.20 | 0.26 | 0.15 |
+| Replica column and write-line replica | 0.13 | 0.15 | 0.10 |
+| Predecoders and row drivers | 0.10 | 0.12 | 0.10 |
+| Precharge, array and column muxes (`vdda`) | 0.22 | 0.25 | 0.15 |
+| Sense amplifiers | 0.00 | 0.00 | |
+| Sum of the groups | | 3.388 | 1.40 |
+| Supply pins | 2.74 | 3.388 | 1.5 |
+
+The measured write switches every register, so it lies above the checkerboard's average of
+3.20 pJ. A scratch run of an earlier form of the deck wrote 0000 and then 1111 to word 63
+itself, so that no address register or predecoder switched (105 CPU
+seconds of analysis). It read 3.135 pJ at the pins: sequencer 1.78, NBL generators 0.69,
+write drivers 0.22, replica 0.15, predecoders and row drivers 0.05, `vdda` 0.25 pJ. The
+address and data registers and their fan-out thus cost about 0.25 pJ between the two
+writes, 0.15 pJ of it in the sequencer and 0.07 pJ in the row decode. The NBL generators,
+the replica and the array do not depend on the address or data.
+
+The split at 035f5ab is the one in "Write energy after the merges", taken over the first
+write of `flip`. The sequencer's 1.78 pJ in the scratch run is close to its 1.49 pJ there
+plus the 0.31 pJ that the register hold added to the checkerboard (whole run on the final
+sequencer). The NBL generators take 0.69 pJ against 0.60 pJ, and these runs do not tell
+whether the bench or a change since commit 035f5ab moved them.
+
+### Write segments
+
+From `signoff sim signoff/wakram.toml flip --corner ss` and `--corner tt` (111 and 105 CPU
+seconds of analysis), the
+first write (1100 to 0000 on word 63), with extra measures in a scratch copy of the deck.
+The edge is the clock at the macro pin crossing VDD/2. Wordline levels are those of `wl15`
+at VDD/2, the kick is `xgen3.ba` falling through 90% of VDD, and the clamp is `xgen3.cg`
+rising through VDD/2. Times are in ns.
+
+| Event | ss, from the edge | ss, after the wordline rise | Budget at ss | tt, from the edge | tt, after the wordline rise |
+|---|---|---|---|---|---|
+| Precharge off (`pch` rises) | 0.604 | | 0.6 from the edge | 0.386 | |
+| `wdone` | 1.971 | | 1.7 from the edge | 1.191 | |
+| Wordline at the farthest cell | 2.645 | 0 | 2.0 from the edge | 1.611 | 0 |
+| `done` | 2.932 | 0.287 | | 1.779 | 0.168 |
+| Farthest cell flips | 2.769 | 0.124 | | 1.687 | 0.076 |
+| Kick | 4.256 | 1.611 | 0.3 after the rise | 2.587 | 0.976 |
+| Wordline closed | 4.732 | 2.087 | 0.9 after the rise | 3.059 | 1.448 |
+| Driver released (`wen` falls) | 4.727 | 2.082 | 1.4 after the rise | 3.054 | 1.443 |
+| Clamp on | 5.099 | 2.454 | 1.4 after the rise | 3.278 | 1.667 |
+| Write mux closed (`wsel3` falls) | 5.175 | 2.530 | 1.4 after the rise | 3.331 | 1.720 |
+| Kick released (`xgen3.ba` at 10%) | 5.392 | 2.747 | | 3.455 | 1.844 |
+| Precharge on (`pch` falls) | 5.884 | 3.240 | 1.8 after the rise | 3.775 | 2.164 |
+| `ready` | 8.860 | | 4.5 from the edge | 5.754 | |
+
+The edges after the wordline rise agree with "Dynamic rows' timing on the final sequencer"
+to the picosecond. At ss the write misses every budget but precharge off:
+
+- Precharge off to `wdone` takes 1.37 ns, the write-line replica's discharge.
+- `wdone` to the wordline at the farthest cell takes 0.67 ns.
+- The kick comes 1.32 ns after `done`, which itself is 0.29 ns after the wordline rise.
+- `ready` rises 2.98 ns after precharge turns on, while the delay chain drains.
+
+### Read segments
+
+From `signoff sim signoff/long/wakram.toml access --corner ss` and `--corner tt` (186 and 175
+CPU seconds of analysis),
+the read of 0000 from word 63 in the second cycle, with extra measures in a scratch copy of
+the deck. `dout` is the last of the four bits to cross VDD/2. The architecture gives no read
+budget. Times are in ns from the edge.
+
+| Event | ss | tt |
+|---|---|---|
+| Precharge off | 0.602 | 0.384 |
+| Wordline (`wl15`) | 1.490 | 0.928 |
+| `done` | 1.772 | 1.094 |
+| `sae` | 2.394 | 1.480 |
+| `dout` | 3.265 | 2.116 |
+| Wordline closed | 3.560 | 2.368 |
+| Precharge on | 4.724 | 3.086 |
+| `ready` | 7.675 | 5.056 |
+
+The read of 1111 in the fourth cycle gives the same edges within 8 ps, except `dout` (3.161
+at ss and 2.054 at tt). At ss `dout` follows `sae` by 0.87 ns, and `ready` again rises about
+2.95 ns after precharge turns on. The first cycle of `access` is the same write as that of
+`flip`, and its edges agree with the write table within 5 ps.
+
+## Second sequencer
+
+The first sequencer met every row of function and margin but left three locked rows open:
+write energy, the power-up test and the 150 MHz stretch at ss and sf. Its start loop of kit
+flops that reset only each other never left a four-state simulation, its kick waited for the
+read replica's `done`, and its delay cells held `ready` low for 8.86 ns after a write at ss.
+We rebuilt it on the structure below (structure B of the architecture: the access lives in
+the clock's high phase), after one fresh reading of the start loop (design review, second
+sequencer).
+
+| Element | Cells | Function |
+|---|---|---|
+| Input latches | 13 `dlhq_1` | Transparent while the clock is low and `ready_i` is high, closed from the rising edge until the access has drained |
+| Start latch `armed` | `dllrq_1` | Transparent while the clock is low, D is `ready` (a delay cell after `ready_i`); its reset is `stop` |
+| `busy` | `and2_1` | `clk` AND `armed`; a clock fall ends the access as `stop` does |
+| `d1`, `d2`, `d3` | inverter pairs (1, 2, 3) | Open and close the phases in order after `busy` |
+| Write end | kick gate, 5 pairs | The clamp pin follows the write's wordline enable; `stop` follows 5 pairs later |
+| Read end | 2 `dlygate4sd3_1` | `stop` follows `sae` by two delay cells |
+| `ready` | `dlygate4sd3_1` | `ready_i` one delay cell late; it drives the start latch and the pin |
+
+The phase enables are `pch` = `busy` or any chain tap, `wen` = `we` and `d1`, write mux = `we`
+and (`d1` or `d2`), read phase = not `we` and (`d1` or `d2`), wordline = `busy` and `d1` and
+(not `we` or `wdone`), `sae` = `busy` and not `we` and `done`, clamp off = code not 00 and
+`kick` and `d1`. `ready_i` is the NOR of every chain tap, `stop`, `done` and `wdone`. The
+synthesised netlist has 542 devices against 948 (`make build/sequencer.sp`).
+
+The inverter chains and the clock-gated latches follow the periphery's corner as gates do.
+There is no kit flop, no hold multiplexer and no watchdog: the clock's fall is the
+watchdog. The least clock high time stays 3.5 ns, because the write's `stop` comes 2.7 ns
+after the edge at ss.
+
+### Write timing at ss and tt
+
+Whole-macro `access` runs on the final sequencer (write of 0000 to word 63, first cycle),
+with the crossings read from a scratch copy of the deck that saves the nets below. Times in
+ns from the clock edge at the pin; the kick is `xgen3.ba` at VDD/2, the wordline `wl15` at
+VDD/2, the clamp `xgen3.cg` at VDD/2.
+
+| Event | ss | ss, after the wordline | Budget at ss | tt | First sequencer, ss |
+|---|---|---|---|---|---|
+| Precharge off | 0.477 | | 0.6 from the edge | 0.316 | 0.604 |
+| `wdone` | 1.406 | | 1.7 from the edge | 0.862 | 1.971 |
+| Wordline at the farthest cell | 2.121 | 0 | 2.0 from the edge | 1.301 | 2.645 |
+| Farthest cell flips (`flip`) | | 0.124 | | | 0.124 |
+| Clamp off | 2.348 | 0.227 | | 1.440 | |
+| Kick (`flip`, 90% of the fall) | | 0.564 | 0.3 | | 1.611 |
+| Wordline closed | 3.294 | 1.173 | 0.9 | 2.048 | 2.087 |
+| Driver released | 3.137 | 1.016 | 1.4 | 1.943 | 2.082 |
+| Clamp on | 3.376 | 1.255 | 1.4 | 2.084 | 2.454 |
+| Write mux closed | 3.547 | 1.426 | 1.4 | 2.208 | 2.530 |
+| Precharge on | 3.897 | 1.776 | 1.8 | 2.412 | 3.240 |
+| `ready` | 5.202 | | 4.5 from the edge | 3.263 | 8.860 |
+
+Against the budget:
+
+- The wordline reaches the farthest cell 0.12 ns late. Half of it is the gates from `wdone`
+  to the wordline enable (0.49 ns at ss), which the budget did not split.
+- The kick lands 0.26 ns later than budgeted, on purpose. The NBL generator fires the kick
+  from the clamp's own gate about 0.4 ns after the clamp pin, so a kick at 0.3 ns would
+  open the clamp before the farthest cell starts to flip (the start loop's reading, finding
+  2). The clamp now turns off 0.10 ns after that cell has flipped. The close follows the
+  kick by 0.61 ns, as budgeted from the kick.
+- `ready` rises 0.70 ns late. From precharge on, the write-line replica takes 0.48 ns to
+  bring `wdone` down, the gates to `ready_i` 0.10 ns, and the ready delay cell 0.54 ns,
+  which keeps an edge just after `ready` off stale inputs (finding 4). A write at 150 MHz
+  (6.67 ns) still leaves 1.5 ns after `ready`, more than the 0.6 ns that an edge needs.
+
+### Read timing
+
+`access` on the final sequencer (`signoff sim signoff/long/wakram.toml access --corner
+ss,tt,ff`), reads of 0000 and 1111 from word 63, ns from the clock edge:
+
+| Event | ss | tt | ff | First sequencer, ss |
+|---|---|---|---|---|
+| `done` | 1.22 | 0.76 | 0.54 | 1.77 |
+| `dout` | 2.45 | 1.62 | 1.24 | 3.26 |
+| `ready` | 5.07 | 3.37 | 2.57 | 7.68 |
+| `dout` settled before `ready` | 2.61 | 1.75 | 1.33 | 4.41 |
+
+`sae` follows `done` by 0.36 ns at ss and stays high for two delay cells, so the read's
+wordline closes about 2.2 ns after `done` at ss. The read's `ready` comes after the write's
+at tt and ff, since the two delay cells outlast the write's inverter chain there.
+
+### Energy by block group
+
+`make energy` on the final sequencer (`signoff sim signoff/wakram.toml energy --corner tt`,
+124 CPU seconds of analysis), beside the first sequencer's split on commit cb17151 (section
+above) and the plan's budget. The written word and the stimulus are the same in both.
+
+| Block group | First sequencer (pJ) | Second sequencer (pJ) | Budget (pJ) |
+|---|---|---|---|
+| Sequencer, its latches and output drivers | 1.93 | 1.61 | 0.60 |
+| NBL generators (4) | 0.69 | 0.69 | 0.30 |
+| Write drivers (4) | 0.26 | 0.26 | 0.15 |
+| Replica column and write-line replica | 0.15 | 0.15 | 0.10 |
+| Predecoders and row drivers | 0.12 | 0.11 | 0.10 |
+| Precharge, array and column muxes (`vdda`) | 0.25 | 0.26 | 0.15 |
+| Sum, equal to the pins | 3.39 | 3.08 | 1.40 |
+
+The bench's window was moved for the second sequencer. Its input latches pass a new address
+and data while the clock is low, half a period before the edge, so a window from edge to
+edge left the write's own register and decode switching out and counted 2.75 pJ. The
+window now runs one period from the input change; for the first sequencer's flops both
+windows hold the same events.
+
+The sequencer fell by 0.32 pJ and nothing else moved. Its 1.61 pJ is still more than twice
+its budget. We split it in time, in a copy of the energy deck that writes the sequencer
+group's current (same run as the table):
+
+| Interval, ns from the input change (the edge at 5 ns) | What switches | pJ |
+|---|---|---|
+| 0 to 1 | the new inputs through the open latches onto the row and data lines and the select decode, and the latch gate opening as the clock falls | 0.43 |
+| 4.9 to 5.6 | the edge: latch gate closed, `busy`, `pch` (16 precharge cells), `d1`, the write phase | 0.48 |
+| 5.6 to 6.0 | waiting for `wdone` | 0.07 |
+| 6.0 to 7.0 | the wordline enable up and down (16 row gates), the clamp pins, the write-end chain, the start latch's reset | 0.43 |
+| 7.0 to 8.5 | driver and mux release, precharge on, `ready` | 0.19 |
+
+Most of it is the array loads that the sequencer drives and the input lines, which a
+different sequencer would drive as well. We tried to split it by cell group too, with a
+0 V source on each group inside the sequencer's netlist in a copy of the energy deck, and
+with the sequencer alone on four group supplies; neither transient finished (the first was
+stopped after 8 CPU minutes, against 2 for the whole deck), and we did not find why.
+
+The other groups alone add up to 1.47 pJ at tt on this write, against the 1.5 pJ limit. The
+row can only be met if every group comes near its budget, the NBL generators and the array
+as much as the sequencer. The single kick chain for the four slices that the plan named
+would save the chain inverters of three slices, about 0.1 pJ by their switched capacitance,
+not the 0.3 pJ that the budget needs, so it was not built. The row stays on the pending list
+with this attempt recorded (write energy over the limit, attempt 4).
+
+### Failures met on the way
+
+- The start loop's reading found that `sae` would be high for only 0.3 to 0.4 ns, shorter
+  than the amplifier needs. A kit delay cell after `sae` gave 0.9 ns at ss, but the `access`
+  runs then showed `dout` settling only 40 ps (ss) and 15 ps (tt) before `sae` fell. Fix: a
+  second delay cell; the read's `ready` moves 0.54 ns later at ss.
+- With three inverter pairs in the ready chain, the logic bench found edges up to 0.09 ns
+  after `ready` that closed the input latches while their outputs still moved (slow,
+  typical and fast netlists, 163 failures). Fix: a `dlygate4sd3_1` in place of the chain
+  (0.54 ns at slow against 0.31 ns).
+- The bench then found an edge 0.01 ns after `ready` followed by a clock high of only
+  0.55 ns (slow netlist, 9 failures). `armed` rose 0.32 ns after the edge, `busy` lasted
+  0.19 ns, shorter than one chain stage, so `d1`, `d2` and `d3` became separate pulses with
+  gaps between them, and precharge and the input latches opened in the gaps. Fix:
+  precharge off and `ready_i` take every chain tap, not only `busy` and `d3`.
+- We tried driving the `ready` pin from `ready_i` AND its delayed copy, so that it falls
+  at once after the edge. With the start latch on the delayed copy, the pin rose one gate
+  after the latch could already take an edge, and the bench counted 28 edges taken while
+  `ready` was low; with the latch on the pin, the short-pulse case above came back. Kept:
+  the pin and the start latch on the delayed copy. `ready` falls 1.14 ns after the edge at
+  ss and 0.80 ns at tt, which the datasheet states.
+- The bench's own sweep found that the input latches need the clock low for at least 1 ns
+  at slow before an edge that may start an access; that is in the datasheet's timing.
+
+## Block benches on the second sequencer's timing
+
+The slice and read benches drive their blocks from sources whose edges copy the macro's, so
+they moved with it.
+
+- `nbl` and `wm` (`benches/slice.inc`): the wordline enable 1.2 ns after the driver (the
+  write-line replica's time at ss), the clamp pin 0.28 ns after the wordline enable, the
+  enable off at 1.07 ns, the clamp back and the driver off at 1.17 ns and precharge at
+  1.74 ns, all from the macro's write at ss. `nbl` takes the depth between the clamp pin's
+  fall and the wordline enable's fall, as before between its own fixed times. With the
+  driver only 0.5 ns ahead of the wordline, as first copied, the zero side still held 27
+  to 46 mV when the clamp let go.
+- `read` and `halfsel` (`benches/read.inc`): the read phase and the wordline enable 0.27 ns
+  after precharge turns off, a 2.4 ns wordline pulse and precharge 0.65 ns after it, from
+  the macro's read at ss with the second `sae` delay cell. The amplifier's `sae` now comes
+  from the replica's `done` through the second sequencer's gates (NAND2 with `busy`, NOR2
+  with the write enable, `buf_4`), and in the offset runs the replica's wordline still
+  pulses, so `done` fires `sae` through the same cells; the watchdog input is gone.
+- `dynamic`: the edges of its fourteen rows come from `flip` at ss and sf and `disturb` at
+  ff and fs (code 11, 85 C) on commit 3df16b5, written by `scripts/edges.py` into
+  `signoff/generated/dynamic_rows.toml`.
+
+| Row | First sequencer (CI of 72d2082) | Second sequencer | Run |
+|---|---|---|---|
+| `nbl_default`, least of ss and sf at both temperatures | 127.4 mV | 129.2 mV (sf, -40 C) | `signoff sim signoff/wakram.toml nbl --corner ss,sf` |
+| `dynamic_margin_ss`, mu/sigma, mean | 198, 1.92 ns | 104, 1.008 ns | `signoff sim signoff/wakram.toml dynamic` |
+| `dynamic_margin_sf`, mu/sigma, mean | | 89, 0.728 ns | same |
+| `dynamic_margin_code00_ss`, `_sf`, mu/sigma | | 104, 89 | same |
+| Retention at ff and fs (85 C, code 11), least storage difference mean | 1318 mV | 1318, 1318 mV, 15 of 15 kept | same |
+| `read_margin`, mu/sigma, mean at ss (8 samples) | 24.9, 373 mV | 19.8, 335 mV | `signoff sim signoff/wakram.toml read halfsel` |
+| `half_selected`, mu/sigma, mean at ff, 85 C | 234, 1157 mV | 234, 1157 mV | same |
+
+The dynamic margin is the same at code 00 and code 10 to four digits at both corners:
+at 1.08 V the farthest cell flips 0.12 ns after its wordline, before the kick lands, so the
+kick cannot move the flip. What the assist does at a lower supply is in the next section's
+runs. The read margin fell because `sae` now follows `done` through two gates rather than a
+flop and two gates, 0.36 ns after `done` at ss, so the read lines have swung less.
+
+## Second sequencer: logic bench, power-up and flow
+
+The sequencer's Icarus bench, power-up test and place and route were moved to the second
+sequencer.
+
+### Logic bench
+
+The bench keeps the first bench's orderings and drops the watchdog cases. A clock fall
+before `done` or before the write's end now cuts an access. Each run makes about 600
+accesses from a fixed seed with:
+
+- clock high times of 3.5 to 6 ns, and of 0.5 to 3 ns in about one access in three, which
+  cuts reads and writes;
+- a write 0.6 ns after `ready` behind every cut access;
+- edges swept 0 to 0.6 ns after `ready`, and 0 to 0.07 ns after it behind accesses whose
+  clock fell as they stopped;
+- edges while `ready` is low, placed as the phases close and just after the start latch's
+  reset is released.
+
+New checks:
+
+- the clamp pin falls only after the wordline enable rose, and is back on before the write
+  mux closes;
+- no rising edge finds the start latch's reset released less than 0.2 ns before with its D
+  high;
+- `ready` never falls without an accepted edge;
+- an access starts only on what the input latches held when they closed (Icarus lets a
+  latch output settle after its enable has fallen).
+
+The replica model's `done` now needs the wordline still open at the end of its swing, since
+the replica cells discharge the bitline only then; without it a cut write drew `done` after
+`ready_i` had risen and `ready` pulsed. An edge that may start an access comes after at
+least 1 ns of low clock: at the slow corner the input latches take 0.8 ns from the falling
+edge to follow the pins.
+
+OpenSTA writes no delay for the start latch's reset arc, nor for the arcs at which it breaks
+the loops through the input latches' enable. `flow/sdf.tcl` therefore writes a second SDF with
+that enable disconnected and the reset arcs on, `scripts/icarus_sdf.py` takes the missing
+arcs from it, and it fails on any arc left at zero.
+
+`python3 scripts/logic_bench.py logic` on the final sequencer:
+
+| Run | Failures | Checks |
+|---|---|---|
+| RTL, typical cell delays | 0 | 26,453 |
+| Netlist, slow | 0 | 30,271 |
+| Netlist, typical | 0 | 29,475 |
+| Netlist, fast | 0 | 29,659 |
+
+In the slow netlist run, 73 edges swept after `ready` started an access and 8 were ignored,
+127 accesses were cut by the clock, and the least time from the start latch's reset release
+to an edge was 869 ps. The bench's misses on the way to this sequencer are in the section
+above (second sequencer, failures met on the way).
+
+### Power-up
+
+`python3 scripts/logic_bench.py reset` gives 0 of 26 output bits unknown on the RTL and on
+the netlist. With the clock low, `busy` is 0 whatever `armed` holds, every chain settles, and
+every latch follows known inputs. The row `logic_reset` is met.
+
+### Place and route
+
+`python3 scripts/flow.py` routes the synthesised netlist with 0 violations in about one CPU
+minute.
+
+- Only `clk` is a clock, and it stops at `busy_gate`; `done` and `wdone` are false paths.
+- Both loops of the start latch (through its reset and through its D) are cut at the
+  armed-to-busy arc, with the reason beside it in `flow/sequencer.sdc`.
+- Only the clock pin of the input latches' enable gate is timed.
+- The inputs are asked to hold 0.3 ns after the rising edge.
+- No clock tree is built. Left to build one, the tree builder traced the clock through
+  `busy_gate` into the access logic, and with the clock alone it stopped with a
+  segmentation fault while balancing latency.
+- The kept cells (61) are read from the netlist's keep attributes and checked after routing.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Setup slack, start latch D to its closing edge (ns) | 4.057 | 5.455 |
+| Hold slack (ns) | 0.082 | 0.208 |
+| Recovery and removal at the start latch (ns) | 5.191, 4.352 | 5.932, 3.870 |
+| Input setup needed (ns) | -0.048 | -0.022 |
+| Input hold needed (ns) | 0.218 | 0.092 |
+| Clock to `ready` low (ns) | 1.276 | 0.530 |
+
+### Planted faults
+
+`tests/faults/wordline_ignores_wdone.patch` drops the `wdone` term from the wordline enable.
+On a copy with the patch the bench counted 1,331 failures (344, 351, 317 and 319 a run).
+`tests/faults/mux_closes_with_driver.patch` closes the write mux at `d1` with the driver; on a
+copy, `signoff sim signoff/wakram.toml flip --corner ss` gave -29.4 mV at the precharge edge,
+which fails `released_bitline`.
+
+## Start from the sequencer's worst states
+
+The macro has no reset pin, so the start procedure was run on transistors from four
+power-up states of the second sequencer. The `start` bench runs the whole macro with
+`--at start_case=N`. Each state is set with `.ic` on the kit latches' internal nodes
+(`qint`, `qint_b`) and on the chain nets. Every chain net, `busy` included, is held at its
+idle level unless the case sets it; left free, the operating point with the start latch set
+would be an access that had already run to its end.
+
+The input latches power up holding a write of 1010 to word 42 at code 11, the bitcells the
+checkerboard pattern and the sense-amplifier latches 1. The stimulus is the first clock low
+phase, the start read of word 3 (holding 1100) at 10 ns, a write of 0011 to word 63 at
+20 ns and a read of word 63 at 30 ns, at code 10 with a 10 ns clock.
+
+| Case | Power-up state | Clock at power-up |
+|---|---|---|
+| 0 | `armed` set | high until 5 ns |
+| 1 | `armed` set, the write's end chain full (`hold_end` high) | high until 5 ns |
+| 2 | `armed` set, the release chain full after `d2` (`d3` high, precharge off) | high until 5 ns |
+| 3 | `armed` set, `hold_end` high (`stop` asserted) | low |
+
+On the sequencer before its read end got its second delay cell (`signoff sim
+signoff/wakram.toml start --corner ss,ff --at start_case=0,1,2,3`), every case at ss and ff
+reached `ready` before the write's edge, the start read returned 1100, the read back
+returned 0011, and no cell outside words 42 and 63 changed. From the start edge to `ready`
+took 4.64 to 4.66 ns at ss and 2.25 ns at ff. The rows `start_from_power_up` hold the same
+cases at ss and ff in CI on the final sequencer.
+
+- Cases 0 and 2: an access starts at once on the latched write and writes 1010 to word 42,
+  then ends at its own `stop` before the clock falls.
+- Case 1: `stop` clears the start latch within a tenth of a nanosecond of power-up; in that
+  time `busy` pulses and turns precharge off briefly, and no wordline rises.
+- Case 3: the reset holds `armed` low while the latch is transparent, then `armed` follows
+  `ready`; no access runs.
+
+Not run: a first high phase short enough to end the power-up write through the clock
+term, `d1` or `d2` set partway along its chain, a set `sae` delay cell, and other contents
+of the input latches. Each run took 95 to 132 CPU seconds.
