@@ -119,7 +119,7 @@ module sequencer_tb;
 
   function automatic bit chains_drained();
     return dut.d1 === 1'b0 && dut.d2 === 1'b0 && dut.d3 === 1'b0 && dut.kick === 1'b0
-           && dut.hold_end === 1'b0 && dut.sae_end === 1'b0;
+           && dut.hold_end === 1'b0 && dut.sae_mid === 1'b0 && dut.sae_end === 1'b0;
   endfunction
 
   function automatic bit registered_as_expected();
