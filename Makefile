@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := netlists/wakram.sp netlists/array.sp
 
-.PHONY: all build netlists layout rules picture checkerboard energy pulse-sweep test clean random40 fs-stop code00-checkerboard crossings full-array
+.PHONY: all build netlists layout rules picture checkerboard energy pulse-sweep assist-low-supply test clean random40 fs-stop code00-checkerboard crossings full-array
 
 # The main job: build, then the checkerboard at the typical corner.
 all: checkerboard
@@ -46,6 +46,11 @@ netlists: scripts/gen_netlists.py wakram/patterns.py
 # minutes on 2 cores. The table is committed.
 pulse-sweep: build
 	$(PYTHON) scripts/pulse_sweep.py
+
+# The dynamic bench at ss, -40 C and 0.8 V on the macro's own edges there, at codes 00 and 10,
+# 16 samples each; prints the cells left unwritten at each code. About 8 CPU minutes on 2 cores.
+assist-low-supply: build
+	$(PYTHON) scripts/pulse_sweep.py --low-supply
 
 # DRAWN CORE
 # Always redrawn (under a second), so that a planted layout fault is never left unbuilt.

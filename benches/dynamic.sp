@@ -36,7 +36,9 @@ rsupa supa vdda 1
 .param t_muxoff = {t_wl + mux_off_after*1n + slack - mux_lead}
 .param t_clampon = {t_wl + clamp_on_after*1n + slack - clamp_lead}
 .param t_pre = {t_wl + precharge_after*1n + slack - precharge_lead}
-.param t_stop = {t_pre + 0.6n}
+* The run ends 1 ns after precharge, because at 0.75 V the generator's gate chain releases the
+* kick up to 0.5 ns after precharge returns, and the post needs that edge.
+.param t_stop = {t_pre + 1.0n}
 .param code = {nbl_code}
 .param ken0 = {code > 0 ? vdd : 0}
 .param ken1 = {code > 1 ? vdd : 0}

@@ -128,8 +128,8 @@ def assisted_margin_mv(trip_mv, depth_mv):
 # pulse tends to the static figure and a short one fails more often. A and tau are the
 # maximum-likelihood fit of the binomial failure counts of the dynamic records with the
 # assist off (code 00), against the static margin of the same corner, temperature and supply
-# from the transistor points. Code 10 records are left out: their kick lands at the wordline
-# close, so the static shift does not apply to them.
+# from the transistor points. Code 10 records are left out: their kick lands after the flip or
+# after the close, with the clamp already open, so the static shift does not apply to them.
 
 def pulse_penalty_mv(pulse_ns, amplitude_mv, tau_ns):
     return positive("amplitude", amplitude_mv) * math.exp(-positive("pulse", pulse_ns) / positive("tau", tau_ns))

@@ -12,35 +12,51 @@ RUNS = ROOT / "build" / "pulse_sweep"
 CORNER = "ss"
 TEMPERATURE = -40
 
-# The kick leads the close by the whole macro's interval at ss (flip bench), so a shorter pulse
-# is a done that came earlier. The release comes long after the close: the slice's leads are
-# set at 1.08 V, and at 0.75 V its directly driven edges arrive up to 1.0 ns earlier against the
-# slowed wordline, which would release the write line while the wordline is still open.
-KICK_BEFORE_CLOSE = 0.621
+# MACRO EDGES
+# ns after the wordline rise at the farthest cell, at ss and -40 C on the second sequencer, from
+# whole-macro flip runs with the extracted core on commit 4234966:
+#   0.8 V   signoff sim signoff/wakram.toml flip --corner ss --at vdd=0.8 --at tck_ns=40
+#   0.75 V  signoff sim signoff/wakram.toml flip --corner ss --at vdd=0.75 --at tck_ns=40
+# At these supplies the access outlasts a 5 ns clock high phase, and the clock's fall ends it
+# before the wordline rises, so both runs use a 40 ns period. At 1.08 V the edges are those of
+# the dynamic rows at ss (flip at ss, signoff/generated/dynamic_rows.toml); no point runs there,
+# because the nominal flip (0.12 ns) is shorter than the least pulse that the slice can make.
+MACRO_EDGES = {
+    0.80: {"kick_ns": 1.966, "close_ns": 3.836, "driver_off_ns": 3.377, "mux_off_ns": 4.670,
+           "clamp_on_ns": 4.254, "precharge_ns": 5.951},
+    0.75: {"kick_ns": 2.861, "close_ns": 5.519, "driver_off_ns": 4.891, "mux_off_ns": 6.716,
+           "clamp_on_ns": 6.190, "precharge_ns": 8.591},
+}
+# A shorter pulse moves every edge with the close, and the kick keeps its lead before the close.
 # The clamp must not let go before the wordline rises, while the driver still empties the
 # zero-side line into the NBL node; in the slice that is a kick 0.3 ns after the rise.
 EARLIEST_KICK = 0.3
-AFTER_CLOSE = {"driver_off_ns": 1.2, "clamp_on_ns": 1.4, "mux_off_ns": 1.45, "precharge_ns": 2.1}
 
 # SWEEP
-# (supply, code, close_ns from long to short); each list stops at the first pulse that
-# fails every sample. At 1.08 and 0.9 V the nominal flip (0.12 and 0.23 ns after the rise)
-# is shorter than the least pulse that the slice can make. At 0.8 V a close of 0.5 ns, and at
-# 0.75 V one of 0.8 ns, is too short for the row driver: its wordline never reaches half the
-# supply, so the lists start above that.
+# (supply, code, close_ns from long to short); each list starts at the macro's own close and stops
+# at the first pulse that fails or voids every sample. At 0.8 V a close of 0.5 ns, and at 0.75 V
+# one of 0.8 ns, is too short for the row driver (its wordline never reaches half the supply).
+# The slice's leads are set at 1.08 V, so at these supplies its driver lets go 0.4 to 0.7 ns
+# before the macro's. At the shorter closes that is within about 0.1 ns of the wordline rise, and
+# a sample whose driver lets go before the rise has no driver edge and is voided.
 GRID = [
-    (0.80, 0, [0.8, 0.62]),
-    (0.80, 2, [0.8, 0.62]),
-    (0.75, 0, [1.2, 0.95, 0.85]),
-    (0.75, 2, [1.2, 0.95, 0.85]),
+    (0.80, 0, [3.836, 0.95, 0.8]),
+    (0.80, 2, [3.836, 0.95, 0.8]),
+    (0.75, 0, [5.519, 1.4, 1.1]),
+    (0.75, 2, [5.519, 1.4, 1.1]),
 ]
-HEADER = ("supply_v", "temperature_c", "code", "close_ns", "pulse_ns", "kick_ns", "samples", "failures", "late",
-          "voided")
+LOW_SUPPLY = 0.80
+LOW_SUPPLY_RUNS = ROOT / "build" / "assist_low_supply"
+HEADER = ("supply_v", "temperature_c", "code", "close_ns", "pulse_ns", "kick_ns", "driver_off_ns", "samples",
+          "failures", "late", "voided")
 
 
-def timing(close_ns):
-    edges = {"close_ns": close_ns, "kick_ns": max(EARLIEST_KICK, close_ns - KICK_BEFORE_CLOSE)}
-    edges.update({name: close_ns + offset for name, offset in AFTER_CLOSE.items()})
+def timing(supply, close_ns):
+    macro = MACRO_EDGES[supply]
+    lead = macro["close_ns"] - macro["kick_ns"]
+    edges = {"close_ns": close_ns, "kick_ns": max(EARLIEST_KICK, close_ns - lead)}
+    for name in ("driver_off_ns", "mux_off_ns", "clamp_on_ns", "precharge_ns"):
+        edges[name] = close_ns + macro[name] - macro["close_ns"]
     return edges
 
 
@@ -54,12 +70,12 @@ def read_post(path):
     return figures
 
 
-def run_point(supply, code, close_ns, samples, cores):
-    out = RUNS / f"v{supply:g}_c{code}_p{close_ns:g}"
+def run_point(supply, code, close_ns, samples, cores, runs=RUNS):
+    out = runs / f"v{supply:g}_c{code}_p{close_ns:g}"
     command = ["signoff", "sim", "signoff/wakram.toml", "dynamic", "--corner", CORNER,
                "--samples", str(samples), "-j", str(cores), "--out", str(out.relative_to(ROOT)),
                "--at", f"vdd={supply}", "--at", f"temp={TEMPERATURE}", "--at", f"nbl_code={code}"]
-    for name, value in timing(close_ns).items():
+    for name, value in timing(supply, close_ns).items():
         command += ["--at", f"{name}={value:.3f}"]
     subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
 
@@ -67,13 +83,14 @@ def run_point(supply, code, close_ns, samples, cores):
     folders = sorted((out / "spec" / "dynamic").glob("*sample_*"))
     if len(folders) != samples:
         raise SystemExit(f"{out}: {len(folders)} sample folders, {samples} expected")
-    pulses, kicks, failures, late, voided = [], [], 0, 0, 0
+    pulses, kicks, drivers, failures, late, voided = [], [], [], 0, 0, 0
     for folder in folders:
         figures = read_post(folder / "post.log")
         if "margin_ns" not in figures or "flipped_at_close" not in figures:
             voided += 1
             continue
         pulses.append(figures["close_after_wl_ns"])
+        drivers.append(figures["driver_off_after_wl_ns"])
         if "kick_after_wl_ns" in figures:
             kicks.append(figures["kick_after_wl_ns"])
         if "wl_to_flip_ns" not in figures:
@@ -82,25 +99,46 @@ def run_point(supply, code, close_ns, samples, cores):
             late += 1
     pulse = round(statistics.median(pulses), 4) if pulses else "-"
     kick = round(statistics.median(kicks), 4) if kicks else "-"
-    return (supply, TEMPERATURE, code, close_ns, pulse, kick, samples, failures, late, voided)
+    driver = round(statistics.median(drivers), 4) if drivers else "-"
+    return (supply, TEMPERATURE, code, close_ns, pulse, kick, driver, samples, failures, late, voided)
 
 
 def write_table(rows, samples):
     lines = ["# Generated by scripts/pulse_sweep.py (make pulse-sweep); edit the script, not this file.",
              f"# Bench dynamic at corner {CORNER} with vdd and temp moved, {samples} mismatch samples a point.",
              "# pulse_ns is the median wordline pulse at the written row (50% to 50%) and kick_ns the median",
-             "# kick after the wordline rise, close_ns the macro's close that the bench was given; failures",
-             "# did not end written, late were written after the close, voided gave no figure.",
+             "# kick and driver_off_ns the median driver release after the wordline rise, close_ns the macro's",
+             "# close that the bench was given; failures did not end written, late were written after the",
+             "# close, voided gave no figure.",
              "\t".join(HEADER)]
     lines += ["\t".join(str(value) for value in row) for row in rows]
     OUT.write_text("\n".join(lines) + "\n")
+
+
+def low_supply(samples, cores):
+    """The macro's own pulse at 0.8 V with the assist off and at the default code."""
+    close_ns = MACRO_EDGES[LOW_SUPPLY]["close_ns"]
+    print("\t".join(HEADER), flush=True)
+    rows = []
+    for code in (0, 2):
+        row = run_point(LOW_SUPPLY, code, close_ns, samples, cores, LOW_SUPPLY_RUNS)
+        rows.append(row)
+        print("\t".join(str(value) for value in row), flush=True)
+    for row in rows:
+        print(f"code {row[2]:02b} at {LOW_SUPPLY:g} V: {row[8]} of {row[7]} cells not written, {row[9]} late, "
+              f"{row[10]} voided")
+    return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scripts/pulse_sweep.py")
     parser.add_argument("--samples", type=int, default=16)
     parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--low-supply", action="store_true",
+                        help="run only the macro's own pulse at 0.8 V at codes 00 and 10, and print the counts")
     args = parser.parse_args(argv)
+    if args.low_supply:
+        return low_supply(args.samples, args.cores)
 
     rows = []
     for supply, code, closes in GRID:
@@ -109,7 +147,7 @@ def main(argv=None):
             rows.append(row)
             write_table(rows, args.samples)
             print("\t".join(str(value) for value in row), flush=True)
-            if row[7] + row[9] == args.samples:
+            if row[8] + row[10] == args.samples:
                 break
     return 0
 

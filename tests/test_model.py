@@ -157,8 +157,8 @@ def test_pulse_term_needs_the_static_margin():
 
 def test_pulse_records_of_the_project():
     records = model.pulse_records()
-    assert (0.8, -40.0, 0.8194, 16, 10) in records
-    assert (0.8, -40.0, 0.4008, 1, 1) in records
+    assert (0.8, -40.0, 1.0808, 15, 8) in records
+    assert (0.75, -40.0, 1.6695, 16, 16) in records
     assert len(records) == 4          # code 10 left out, the voided point gives nothing
 
 

@@ -1764,9 +1764,10 @@ they moved with it.
 
 The dynamic margin is the same at code 00 and code 10 to four digits at both corners:
 at 1.08 V the farthest cell flips 0.12 ns after its wordline, before the kick lands, so the
-kick cannot move the flip. What the assist does at a lower supply is in the next section's
-runs. The read margin fell because `sae` now follows `done` through two gates rather than a
-flop and two gates, 0.36 ns after `done` at ss, so the read lines have swung less.
+kick cannot move the flip. What the assist does at a lower supply is in the section on the
+assist below. The read margin fell because `sae` now follows `done` through two gates
+rather than a flop and two gates, 0.36 ns after `done` at ss, so the read lines have swung
+less.
 
 ## Second sequencer: logic bench, power-up and flow
 
@@ -1898,3 +1899,126 @@ cases at ss and ff in CI on the final sequencer.
 Not run: a first high phase short enough to end the power-up write through the clock
 term, `d1` or `d2` set partway along its chain, a set `sae` delay cell, and other contents
 of the input latches. Each run took 95 to 132 CPU seconds.
+
+## The assist on the second sequencer's timing
+
+On the second sequencer the clamp pin falls with the write's wordline enable, and the NBL
+generator's own gate chain fires the kick from it. The wordline close, the driver release and
+the clamp's return come from the write end's inverter chain. Both paths are gates, so both
+slow down at low supply, but the generator's chain slows faster than the cell's flip.
+
+We ran `flip` at ss, -40 C, at 0.8 and 0.75 V in a clean clone of commit 4234966 (the later
+commits change only the read end). At the corner's 10 ns period neither run found a wordline
+edge. The access lives in the clock's high phase, and at 0.8 V it needs 7.5 ns from the edge
+to raise the wordline at the farthest cell, so the clock's fall 5 ns after the edge ended it
+first. Both runs were therefore made at a 40 ns period (`signoff sim signoff/wakram.toml flip
+--corner ss --at vdd=0.8 --at tck_ns=40`, and the same at 0.75 V, 125 and 109 CPU seconds).
+
+| Supply | Flip | Kick | Driver off | Close | Clamp on | Write mux off | Kick released | Precharge |
+|---|---|---|---|---|---|---|---|---|
+| 1.08 V | 0.123 | 0.564 | 1.016 | 1.173 | 1.255 | 1.426 | 1.547 | 1.776 |
+| 0.95 V | 0.194 | 0.885 | 1.559 | 1.790 | 1.940 | 2.184 | | 2.740 |
+| 0.80 V | 0.422 | 1.966 | 3.377 | 3.836 | 4.254 | 4.670 | 5.236 | 5.951 |
+| 0.75 V | 0.610 | 2.861 | 4.891 | 5.519 | 6.190 | 6.716 | 7.592 | 8.591 |
+
+Times are in ns after the wordline rise at the farthest cell. The 1.08 V row is the ss row of
+the dynamic rows (flip at ss on commit 3df16b5), and the 0.95 V row is `signoff sim
+signoff/wakram.toml flip --corner ss --at vdd=0.95` on commit fc38a92. At 0.8 V the wordline
+rises 7.5 ns after the edge and precharge returns 13.4 ns after it, and at 0.75 V 10.9 and
+19.5 ns, so the clock must stay high at least that long at these supplies, which lie below
+the specification's range.
+
+- The kick lands after the nominal cell has flipped at every supply: 0.44 ns after it at
+  1.08 V, 0.69 ns at 0.95 V, 1.54 ns at 0.8 V and 2.25 ns at 0.75 V.
+- The kick is released after the write mux has closed at every supply (0.12, 0.57 and
+  0.88 ns after it at 1.08, 0.8 and 0.75 V). The zero-side bitline is still above ground at
+  precharge (+316, +250, +181 and +155 mV at 1.08, 0.95, 0.8 and 0.75 V).
+
+### Low supply on the macro's edges
+
+`make assist-low-supply` runs `dynamic` at ss, -40 C and 0.8 V with the 0.8 V edges above, at
+codes 00 and 10, 16 samples each with seeds 1 to 16 (484 CPU seconds on 2 cores).
+
+| Code | Not written | Written after the close | Voided | Flip after the rise | Kick after the rise | Depth in the pulse |
+|---|---|---|---|---|---|---|
+| 00 | 0 of 16 | 0 | 0 | 0.551 to 0.862 ns | | 25 to 28 mV |
+| 10 | 0 of 16 | 0 | 0 | 0.551 to 0.862 ns | 2.70 to 2.86 ns | 94 to 104 mV |
+
+No cell fails without the assist at 0.8 V on the macro's own timing, so there is nothing for
+the assist to rescue. Every flip time is the same at both codes to 0.1 ps, because the kick
+comes 1.8 ns after the slowest flip.
+
+The slice does not land exactly on the macro's edges at this supply. Its leads are the block
+delays at 1.08 V, so at 0.8 V its kick comes 0.80 ns later than the macro's (2.76 against
+1.97 ns), its driver lets go 0.46 ns earlier (2.91 against 3.38 ns), and its wordline pulse is
+0.17 ns longer (4.01 against 3.84 ns). Even the macro's own kick comes 1.1 ns after the
+slowest flip of the 16 samples, so the late kick of the slice does not change the answer.
+
+### Pulse sweep
+
+`make pulse-sweep` now takes each supply's edges from the flip runs above. A shorter pulse
+moves every edge with the close, and the kick keeps its lead before the close, but no earlier
+than 0.3 ns after the rise. Each list starts at the macro's own close. Results (16 samples a
+point, 2,304 CPU seconds, 19.7 minutes on 2 cores, on commit 4234966):
+
+| Supply | Code | Close given | Pulse | Kick | Driver off | Not written | Voided |
+|---|---|---|---|---|---|---|---|
+| 0.80 V | 00 | 3.836 | 4.005 | | 2.915 | 0 | 0 |
+| 0.80 V | 00 | 0.95 | 1.081 | | 0.030 | 8 | 1 |
+| 0.80 V | 00 | 0.80 | | | | 0 | 16 |
+| 0.80 V | 10 | 3.836 | 4.006 | 2.762 | 2.915 | 0 | 0 |
+| 0.80 V | 10 | 0.95 | 1.080 | 1.106 | 0.030 | 15 | 1 |
+| 0.75 V | 00 | 5.519 | 5.812 | | 4.174 | 0 | 0 |
+| 0.75 V | 00 | 1.40 | 1.670 | | 0.055 | 16 | 0 |
+| 0.75 V | 10 | 5.519 | 5.813 | 4.054 | 4.174 | 0 | 0 |
+| 0.75 V | 10 | 1.40 | 1.670 | 1.497 | 0.055 | 16 | 0 |
+
+Times are medians in ns after the wordline rise in the slice. Written after the close is 0 at
+every point.
+
+- At the macro's own pulse every cell writes at both supplies and both codes.
+- At the shorter pulses the slice's driver lets go within 0.13 ns of the wordline rise,
+  because its lead is set at 1.08 V. A sample whose driver lets go before the rise gives no
+  driver edge, and the post voids it: every sample at a 0.8 ns close at 0.8 V and one at
+  0.95 ns. These voids are not short wordlines.
+- At 0.8 V and a 1.08 ns pulse, code 10 fails 15 of 15 cells against 8 of 15 at code 00. The
+  clamp lets go near the rise and the kick comes after the close, so the released zero-side
+  bitline floats up while the cell should flip. Its lowest level in the pulse is +412 mV at
+  the median, against +62 mV at code 00. At these points the early clamp harms the write.
+- A first grid of 3.836, 1.6 and 1.2 ns at 0.8 V, code 00, wrote every cell at each close
+  (pulses 4.005, 1.766 and 1.364 ns, driver off 2.915, 0.679 and 0.279 ns), and was stopped
+  for shorter closes (about 15 CPU minutes).
+
+At 0.75 V the slice releases the kick up to 0.46 ns after precharge, which left about 0.1 ns
+of the old run length of 0.6 ns after the precharge source. `dynamic` now runs 1.0 ns past
+it. Two samples at ss with the ss rows' edges, at -40 and 85 C, gave every post figure
+unchanged to the printed digits, at 38.6 CPU seconds against 34.4 for the four runs. The
+code 10 point at 0.75 V, voided on the first sequencer, now gives figures in every sample.
+
+### Pulse term of the model
+
+The pulse term is fitted again from the code 00 records of the new sweep (4.005 and 1.081 ns
+at 0.8 V, 5.812 and 1.670 ns at 0.75 V).
+
+| Fit | A | tau | Penalty at ss (1.173 ns) | Penalty at tt (0.747 ns) |
+|---|---|---|---|---|
+| First sequencer's sweep | 562 mV | 0.531 ns | 62 mV | 138 mV |
+| This sweep | 158 mV | 3.98 ns | 118 mV | 131 mV |
+
+Both failing records come from points where the slice's driver lets go at the wordline rise,
+so the fitted term describes the slice's release as much as the pulse, and it is pessimistic
+for the macro. `signoff sim signoff/wakram.toml model --corner tt -j 1` on the same clone
+with the new table (414 CPU seconds) printed A = 158.49 mV and tau = 3.981 ns, and
+`wm_error_mv` 12.8 mV (model 481.1 mV against 493.8 mV for the transistors, standard error
+6.3 mV) against the limit of 15 mV. The refit does not move the agreement, which compares
+the static margin.
+
+### What the assist does
+
+At 1.08, 0.95, 0.8 and 0.75 V the kick lands after the farthest cell has flipped on the
+macro's own edges, and no cell in these runs needed it. The assist deepens the static write
+margin (the `wm` rows, a trip point shifted by the depth) but does not shorten or rescue the
+dynamic write, and where a pulse is cut short with the clamp already open it makes the write
+worse. To take part in the flip, the kick must follow the clamp pin sooner than the
+generator's three-inverter path allows, and that path must track the cell's flip at low
+supply: a change of the drawn NBL generator, not made here. It stays on the pending list.
