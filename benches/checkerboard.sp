@@ -2,6 +2,11 @@ checkerboard: checkerboard and inverse on 16 words, written and read at the corn
 
 .include benches/macro.inc
 
+* ACCURACY
+* reltol 1e-3 here only: on the second sequencer every corner ran through with the same words
+* and the write energy within 1.5% of 3e-4 (design notes, checkerboard CPU at two tolerances).
+.options reltol=1e-3
+
 * TIMING
 * The clock rises at tck/2 and every tck after; inputs change half a period after each rise.
 * It stays high for half the period, and never less than the 3.5 ns that the macro needs.

@@ -1934,6 +1934,12 @@ the specification's range.
   0.88 ns after it at 1.08, 0.8 and 0.75 V). The zero-side bitline is still above ground at
   precharge (+316, +250, +181 and +155 mV at 1.08, 0.95, 0.8 and 0.75 V).
 
+### Dynamic margin at 0.95 V
+
+`signoff sim signoff/wakram.toml dynamic --corner ss --samples 40 --at nbl_code=0,2 --at
+vdd=0.95` with the 0.95 V edges above (commit fc38a92): mu/sigma 85 and a mean of 1.605 ns
+at code 10, and the same to four digits at code 00; every sample flipped before the close.
+
 ### Low supply on the macro's edges
 
 `make assist-low-supply` runs `dynamic` at ss, -40 C and 0.8 V with the 0.8 V edges above, at
@@ -2022,3 +2028,35 @@ dynamic write, and where a pulse is cut short with the clamp already open it mak
 worse. To take part in the flip, the kick must follow the clamp pin sooner than the
 generator's three-inverter path allows, and that path must track the cell's flip at low
 supply: a change of the drawn NBL generator, not made here. It stays on the pending list.
+
+## Checkerboard CPU at two tolerances
+
+The first sequencer's checkerboard needed reltol 3e-4: at 1e-3 its time step collapsed at
+ss and once at tt (time step collapse in the whole-macro runs). We ran the second sequencer's
+checkerboard at both tolerances. The 3e-4 runs are `signoff sim signoff/wakram.toml
+checkerboard` at the corner; the 1e-3 runs are the same deck with the tolerance line of
+`benches/macro.inc` changed in a scratch copy, all on the final sequencer. Every run shared
+the 8 cores with 6 to 11 other runs, so the CPU seconds are high by an unknown share, most at
+1e-3, where five ran at once beside the datasheet and pulse-sweep runs.
+
+| Corner | reltol | Newton iterations | CPU (s) | Words right | Write energy (pJ) | Sequencer |
+|---|---|---|---|---|---|---|
+| tt | 3e-4 | 80,884 | 1392 | 32 | 2.854 | before its last three changes |
+| ss | 3e-4 | 85,226 | 1565 | 32 | 2.292 | before the read end's second delay cell |
+| ss, 150 MHz | 3e-4 | 78,485 | 1466 | 32 | 2.292 | same |
+| sf, 150 MHz | 3e-4 | 73,893 | 1726 | 32 | 2.316 | final |
+| tt | 1e-3 | 52,345 | 1262 | 32 | 2.898 | final |
+| ss | 1e-3 | 54,138 | 1293 | 32 | 2.310 | final |
+| ff | 1e-3 | 51,108 | 1238 | 32 | 3.706 | final |
+| sf | 1e-3 | 49,776 | 1192 | 32 | 2.340 | final |
+| fs | 1e-3 | 55,215 | 1286 | 32 | 3.532 | final |
+| ss, 150 MHz | 1e-3 | 51,228 | 1060 | 32 | 2.305 | final |
+| sf, 150 MHz | 1e-3 | 46,463 | 988 | 32 | 2.349 | final |
+
+No run at 1e-3 reported a time step too small, and every word and cell came out right. The
+1e-3 runs take about 35% fewer Newton iterations. Where the same sequencer ran at both
+tolerances (sf at 150 MHz) the write energy differs by 1.4%, and the others by 0.8 to 1.5%,
+higher at 1e-3 each time. The checkerboard deck now sets reltol 1e-3 for itself after
+`benches/macro.inc`; the other whole-macro decks keep 3e-4, since the random sequence that
+once stopped at fs has not been run at 1e-3. The whole CI run's CPU per checkerboard is in
+the README.
