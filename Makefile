@@ -104,8 +104,8 @@ clean:
 
 # DATASHEET
 # The plots are drawn from the committed table doc/datasheet_points.tsv. PLOT_PYTHON needs
-# matplotlib. datasheet-runs remakes every run behind the table (45 minutes on 2 cores,
-# beside other runs, on commit d4576b2) and datasheet-points collects them.
+# matplotlib. datasheet-runs remakes every run behind the table (33 minutes on 2 cores,
+# beside other runs, on commit d0ca8d8) and datasheet-points collects them.
 PLOT_PYTHON ?= $(PYTHON)
 
 .PHONY: datasheet datasheet-runs datasheet-points

@@ -150,7 +150,11 @@ is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in
 - `make` builds the sequencer netlist and the regular netlists, then runs the checkerboard
   at the typical corner and prints its figures.
 - `make pulse-sweep` runs the `dynamic` bench at lowered supplies and shorter wordline pulses
-  and writes the failure counts to `doc/pulse_sweep.tsv` (about 40 CPU minutes on 2 cores).
+  on the macro's edges at those supplies and writes the failure counts to
+  `doc/pulse_sweep.tsv` (about 40 CPU minutes on 2 cores); `make assist-low-supply` counts
+  the failures at 0.8 V with and without the assist on the macro's own edges.
+- `make energy` splits one write at tt into the energy of each block group (about two CPU
+  minutes).
 - `make random40`, `make fs-stop`, `make code00-checkerboard` and `make crossings` are
   the longer whole-macro and crossing runs kept out of CI (up to about two CPU hours each,
   on up to 5 cores); their results are in the design notes.

@@ -14,24 +14,24 @@ Every figure below names its source and the run that made it:
 - "schematic" means no drawn block takes part.
 - "model" means the Python error model, fed from block runs.
 
-Figures marked CI come from the whole sign-off run of commit 72d2082 (`signoff run
+Figures marked CI come from the whole sign-off run of commit CI (`signoff run
 signoff/wakram.toml` through `.ci/run`). The others come from the `signoff sim` commands in
-the table at the end, whose commits it names. Every
-run is on nominal devices unless it says "mismatch". The sense-amplifier offset and every
-margin here are untrimmed: the macro has no trim.
+the table at the end, which names their commit. Every run is on nominal devices unless it
+says "mismatch". The sense-amplifier offset and every margin here are untrimmed: the
+macro has no trim.
 
 ## Ports
 
 | Pin | Dir | Function |
 |---|---|---|
-| `clk` | in | Rising edge registers the inputs and starts the access |
+| `clk` | in | Rising edge closes the input latches and starts the access, which runs in the high phase |
 | `addr[5:0]` | in | `addr[5:2]` row, `addr[1:0]` column select |
 | `din[3:0]` | in | Write data, bit i in slice i |
 | `we` | in | 1 writes, 0 reads |
 | `nbl[1:0]` | in | NBL depth: 00 off, 01 shallow (2 units), 10 default (4 units), 11 deepest (5 units) |
 | `dout[3:0]` | out | Read data, held until the next read completes |
-| `ready` | out | Low from the rising edge until the access has completed |
-| `vdd` | supply | Periphery, sequencer and input registers |
+| `ready` | out | Falls after the rising edge and rises once the access has completed and its chains have drained. An edge while it is low is ignored |
+| `vdd` | supply | Periphery, sequencer and input latches |
 | `vdda` | supply | Bitcells and bitline precharge |
 | `vss` | supply | Ground |
 
@@ -39,83 +39,111 @@ Bit i of the word at row r and column select s is held in column 4i+s.
 
 ## Operation
 
-The rising edge of `clk` registers `addr`, `din`, `we` and `nbl` and starts the access,
-and `ready` falls. A write drives the zero-side write line and bitline to ground, raises the
-wordline, and kicks the zero side below ground when the replica's `done` arrives (not at code
-00). A read opens the read mux, raises the wordline, and fires the sense amplifier at
-`done`, which latches `dout`. The access ends after a chain of kit delay cells, precharge
-turns on, and `ready` rises once that chain has drained. `dout` keeps the last read's data
-through writes.
+The inputs `addr`, `din`, `we` and `nbl` pass through kit latches, which are transparent
+while the clock is low and the macro is idle. The rising edge of `clk` closes them and
+starts the access, and `ready` falls. The latches stay closed until the access has drained
+and the clock is low again, so every phase of the access sees the inputs of its own edge.
 
-The clock must stay high until `done` has come. A falling clock edge ends an access whose
-`done` has not come (the watchdog), so a clock high time shorter than the clock-to-`done`
-time below cuts the access short.
+A write turns precharge off, opens the write mux and driver, and raises the wordline once
+the write-line replica (`wdone`) shows the zero side at ground. The clamp turns off a fixed
+chain of gates after the wordline enable (not at code 00), and the NBL generator kicks the
+zero side below ground from the clamp's gate. A second gate chain later the wordline
+closes, the driver releases, the clamp returns, the write mux closes and precharge turns
+on. A read turns precharge off, opens the read mux and the wordline, and fires the sense
+amplifier when the replica's `done` arrives, which latches `dout`. The read ends two delay
+cells after `sae` rises. `ready` rises once the release chain has drained and both replicas
+are precharged. `dout` keeps the last read's data through writes.
 
-An edge that comes while `ready` is low is ignored. It starts no access, the running access
-completes unchanged, and the input registers keep the running access's inputs, so the
-access requested at that edge is not performed and is not kept for later. An edge starts
-the next access once `ready` has been high for at least 0.6 ns, the spacing that the
-sequencer's logic bench drives (with the kit's Liberty delays at the slow, typical and fast
-corners, and without the flops' own setup and recovery checks, which add about 0.2 ns at
-slow). An edge in those first 0.6 ns may start nothing, and the input registers may then
-take its inputs, which the next accepted edge replaces. A system that cannot watch `ready`
-must keep the clock period above the clock-to-`ready` time below plus 0.6 ns.
+The access runs in the clock's high phase. A start latch follows `ready` while the clock is
+low and holds it from the rising edge, and the access runs while both the clock and that
+latch are high. The end of a write or read clears the latch inside the high phase. A
+falling clock edge ends any access that is still running, at whatever phase it has
+reached, so the clock must stay high until a write has ended (see the access timing).
+There is no watchdog, because the clock fall ends an access whose `done` never comes.
+
+An edge that comes while `ready` is low is ignored. The start latch holds 0, so the edge
+starts no access, and the input latches are closed, so its inputs are not taken. The
+running access completes unchanged, and the access requested at that edge is neither
+performed nor kept for later. An edge starts the next access once `ready` has been high
+for at least 0.6 ns and the clock has been low for at least 1 ns. An edge in the first
+0.6 ns after `ready` rises may start an access or be ignored, and an access it starts uses
+that edge's inputs, because `ready` and the start latch see the idle state a delay cell
+after the input latches have opened. A system that cannot watch `ready` must keep the
+clock period above the clock-to-`ready` time below plus 0.6 ns.
 
 ### Start procedure
 
-The macro has no reset pin. At power-up the sequencer's flops and the array hold unknown
-states. The start procedure is one clock edge with `we` low and a high time of at least
-3.5 ns, followed by one read once `ready` is high. From any binary state the start loop
-(start flop, done and watchdog flops, delay chain) is expected to settle within that first
-cycle, because a set start flop is ended by `done` or the falling edge and a set chain end
-clears the start flop. The access requested at the first edge must be treated as lost.
-`dout` is known after the first read has completed, and the array content is unknown until
-each word has been written.
+The macro has no reset pin. At power-up the sequencer's latches and chains and the array
+hold unknown states. The start procedure is the clock held low until `ready` is high, and
+for at least 1 ns, then one rising edge with `we` low (a read) and a high time of at least
+3.5 ns. While the clock is low no access can run whatever the start latch holds, so every
+chain drains, `ready` becomes known, and the start latch and the input latches follow known
+values. An access that was running at power-up with the clock high is ended by the clock's
+first fall, and it may have written a word on whatever the input latches held. `dout` is
+known once the start read has completed, and the array content is unknown until each word
+has been written.
 
-This is not shown by simulation. The Icarus power-up test starts the kit's flop models in
-their unknown state and applies the procedure, and all 26 output bits stay unknown: the
-three flops of the start loop are reset only by each other, so no input clears an unknown
-state in a four-state simulation. The row stays open (see the open items). The benches
-start from `.ic` states.
+This is shown by simulation:
+
+- The Icarus power-up test (`make reset`) starts the kit's latch models in their unknown
+  state, holds the clock low, applies one edge with `we` low and counts the unknown output
+  bits. It left 0 of 26 unknown, at the RTL and on the synthesised netlist.
+- The whole-macro bench `start` starts the macro from four power-up states of the
+  sequencer, set by `.ic`: the start latch set with the clock high, the write's end chain
+  set, the release chain set, and the start latch set with its reset held and the clock
+  low. In each, the input latches hold a write at code 11. The start read follows, then a
+  write of a known word to word 63 and its read back, at ss and ff (rows
+  `start_from_power_up`, CI). In every case the start edge was taken, `ready` was high
+  after it, the start read returned the stored word and the read back returned the written
+  word. The start edge to `ready` took at most CI ns at ss and CI ns at ff.
 
 ## Access timing
 
 Times are from the 50% point of `clk` at the pin to the 50% point of the output, with every
-input fed through 200 ohm with 50 ps edges, and each output loaded with 10 fF. The access
-is to word 63, whose bit 3 is the cell farthest from the drivers. The writes write 0000 and
-1111, and the reads read both values back, so every `dout` moves both ways. Source:
-extracted core, bench `access`.
+input fed through 200 ohm with 50 ps edges, and each output loaded with 10 fF. The clock is
+high for 5 ns of its 10 ns period. The access is to word 63, whose bit 3 is the cell
+farthest from the drivers. The writes write 0000 and 1111, and the reads read both values
+back, so every `dout` moves both ways. Source: extracted core, bench `access` (runs
+`access_tt` and `access_ss`), except where the text below names another.
 
 | Parameter | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C | Unit |
 |---|---|---|---|
-| Clock to `ready` low | 0.52 | 0.82 | ns |
-| Clock to `done`, write | 1.78 | 2.93 | ns |
-| Clock to `done`, read | 1.09 | 1.77 | ns |
-| Clock to `dout`, read | 2.12 | 3.26 | ns |
-| Clock to `ready` high, write | 5.75 | 8.87 | ns |
-| Clock to `ready` high, read | 5.06 | 7.68 | ns |
-| `dout` settled before `ready` rises, read | 2.94 | 4.41 | ns |
-| Largest `dout` movement during a write | 0.7 | 0.6 | mV |
+| Clock to `ready` low | 0.78 | 1.12 | ns |
+| Clock to `done`, write | 1.44 | 2.37 | ns |
+| Clock to `done`, read | 0.76 | 1.22 | ns |
+| Clock to `dout`, read | 1.62 | 2.45 | ns |
+| Clock to `ready` high, write | 3.24 | 5.18 | ns |
+| Clock to `ready` high, read | 3.37 | 5.07 | ns |
+| `dout` settled before `ready` rises, read | 1.75 | 2.61 | ns |
+| Largest `dout` movement during a write | 0.9 | 0.6 | mV |
 | Least clock high time | 3.5 | 3.5 | ns |
+| Least clock low time before an edge that may start an access | 1.0 | 1.0 | ns |
 | Least time from `ready` high to the next edge | 0.6 | 0.6 | ns |
-| Input setup to clock | 0.19 | 0.33 | ns |
-| Input hold after clock | -0.12 | -0.17 | ns |
+| Input setup to clock | 0.12 | 0.15 | ns |
+| Input hold after clock | 0.10 | 0.16 | ns |
 
-The least clock high time is the one that the sign-off benches use, and it covers the
-clock-to-`done` time of a write at ss with 0.57 ns to spare. At ss a write leaves `ready`
-high 1.13 ns before the next edge of a 10 ns clock, so the edge comes 0.53 ns after the
-0.6 ns that the logic bench allows. `ready` waits for the delay chain to drain as well as
-for the start flop, because the start flop stays in reset until then. At 150 MHz the next
-edge comes while `ready` is low and is ignored (see the open items).
+The least clock high time is the one that the sign-off benches use at 150 MHz. A write at
+ss ends its own access about 2.7 ns after the edge, and its wordline at the farthest cell
+is closed 3.29 ns after the edge (design notes, second sequencer, write timing), so a
+3.5 ns high phase leaves the write whole. The least low time and the 0.6 ns from `ready`
+come from the sequencer's logic bench, with the kit's Liberty delays at the slow, typical
+and fast corners. The low time is set by the slow corner, where the input latches take
+about 0.8 ns from the falling edge to follow the pins.
 
-Setup and hold apply to every input register at once (`addr`, `din`, `we` and `nbl`), each
+`ready` falls through a kit delay cell, so it still reads high for up to 1.12 ns after an
+accepted edge at ss. Logic that watches `ready` must sample it at the next rising edge, or
+at least that long after the edge. At ss a write leaves `ready` high 4.82 ns before the
+next edge of a 10 ns clock. At 150 MHz (6.67 ns, high for 3.5 ns) the margin is 1.49 ns,
+more than the 0.6 ns that the next edge needs.
+
+Setup and hold apply to every input latch at once (`addr`, `din`, `we` and `nbl`), each
 moving in both directions in the same run. They are the least times, from the data pin's
-50% point to the clock pin's, at which every register holds the new value both when the
-phase enables open (the `go` delay after the edge) and 2 ns later. A negative hold means
-that the data may change before the edge. They come from the sequencer alone with 10 fF on
-each output (the registers' D side does not see the outputs' loads), by bisection in ten
-runs, to 6 ps for setup and 8 ps for hold. Source: schematic (kit standard cells), bench
-`setup_hold`.
+50% point to the clock pin's, at which every latch holds the new value both when the
+phases open (`d1`, one inverter pair after the access starts) and 2 ns later. The latches
+close a gate and a buffer after the clock edge, so the data must be held after the edge.
+The figures come from the sequencer alone with 10 fF on each output, by bisection in ten
+runs to 8 ps. Source: schematic (kit standard cells), bench `setup_hold` (run
+`setup_hold`).
 
 ## Operating range
 
@@ -123,7 +151,7 @@ runs, to 6 ps for setup and 8 ps for hold. Source: schematic (kit standard cells
 |---|---|
 | `vdd`, `vdda` (one supply in every run) | 1.08 to 1.32 V |
 | Temperature | -40 to 85 C |
-| Clock | 100 MHz, high for at least 3.5 ns |
+| Clock | 100 MHz, high for at least 3.5 ns and low for at least 1 ns |
 | `nbl[1:0]` | 00 to 11, 10 by default |
 
 The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 85 C), sf (1.08 V,
@@ -133,17 +161,17 @@ them.
 ## NBL depth
 
 The depth is how far the zero-side bitline at the farthest cell goes below ground during a
-write, in mV. Source: extracted core, bench `nbl` at -40 C.
+write, in mV. Source: extracted core, bench `nbl` at -40 C (runs `nbl_ss` and `nbl_fast`).
 
 | Code | ss, 1.08 V | ff, 1.32 V | fs, 1.32 V |
 |---|---|---|---|
-| 00 | 1.4 | 0.1 | 0.2 |
-| 01 | 76.1 | 89.4 | 95.1 |
-| 10 | 138.0 | 158.3 | 169.7 |
-| 11 | 169.2 | 193.3 | 207.8 |
+| 00 | 1.4 | 1.1 | 1.8 |
+| 01 | 77.7 | 89.5 | 95.2 |
+| 10 | 139.6 | 158.4 | 169.8 |
+| 11 | 170.8 | 193.4 | 207.9 |
 
-The specification asks for at least 120 mV at code 10 at the slow corners, where CI's worst
-was 127.4 mV (sf, -40 C), and at most 300 mV at every code at the fast corners.
+The specification asks for at least 120 mV at code 10 at the slow corners, where the worst
+in CI is CI mV (CI), and at most 300 mV at every code at the fast corners.
 
 ![NBL depth against code](nbl_depth.png)
 
@@ -156,23 +184,25 @@ Every margin is untrimmed and comes from a fixed-seed mismatch run.
 | Figure | Value | Where | Source | Run |
 |---|---|---|---|---|
 | Static write margin, mu/sigma (mean), 40 samples | 13.6 (375 mV) | ss, -40 C | extracted core | `wm_ss` |
-| Static write margin, mu/sigma, worst of the rows | 12.0 (333 mV) | sf, -40 C | extracted core | CI |
-| Static write margin at 0.95 V, mu/sigma (stretch) | 11.5 | ss, -40 C | extracted core | CI, `wm_ss` |
-| Dynamic write time margin, mu/sigma (mean), 40 samples | 198 (1.92 ns) | ss, -40 C | extracted core | `dynamic_ss` |
-| Dynamic write time margin, worst of the rows | 198 (1.92 ns) | ss, -40 C | extracted core | CI |
-| Read margin mu/sigma (mean), 8 samples | 24.9 (373 mV) | ss | extracted core | CI |
-| Half-selected storage difference mu/sigma | 234 (1157 mV) | ff, 85 C | extracted core | CI |
-| Boosted-column storage difference mu/sigma, code 11 | 4253 (1318 mV) | ff, 85 C | extracted core | CI |
+| Static write margin, mu/sigma, worst of the rows | CI | CI | extracted core | CI |
+| Static write margin at 0.95 V, mu/sigma (mean) (stretch) | 10.2 (302 mV) | ss, -40 C | extracted core | CI, `wm_ss` |
+| Dynamic write time margin, mu/sigma (mean), 40 samples | 104 (1.01 ns) | ss, -40 C | extracted core | `dynamic_ss` |
+| Dynamic write time margin, worst of the rows | CI | CI | extracted core | CI |
+| Read margin mu/sigma (mean), 8 samples, worst of the rows | CI | CI | extracted core | CI |
+| Half-selected storage difference mu/sigma (mean), worst of the rows | CI | CI | extracted core | CI |
+| Boosted-column storage difference mu/sigma (mean), code 11, worst of the rows | CI | CI | extracted core | CI |
 
 The static margin is the bitline-sweep trip point less the NBL depth in the same sample,
 and the dynamic margin is the time from the flip of the written cell to the wordline close,
-with the macro's own timing at ss.
+with the macro's own timing at ss (the edges of the row `dynamic_margin_ss`, taken from the
+whole-macro `flip` run at ss). There the wordline closes 1.17 ns after it reaches the
+farthest cell, which flips 0.12 ns after it.
 
 ## Sense amplifier
 
 | Figure | Value | Where | Source | Run |
 |---|---|---|---|---|
-| Input offset sigma, untrimmed, 40 samples | 11.8 mV | ff | schematic | CI |
+| Input offset sigma, untrimmed, 40 samples, worst of the rows | CI | CI | schematic | CI |
 | Input-referred noise, 1 MHz to 1 GHz (estimate) | 0.88 mV rms | tt | schematic | `sense_noise` |
 | Input-referred noise, 1 MHz to 1 GHz (estimate) | 1.51 mV rms | ss | schematic | `sense_noise` |
 | Input-referred noise, 1 MHz to 1 GHz (estimate) | 0.80 mV rms | ff | schematic | `sense_noise` |
@@ -193,21 +223,26 @@ swing at `done`.
 
 | Figure | Value | Where | Source | Run |
 |---|---|---|---|---|
-| Write energy per word, checkerboard | 3.20 pJ (not met, 1.5 pJ max) | tt | extracted core | CI |
-| Write energy per word, checkerboard | 2.57 pJ | ss | extracted core | CI |
-| Standby current, `vdd` | 0.030 uA | tt, 27 C | extracted core | `standby` |
+| Write energy per word, checkerboard | CI (not met, 1.5 pJ max) | tt | extracted core | CI |
+| Write energy per word, checkerboard | CI | ss | extracted core | CI |
+| Standby current, `vdd` | 0.026 uA | tt, 27 C | extracted core | `standby` |
 | Standby current, `vdda` | 0.0066 uA | tt, 27 C | extracted core | `standby` |
-| Standby current, `vdd` | 1.50 uA | ff, 85 C | extracted core | `standby` |
+| Standby current, `vdd` | 1.29 uA | ff, 85 C | extracted core | `standby` |
 | Standby current, `vdda` | 0.49 uA | ff, 85 C | extracted core | `standby` |
 | Array leakage, worse solid pattern | 0.0065 uA | tt, 27 C | schematic | `leakage` |
 | Array leakage, worse solid pattern | 0.49 uA | ff, 85 C | schematic | `leakage` |
 
 Standby is the whole macro with the clock low and every input held, from a transient with
-every bitcell, output latch and sequencer flop started by `.ic`, averaged from 20 to 40 ns.
-The `vdda` figure is the array and the precharge devices, and it agrees with the array
-bench within 1%. The `vdd` figure is the periphery, the sequencer and its kit cells, which
-take three quarters of the 1.99 uA at ff. The specification's 1 uA limit at ff, 85 C, is on
-the array alone.
+every bitcell and output latch started by `.ic`, averaged from 20 to 40 ns. The sequencer's
+latches need no start state, because they follow their inputs while the clock is low. The
+`vdda` figure is the array and the precharge devices, and it agrees with the array bench
+within 1%. The `vdd` figure is the periphery, the sequencer and its kit cells, which take
+72% of the 1.78 uA at ff. The specification's 1 uA limit at ff, 85 C, is on the array
+alone.
+
+The write energy is the checkerboard's mean over its write cycles. The `energy` bench (`make
+energy`) splits one write at tt by block group, each group on its own supply pin, and its
+split is in the design notes.
 
 ## Failure probability (model)
 
@@ -221,14 +256,14 @@ Probabilities are given as -log10, so 9 is 1e-9, the normal tail at mu/sigma of 
 
 | Figure | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C | Source | Run |
 |---|---|---|---|---|
-| Model write margin mean against the transistors' (`wm`, 20 samples) | 480.5 against 493.9 mV | 369.6 against 382.7 mV | model, schematic cell with extracted core | CI |
-| Difference (15 mV max at tt) | 13.4 mV | 13.1 mV | model | CI |
-| Write failure per cell at the macro's pulse, -log10 | 84.1 | 53.0 | model | CI |
-| Read failure per cell, -log10 | 216.0 | 192.7 | model | CI |
-| Failure of any of the 256 cells, -log10 | 81.7 | 50.6 | model | CI |
+| Model write margin mean against the transistors' (`wm`, 20 samples) | CI against CI mV | CI against CI mV | model, schematic cell with extracted core | CI |
+| Difference (15 mV max at tt) | CI mV | CI mV | model | CI |
+| Write failure per cell at the macro's pulse, -log10 | CI | CI | model | CI |
+| Read failure per cell, -log10 | CI | CI | model | CI |
+| Failure of any of the 256 cells, -log10 | CI | CI | model | CI |
 
-The difference of 13.4 mV at tt meets the specification's 15 mV. Most of it is the sampling
-of the transistors' 20-sample mean (standard error 6.3 mV). The plot gives the write failure
+The specification asks for a difference of at most 15 mV at tt, and part of any difference
+is the sampling of the transistors' 20-sample mean. The plot gives the write failure
 against supply at ss and -40 C, with the `wm` points and the counted failures of the pulse
 sweep at 0.82 ns.
 
@@ -236,21 +271,34 @@ sweep at 0.82 ns.
 
 ## Sequencer timing closure (flow)
 
-The sequencer is placed and routed through the PDK's stock OpenROAD flow (`flow` bench) and
-timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5%
-derate. Detailed routing ends with no violation. The routed netlist gains clock and fanout
-buffers that the simulated netlist does not have, so these figures check the logic's
-timing, and the access timing above comes from the transistors.
+The sequencer is placed and routed through the PDK's stock OpenROAD flow (`python3
+scripts/flow.py`, the `flow` bench in CI) and timed at the kit's slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty corners with a 5% derate. Detailed routing ends with no
+violation. Only `clk` is a clock, with its fall at the least high time of 3.5 ns, and the
+inputs are asked to hold 0.3 ns after the rising edge. Both loops through the start latch
+(through its reset and through its D) are cut at the arc from the latch to `busy`, so the
+self-timed end of the access is left to the logic bench and the whole-macro benches, while
+the latch's D, recovery and removal stay timed against `clk`. No clock tree is built, and
+the routed netlist gains one fanout buffer that the simulated netlist does not have, so
+these figures check the logic's timing, and the access timing above comes from the
+transistors.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Setup slack | 1.823 ns | 3.139 ns |
-| Hold slack | 0.388 ns | 0.162 ns |
-| Input setup needed | 0.716 ns | 0.294 ns |
-| Input hold needed | -0.388 ns | -0.162 ns |
+| Setup slack (start latch D, from the clock fall to its closing edge) | 4.057 ns | 5.455 ns |
+| Hold slack (inputs held 0.3 ns) | 0.082 ns | 0.208 ns |
+| Recovery slack at the start latch | 5.191 ns | 5.932 ns |
+| Removal slack at the start latch | 4.352 ns | 3.870 ns |
+| Input setup needed | -0.048 ns | -0.022 ns |
+| Input hold needed | 0.218 ns | 0.092 ns |
+| Clock to `ready` low | 1.276 ns | 0.530 ns |
 
-The flow's input setup at slow is larger than the 0.33 ns of the transistor bench at ss,
-because the Liberty slow corner is at 125 C and the routed netlist has input buffers.
+The flow's input hold at slow is larger than the 0.16 ns of the transistor bench at ss,
+and its clock to `ready` larger than the transistors' 1.12 ns, because the Liberty slow
+corner is at 125 C. Its input setup is negative because static timing checks D against the
+latches' closing edge only, while the transistor bench asks that every latch output holds
+the new value when the phases open. The figures come from one run of `python3
+scripts/flow.py` (Runs, below).
 
 ## Rows that do not apply
 
@@ -268,22 +316,26 @@ its extraction replaces those three schematics in every deck above marked "extra
 
 ## Open items
 
-- Write energy is 3.20 pJ per word at tt against 1.5 pJ.
-- At 150 MHz a write at ss and sf outlasts the period, so every other access is skipped.
-- The power-up test leaves every output unknown in simulation (start procedure, above).
+- Write energy is CI pJ per word at tt against 1.5 pJ.
 
 ## Runs
 
-Each run below is `signoff sim signoff/long/wakram.toml` with the arguments shown, and every
-one of them was made on commit d4576b2 by `make datasheet-runs` (2 cores). That file holds
-the datasheet's four benches (`access`, `setup_hold`, `sense_noise`, `standby`) and
-includes `signoff/wakram.toml`, so that CI does not run them. The same runs made earlier on
-a commit that did not land (446f92a, design notes, commits that did not land) gave the same
-figures, but for the dynamic margin's mean (1.921 ns then, on edges up to 51 ps older). The
-`model` figures come from the CI run (the bench runs at tt and ss there), and the flow's
-figures from the same run. The runs' figures
-are in `datasheet_points.tsv`, written by `scripts/plots.py collect` (`make
-datasheet-points`), and the plots are drawn from that table by `make datasheet`.
+Each run below is `signoff sim signoff/long/wakram.toml` with the arguments shown.
+`signoff/long/wakram.toml` holds the datasheet's four benches (`access`, `setup_hold`,
+`sense_noise`, `standby`) and includes `signoff/wakram.toml`, so that CI does not run them.
+The runs' figures are in `datasheet_points.tsv`, written by `scripts/plots.py collect`
+(`make datasheet-points`), and the plots are drawn from that table by `make datasheet`.
+
+Every run was made by `make datasheet-runs` (2 cores), started on commit d0ca8d8 with no
+uncommitted change in the files that the runs read. While they ran, the change of commit
+54bcc60 to `benches/dynamic.sp` (the run ends 1 ns after precharge) came into the tree, and
+`dynamic_ss` ran with it. No other file that the runs read differs between d0ca8d8 and
+a5977f4, so every run stands for commit a5977f4. The `dynamic_ss` run takes the edges of
+the row `dynamic_margin_ss` (kick 0.564, close 1.173, driver off 1.016, mux off 1.426,
+clamp on 1.255 and precharge 1.776 ns after the wordline rise, code 10). The flow's figures
+come from `python3 scripts/flow.py` on commit d0ca8d8, whose inputs did not change up to
+a5977f4, and the power-up test from `make reset` on a5977f4. The `model` and `start`
+figures come from the CI run.
 
 | Run | Arguments |
 |---|---|

@@ -889,6 +889,23 @@ Every row holds at the crossings. The least NBL depth is at `ss_cbcs`, where the
 units meet the largest device capacitance: 125.7 mV against 120 mV, a margin of 5.7 mV. The
 sense amplifier is a schematic block, so its offset does not move with the passives' corner.
 
+### Crossings on the second sequencer
+
+`make crossings` again on commit d0ca8d8, whose blocks and benches for these runs are those of
+a5977f4 (the same four `signoff sim` commands, at `-j 2`):
+
+| Figure | ss | ss_cbcs | ff_cwcs | ff at 1.08 V | Limit |
+|---|---|---|---|---|---|
+| NBL depth, code 10, -40 C and 85 C | 139.6, 141.2 mV | 127.3, 129.0 mV | 172.7, 172.4 mV | 128.6, 130.0 mV | 120 mV min |
+| NBL depth, code 11, -40 C | 170.8 mV | 155.5 mV | 211.5 mV | 157.3 mV | 300 mV max |
+| Wordline rise to flip | 0.125 ns | 0.122 ns | 0.055 ns | 0.076 ns | 1.5 ns max |
+| Zero-side bitline at the precharge edge | +316 mV | +325 mV | +480 mV | +396 mV | 0 mV min |
+| Write margin mu/sigma, -40 C and 85 C | 16.0, 17.6 | 15.4, 17.1 | 23.0, 23.3 | 16.9, 18.3 | 6 min |
+| Sense offset sigma | 5.5 mV | 5.5 mV | 11.1 mV | 7.7 mV | 15 mV max |
+
+Every row holds. The least NBL depth is again at `ss_cbcs`, 127.3 mV against 120 mV, a
+margin of 7.3 mV on the new clamp edge (5.7 mV on the first sequencer).
+
 ### Checkerboard at code 00
 
 `make code00-checkerboard` runs the checkerboard and its inverse with the assist off at sf
@@ -1739,9 +1756,11 @@ they moved with it.
   write-line replica's time at ss), the clamp pin 0.28 ns after the wordline enable, the
   enable off at 1.07 ns, the clamp back and the driver off at 1.17 ns and precharge at
   1.74 ns, all from the macro's write at ss. `nbl` takes the depth between the clamp pin's
-  fall and the wordline enable's fall, as before between its own fixed times. With the
-  driver only 0.5 ns ahead of the wordline, as first copied, the zero side still held 27
-  to 46 mV when the clamp let go.
+  fall and the wordline enable's fall, as before between its own fixed times. At the clamp
+  pin's fall the slice's zero side reads 27 mV (sf) to 42 mV (ss)
+  (`zero_side_at_clamp_off_mv`): the wordline has just risen, and the written cell pulls
+  the line up through its pass gate against the clamp, which is still on. The whole macro's
+  checkerboard reads -9 to -11 mV later, at the clamp gate's fall (tt and ss).
 - `read` and `halfsel` (`benches/read.inc`): the read phase and the wordline enable 0.27 ns
   after precharge turns off, a 2.4 ns wordline pulse and precharge 0.65 ns after it, from
   the macro's read at ss with the second `sae` delay cell. The amplifier's `sae` now comes
