@@ -384,8 +384,8 @@ Findings of the plan's review
        edges.
      - ``flip`` at ss: the cell flips 0.124 ns after the wordline, the clamp is off at
        0.227 ns, the kick lands at 0.564 ns. ``nbl``: code 10 at 129.2 mV on sf, -40 C
-       (least of ss and sf at both temperatures); code 11 in the CI run. ss_cbcs not run
-       on the new timing.
+       (least of ss and sf at both temperatures), 127.3 mV at ss_cbcs (``make
+       crossings``); code 11 207.9 mV at fs, -40 C (CI run of 22859cd).
    * - 2
      - A clear held by the clock level is released by the edge that the start element
        must capture, which Icarus does not check.
@@ -395,13 +395,14 @@ Findings of the plan's review
        cleared by a clock level.
      - ``reset``: 0 of 26 outputs unknown. ``start`` from four power-up states at ss and
        ff: every case reached ``ready`` and read back right. The checkerboard prints the
-       reset's release against both clock edges (CI run).
+       reset's release against both clock edges: at least 1.56 ns after the edge and
+       2.69 ns before the next one (ff and ss at 150 MHz, CI run of 22859cd).
    * - 3
      - The first budget put ``ready`` at 3.3 ns at ss, which the kept blocks cannot meet.
      - serious
      - The timing table rebuilt from measured segments, ``ready`` budgeted at 4.5 ns.
      - ``access`` at ss and tt: ``ready`` 5.20 ns after a write at ss (8.86 before), 0.70 ns
-       over the budget, split in the design notes. 150 MHz at ss in the CI run.
+       over the budget, split in the design notes. ``func_150mhz``: 32 words at ss and sf.
    * - 4
      - The budget's groups at their measured figures summed to 1.73 pJ.
      - serious
@@ -409,16 +410,16 @@ Findings of the plan's review
        The single kick chain for the four slices was not built, because the split puts
        the NBL generators' chains well under their 0.69 pJ.
      - ``energy`` at tt: 3.08 pJ for a write that switches every input (3.39 pJ on the first
-       sequencer), the sequencer 1.61 pJ against 1.93. Checkerboard in the CI run. The row
-       stays open.
+       sequencer), the sequencer 1.61 pJ against 1.93. Checkerboard 2.90 pJ at tt (CI run
+       of 22859cd). The row stays open.
    * - 5
      - 13 kit flops alone exceed a 400-device sequencer, and a smaller sequencer barely
        shortens a checkerboard.
      - moderate
      - 550 devices as the budget; the tolerance named as the larger lever for CI.
      - ``make build/sequencer.sp``: 542 devices. Checkerboard at tt: 1392 CPU seconds and
-       80,884 Newton iterations at reltol 3e-4 (2150 to 2370 before). Reltol 1e-3 in the
-       design notes.
+       80,884 Newton iterations at reltol 3e-4 (2150 to 2370 before); at 1e-3 every corner
+       ran through with about 35% fewer iterations, and the checkerboard now runs there.
 
 Cases of the first sequencer's build
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -453,7 +454,8 @@ Cases of the first sequencer's build
      - serious
      - Segment budgets; the access ends at the write's own end, not after a delay-cell
        chain.
-     - ``access`` at ss: 5.20 ns. ``func_150mhz`` at ss and sf in the CI run.
+     - ``access`` at ss: 5.20 ns. ``func_150mhz``: 32 words at ss and sf (CI run of
+       22859cd).
    * - 4
      - No input cleared the start loop in a four-state simulation, and no transistor run
        showed the settling.
@@ -465,7 +467,8 @@ Cases of the first sequencer's build
      - moderate
      - The checkerboard saves only what it reads; the README opens its use with a
        two-command set-up.
-     - The CI run's wall and CPU time in the README.
+     - CI run of 22859cd: 56 min 51 s, the checkerboards 821 to 990 CPU seconds each at
+       reltol 1e-3. The whole run's CPU is not known (pending list).
    * - 6
      - The dynamic rows carried one timing tuple typed by hand into fourteen rows.
      - moderate

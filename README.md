@@ -65,63 +65,61 @@ idle, and they need the clock low for 1 ns before an edge that may start an acce
 ## Results
 
 The figures below come from one whole sign-off run, `make test` through `.ci/run` in a clean
-clone of commit 72d2082 on 2026-12-25 with an empty HOME (`signoff run
+clone of commit 22859cd on 2026-12-25 with an empty HOME (`signoff run
 signoff/wakram.toml`, which writes the same table to `build/signoff/wakram/spec/table.md`).
-It ended SIGNOFF OPEN, with every failure on the pending list. The source column says what
-the bench simulates: "extracted core" means the NBL generators, write drivers and column
-muxes are extracted from the drawing (capacitance only) and every other block is the
-schematic with estimated wire loads, "schematic" means no drawn block takes part, "model"
-is the Python error model on block runs at the corner, and "logic" and "flow" are the
-sequencer in Icarus and through OpenROAD. Rows without "mismatch" are on nominal devices.
+It ended SIGNOFF OPEN, with its one failure (write energy) on the pending list. The source
+column says what the bench simulates: "extracted core" means the NBL generators, write
+drivers and column muxes are extracted from the drawing (capacitance only) and every other
+block is the schematic with estimated wire loads, "schematic" means no drawn block takes
+part, "model" is the Python error model on block runs at the corner, and "logic" and "flow"
+are the sequencer in Icarus and through OpenROAD. Rows without "mismatch" are on nominal
+devices.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Checkerboard and inverse, 100 MHz, every corner | 32 words min | 32 | all five | extracted core |
-| Checkerboard and inverse, 150 MHz (stretch) | 32 words min | no figure, 16 cells wrong (not met) | ss, sf | extracted core |
-| Write energy per word | 1.5 pJ max | 3.20 (not met) | tt | extracted core |
-| NBL depth at code 10 | 120 mV min | 127.4 | sf, -40 C | extracted core |
-| NBL depth, every code | 300 mV max | 207.8 | fs, code 11, -40 C | extracted core |
-| Wordline rise to flip of the farthest cell | 1.5 ns max | 0.126 | ss | extracted core |
+| Checkerboard and inverse, 150 MHz (stretch) | 32 words min | 32 | ss, sf | extracted core |
+| Write energy per word | 1.5 pJ max | 2.90 (not met) | tt | extracted core |
+| NBL depth at code 10 | 120 mV min | 129.2 | sf, -40 C | extracted core |
+| NBL depth, every code | 300 mV max | 207.9 | fs, code 11, -40 C | extracted core |
+| Wordline rise to flip of the farthest cell | 1.5 ns max | 0.125 | ss | extracted core |
 | Write margin mu/sigma, mismatch, 40 samples | 6 min | 12.0 (mean 333 mV) | sf, -40 C | extracted core |
-| Write margin mu/sigma at 0.95 V, mismatch (stretch) | 6 min | 11.5 | ss, -40 C | extracted core |
+| Write margin mu/sigma at 0.95 V, mismatch (stretch) | 6 min | 10.2 | ss, -40 C | extracted core |
 | Half-selected cells kept, code 11 | 12 min | 12 | ff, fs, 85 C | extracted core |
 | Boosted-column cells kept, code 11 | 60 min | 60 | ff, fs, 85 C | extracted core |
 | Array standby leakage | 1 uA max | 0.49 | ff | schematic |
-| Model write-margin mean against the transistors | 15 mV max | 13.4 | tt | model |
-| Sequencer bench failures | 0 max | 0 | three Liberty corners | logic |
-| Unknown outputs after the start procedure | 0 max | 26 (not met) | | logic |
+| Model write-margin mean against the transistors | 15 mV max | 12.8 | tt | model |
+| Sequencer bench failures | 0 max | 0 | RTL and three Liberty corners | logic |
+| Unknown outputs after the start procedure | 0 max | 0 | RTL and netlist | logic |
 | Routing violations of the sequencer | 0 max | 0 | | flow |
-| Setup and hold slack, 5% derate | 0 ns min | 1.823 and 0.388 (slow), 3.139 and 0.162 (fast) | | flow |
-| Zero-side bitline at the precharge edge | 0 mV min | +348 | ss | extracted core |
+| Setup and hold slack, 5% derate | 0 ns min | 4.057 and 0.082 (slow), 5.455 and 0.208 (fast) | | flow |
+| Zero-side bitline at the precharge edge | 0 mV min | +316 | ss | extracted core |
 | Sense offset sigma, rising and falling sweep, mismatch, 40 samples | 15 mV max | 11.8 | ff | schematic |
-| Read margin mu/sigma, mismatch, 8 samples | 6 min | 24.9 (mean 373 mV) | ss | extracted core |
+| Read margin mu/sigma, mismatch, 8 samples | 6 min | 19.8 (mean 335 mV) | ss | extracted core |
 | Half-selected storage difference mu/sigma, mismatch, 40 samples | 6 min | 234 (mean 1157 mV) | ff, 85 C | extracted core |
-| Dynamic write time margin mu/sigma, mismatch, 40 samples | 6 min | 198 (mean 1.92 ns) | ss, -40 C | extracted core |
-| Boosted-column storage difference mu/sigma, code 11, mismatch, 40 samples | 6 min | 4253 (mean 1318 mV) | ff, 85 C | extracted core |
+| Dynamic write time margin mu/sigma, mismatch, 40 samples | 6 min | 89 (mean 0.728 ns) | sf, 85 C | extracted core |
+| Dynamic write time margin mu/sigma at code 00 (stretch) | 6 min | 89 | sf, 85 C | extracted core |
+| Boosted-column storage difference mu/sigma, code 11, mismatch, 40 samples | 6 min | 4678 (mean 1318 mV) | fs, 85 C | extracted core |
 | Wrong reads, random sequence of 16 accesses | 0 max | 0 | fs | extracted core |
 | Wrong reads, read after read and write after write | 0 max | 0 | ss; tt, ss, fs | extracted core |
 | Lowest bitline and read line at the next edge | 0.95 of `vdda` min | 1.00 | tt, ss, fs | extracted core |
-| Model write failure per cell, -log10 | 9 min | 53.0 | ss | model |
-| Model read failure per cell, -log10 | 9 min | 192.7 | ss | model |
+| Start from four power-up states, read back right | 1 min | 1 in every case | ss, ff | extracted core |
+| Model write failure per cell, -log10 | 9 min | 27.0 | ss | model |
+| Model read failure per cell, -log10 | 9 min | 63.0 | ss | model |
 
 The project's own rows (from the zero-side bitline down) are not in the locked limits. The
-write energy is 2.57 pJ at ss, 2.58 pJ at sf, 4.09 pJ at ff and 3.91 pJ at fs. It rose by
-about 0.3 pJ at tt with the input registers' hold (design notes, checkerboard at ss on the
-final sequencer). At 150 MHz a write at ss and sf outlasts the 6.67 ns period. These rows,
-the power-up test, and every part not built yet are in `signoff/pending`. The longer runs
-kept out of CI (the full array, a 40-access random sequence at every corner, the
-checkerboard at code 00, and the crossings of the passives' corners) are in the design
-notes with their commits.
+write energy is 2.31 pJ at ss, 2.34 pJ at sf, 3.71 pJ at ff and 3.53 pJ at fs; the energy
+bench splits one write at tt by block group (design notes, second sequencer). The
+checkerboard runs at reltol 1e-3 and every other whole-macro bench at 3e-4. Open items,
+among them the write energy and the assist's timing, are in `signoff/pending`.
 
-The whole-macro benches run ngspice at reltol 3e-4 with the KLU solver and a largest step of
-0.5 ns. The whole `.ci/run` of commit 72d2082 took 94 min 0 s on this machine's 8 cores,
-against the 30 minutes aimed at. Beside it ran the two full-array runs of the make target
-(one core each, tt and ss, throughout), so the machine was oversubscribed and every run
-took longer than alone: the five checkerboards at 100 MHz took 3273 to 3656 CPU seconds
-each and the two at 150 MHz 1933 and 2019, against 1151 to 2159 in the run of commit
-c9ace1a (54 min 21 s with nothing beside it). They dominate it, with 353 of the 407 CPU
-minutes of analysis time that ngspice reports for the decks' runs. The planted faults took
-452 s and the Python tests 70 s.
+The whole `.ci/run` of commit 22859cd took 56 min 51 s on this machine's 8 cores with
+nothing else running. The seven checkerboards took 821 to 990 CPU seconds each (107 CPU
+minutes in all) and dominate it. ngspice reports its analysis time in 137 of the run's
+1,026 simulations, 160.5 CPU minutes in all (the checkerboards, the start, half-selected,
+read, access-sequence and model runs); the other 889 short runs (write margin, dynamic
+margin, sense offset, NBL and the model's block runs) print none and are not in that sum.
+The planted faults took 514 s and the Python tests 58 s.
 
 ### Drawn core
 

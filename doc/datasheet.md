@@ -14,7 +14,7 @@ Every figure below names its source and the run that made it:
 - "schematic" means no drawn block takes part.
 - "model" means the Python error model, fed from block runs.
 
-Figures marked CI come from the whole sign-off run of commit CI (`signoff run
+Figures marked CI come from the whole sign-off run of commit 22859cd (`signoff run
 signoff/wakram.toml` through `.ci/run`). The others come from the `signoff sim` commands in
 the table at the end, which names their commit. Every run is on nominal devices unless it
 says "mismatch". The sense-amplifier offset and every margin here are untrimmed: the
@@ -95,7 +95,7 @@ This is shown by simulation:
   write of a known word to word 63 and its read back, at ss and ff (rows
   `start_from_power_up`, CI). In every case the start edge was taken, `ready` was high
   after it, the start read returned the stored word and the read back returned the written
-  word. The start edge to `ready` took at most CI ns at ss and CI ns at ff.
+  word. The start edge to `ready` took at most 5.08 ns at ss and 2.57 ns at ff.
 
 ## Access timing
 
@@ -171,7 +171,17 @@ write, in mV. Source: extracted core, bench `nbl` at -40 C (runs `nbl_ss` and `n
 | 11 | 170.8 | 193.4 | 207.9 |
 
 The specification asks for at least 120 mV at code 10 at the slow corners, where the worst
-in CI is CI mV (CI), and at most 300 mV at every code at the fast corners.
+in CI is 129.2 mV (sf, -40 C), and at most 300 mV at every code at the fast corners,
+where the deepest is 207.9 mV (fs, code 11, -40 C).
+
+The assist (codes 01 to 11) deepens the static write margin. On the macro's own timing the
+kick arrives after the bitcell has flipped, from 1.08 V down to 0.75 V at ss, -40 C, so it
+neither shortens a write nor rescues a slow cell: the dynamic write margin is the same at
+codes 00 and 10 at ss and sf, and at 0.8 V every cell wrote with and without the assist
+(16 mismatch samples at each code, `make assist-low-supply`). Below 1.08 V the clock must
+stay high for the whole write: at ss, -40 C, precharge returns 13.4 ns after the edge at
+0.8 V and 19.5 ns after it at 0.75 V (design notes, the assist on the second sequencer's
+timing).
 
 ![NBL depth against code](nbl_depth.png)
 
@@ -184,13 +194,13 @@ Every margin is untrimmed and comes from a fixed-seed mismatch run.
 | Figure | Value | Where | Source | Run |
 |---|---|---|---|---|
 | Static write margin, mu/sigma (mean), 40 samples | 13.6 (375 mV) | ss, -40 C | extracted core | `wm_ss` |
-| Static write margin, mu/sigma, worst of the rows | CI | CI | extracted core | CI |
+| Static write margin, mu/sigma (mean), worst of the rows | 12.0 (333 mV) | sf, -40 C | extracted core | CI |
 | Static write margin at 0.95 V, mu/sigma (mean) (stretch) | 10.2 (302 mV) | ss, -40 C | extracted core | CI, `wm_ss` |
 | Dynamic write time margin, mu/sigma (mean), 40 samples | 104 (1.01 ns) | ss, -40 C | extracted core | `dynamic_ss` |
-| Dynamic write time margin, worst of the rows | CI | CI | extracted core | CI |
-| Read margin mu/sigma (mean), 8 samples, worst of the rows | CI | CI | extracted core | CI |
-| Half-selected storage difference mu/sigma (mean), worst of the rows | CI | CI | extracted core | CI |
-| Boosted-column storage difference mu/sigma (mean), code 11, worst of the rows | CI | CI | extracted core | CI |
+| Dynamic write time margin, mu/sigma (mean), worst of the rows | 89 (0.728 ns) | sf, 85 C | extracted core | CI |
+| Read margin mu/sigma (mean), 8 samples, worst of the rows | 19.8 (335 mV) | ss, -40 C | extracted core | CI |
+| Half-selected storage difference mu/sigma (mean), worst of the rows | 234 (1157 mV) | ff, 85 C | extracted core | CI |
+| Boosted-column storage difference mu/sigma (mean), code 11, worst of the rows | 4678 (1318 mV) | fs, 85 C | extracted core | CI |
 
 The static margin is the bitline-sweep trip point less the NBL depth in the same sample,
 and the dynamic margin is the time from the flip of the written cell to the wordline close,
@@ -202,7 +212,7 @@ farthest cell, which flips 0.12 ns after it.
 
 | Figure | Value | Where | Source | Run |
 |---|---|---|---|---|
-| Input offset sigma, untrimmed, 40 samples, worst of the rows | CI | CI | schematic | CI |
+| Input offset sigma, untrimmed, 40 samples, worst of the rows | 11.8 mV | ff | schematic | CI |
 | Input-referred noise, 1 MHz to 1 GHz (estimate) | 0.88 mV rms | tt | schematic | `sense_noise` |
 | Input-referred noise, 1 MHz to 1 GHz (estimate) | 1.51 mV rms | ss | schematic | `sense_noise` |
 | Input-referred noise, 1 MHz to 1 GHz (estimate) | 0.80 mV rms | ff | schematic | `sense_noise` |
@@ -223,8 +233,8 @@ swing at `done`.
 
 | Figure | Value | Where | Source | Run |
 |---|---|---|---|---|
-| Write energy per word, checkerboard | CI (not met, 1.5 pJ max) | tt | extracted core | CI |
-| Write energy per word, checkerboard | CI | ss | extracted core | CI |
+| Write energy per word, checkerboard | 2.90 pJ (not met, 1.5 pJ max) | tt | extracted core | CI |
+| Write energy per word, checkerboard | 2.31 pJ | ss | extracted core | CI |
 | Standby current, `vdd` | 0.026 uA | tt, 27 C | extracted core | `standby` |
 | Standby current, `vdda` | 0.0066 uA | tt, 27 C | extracted core | `standby` |
 | Standby current, `vdd` | 1.29 uA | ff, 85 C | extracted core | `standby` |
@@ -256,11 +266,11 @@ Probabilities are given as -log10, so 9 is 1e-9, the normal tail at mu/sigma of 
 
 | Figure | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C | Source | Run |
 |---|---|---|---|---|
-| Model write margin mean against the transistors' (`wm`, 20 samples) | CI against CI mV | CI against CI mV | model, schematic cell with extracted core | CI |
-| Difference (15 mV max at tt) | CI mV | CI mV | model | CI |
-| Write failure per cell at the macro's pulse, -log10 | CI | CI | model | CI |
-| Read failure per cell, -log10 | CI | CI | model | CI |
-| Failure of any of the 256 cells, -log10 | CI | CI | model | CI |
+| Model write margin mean against the transistors' (`wm`, 20 samples) | 481.1 against 493.8 mV | 371.0 against 382.6 mV | model, schematic cell with extracted core | CI |
+| Difference (15 mV max at tt) | 12.8 mV | 11.6 mV | model | CI |
+| Write failure per cell at the macro's pulse, -log10 | 52.8 | 27.0 | model | CI |
+| Read failure per cell, -log10 | 83.3 | 63.0 | model | CI |
+| Failure of any of the 256 cells, -log10 | 50.4 | 24.6 | model | CI |
 
 The specification asks for a difference of at most 15 mV at tt, and part of any difference
 is the sampling of the transistors' 20-sample mean. The plot gives the write failure
@@ -316,7 +326,10 @@ its extraction replaces those three schematics in every deck above marked "extra
 
 ## Open items
 
-- Write energy is CI pJ per word at tt against 1.5 pJ.
+- Write energy is 2.90 pJ per word at tt against 1.5 pJ.
+- The assist deepens the static write margin only: on the macro's own timing the kick lands
+  after the cell has flipped, from 1.08 V down to 0.75 V at ss, -40 C (design notes, the
+  assist on the second sequencer's timing).
 
 ## Runs
 

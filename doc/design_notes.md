@@ -151,8 +151,9 @@ run (`build/dev.toml`, scratch):
 4. The second sequencer (section below), with input latches, a start latch and inverter
    chains in place of 16 flops, 11 hold muxes and 8 delay cells: 2.85 pJ per word in the
    checkerboard at tt (`signoff sim signoff/wakram.toml checkerboard --corner tt`, on the
-   sequencer before its last three changes, which touch the read end and `ready` only),
-   against 3.20 pJ in the whole CI run of commit 72d2082.
+   sequencer before its last three changes, which touch the read end and `ready` only), and
+   2.90 pJ in the whole CI run of commit 22859cd (checkerboard at reltol 1e-3), against
+   3.20 pJ in that of commit 72d2082.
 
 The energy was first taken from the supply sources, behind 1 ohm and the 1 nF decoupling.
 That figure moved with the time step alone: 2.27 pJ at tt with steps of at most 0.2 ns and
@@ -1906,7 +1907,9 @@ signoff/wakram.toml start --corner ss,ff --at start_case=0,1,2,3`), every case a
 reached `ready` before the write's edge, the start read returned 1100, the read back
 returned 0011, and no cell outside words 42 and 63 changed. From the start edge to `ready`
 took 4.64 to 4.66 ns at ss and 2.25 ns at ff. The rows `start_from_power_up` hold the same
-cases at ss and ff in CI on the final sequencer.
+cases at ss and ff in CI on the final sequencer; in the whole CI run of commit 22859cd every
+case read back right, and the start edge to `ready` took 5.06 to 5.08 ns at ss and 2.57 ns
+at ff, the read's end now two delay cells long.
 
 - Cases 0 and 2: an access starts at once on the latched write and writes 1010 to word 42,
   then ends at its own `stop` before the clock falls.
@@ -2079,3 +2082,31 @@ higher at 1e-3 each time. The checkerboard deck now sets reltol 1e-3 for itself 
 `benches/macro.inc`; the other whole-macro decks keep 3e-4, since the random sequence that
 once stopped at fs has not been run at 1e-3. The whole CI run's CPU per checkerboard is in
 the README.
+
+## Whole run on the second sequencer
+
+The whole `.ci/run` of commit 22859cd (clean clone, empty HOME, nothing else on the
+machine) took 56 min 51 s and ended SIGNOFF OPEN: 518 Python tests passed, the drawn core's
+configuration SIGNOFF PASS, 45 of the 46 rows of the macro's configuration met, and the four
+planted faults caught (514 s). The one failure is the write energy, 2.90 pJ at tt, on the
+pending list. Every row met on the first sequencer is met on the second: the checkerboard
+at all five corners and at 150 MHz on ss and sf, the NBL depths (129.2 mV at code 10, sf,
+-40 C; 207.9 mV at code 11, fs, -40 C), the margins under mismatch, the retention counts,
+the access sequences and the model (12.8 mV at tt). The power-up test now leaves 0 outputs
+unknown, and the new rows `start_from_power_up` read back right from all four power-up
+states at ss and ff.
+
+The checkerboard prints where its start latch's reset is released against the clock: after
+the rising edge of its own access (removal), before the next rising edge (recovery), and how
+long before the clock's fall `stop` comes. Least over the 64 cycles, in ns:
+
+| Corner | Removal | Recovery | `stop` before the fall |
+|---|---|---|---|
+| ss, 100 MHz | 3.65 | 5.24 | 2.53 |
+| ss, 150 MHz | 3.61 | 2.69 | 1.03 |
+| ff | 1.56 | 7.83 | 3.70 |
+| tt | 2.22 | 7.22 | 3.31 |
+
+The seven checkerboards took 821 to 990 CPU seconds each at reltol 1e-3 (107 CPU minutes),
+so one checkerboard is now under 20 CPU minutes. ngspice reports its analysis time in only
+137 of the 1,026 simulations (160.5 CPU minutes), so the run's whole CPU is not known.
