@@ -275,7 +275,11 @@ Probabilities are given as -log10, so 9 is 1e-9, the normal tail at mu/sigma of 
 The specification asks for a difference of at most 15 mV at tt, and part of any difference
 is the sampling of the transistors' 20-sample mean. The plot gives the write failure
 against supply at ss and -40 C, with the `wm` points and the counted failures of the pulse
-sweep at 0.82 ns.
+sweep at 1.08 ns (0.8 V), drawn by `make model-points` and `make plot-model` on commit
+bb5d9c3. The pulse term is fitted to sweep points at which the slice's driver lets go at the
+wordline rise, so the model's curves with the assist off lie far above the transistors' trip
+points: the term is pessimistic for the macro (design notes, the assist on the second
+sequencer's timing).
 
 ![Write failure against supply](failure_vs_supply.png)
 

@@ -2041,6 +2041,11 @@ with the new table (414 CPU seconds) printed A = 158.49 mV and tau = 3.981 ns, a
 6.3 mV) against the limit of 15 mV. The refit does not move the agreement, which compares
 the static margin.
 
+The model's plot was drawn again with the new term and the 1.08 ns sweep point (`make
+model-points`, 16 samples a supply, and `make plot-model`, on commit bb5d9c3). Its curves
+with the assist off now lie far above the transistors' trip points, which shows the term's
+pessimism.
+
 ### What the assist does
 
 At 1.08, 0.95, 0.8 and 0.75 V the kick lands after the farthest cell has flipped on the
