@@ -41,9 +41,6 @@ rnbl0 nbl0_s nbl0 200
 vnbl1 nbl1_s 0 {nbl1_level}
 rnbl1 nbl1_s nbl1 200
 
-* STORAGE START OF THE SEQUENCER
-.include netlists/sequencer_ic.sp
-
 * the clock period and code reach the control section through these sources
 vtck tck_n 0 {tck_ns*1n}
 vcode code_n 0 {nbl_code}

@@ -75,9 +75,6 @@ xck1 kick_en1 0 cparasitic c=10f
 xck2 kick_en2 0 cparasitic c=10f
 xcrdy ready 0 cparasitic c=10f
 
-* STORAGE START
-.include netlists/setup_hold_ic.sp
-
 * With the default solver the operating point failed at ss, -40 C, with the first
 * sequencer's registers holding 1; KLU found it, as it does for the whole macro.
 .options klu

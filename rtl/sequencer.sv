@@ -29,7 +29,7 @@ module sequencer #(
   output logic       ready
 );
 
-  logic armed, busy, stop, start_clear_b, ready_i, ready_late, latch_open_i, latch_open;
+  logic armed, busy, start_clear_b, ready_i, ready_late, latch_open_i, latch_open;
   logic d1, d2, d3, kick, hold_end, sae_end;
 
   // INPUT LATCHES
@@ -132,8 +132,7 @@ module sequencer #(
   assign hold_end = hold_chain[2*N_HOLD];
 
   assign clamp_i = !(nbl_on & kick & d1);
-  (* keep *) sg13g2_nor2_1 stop_gate (.Y(start_clear_b), .A(hold_end), .B(sae_end));
-  assign stop    = !start_clear_b;
+  (* keep *) sg13g2_nor2_1 stop_gate (.Y(start_clear_b), .A(hold_end), .B(sae_end));  // stop, active low
 
   assign column_b = ~addr_q[1:0];
 

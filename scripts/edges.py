@@ -62,173 +62,116 @@ $commands
 #   python3 scripts/edges.py --source "what was run, on which commit"
 """
 
-ROWS = """
-# DYNAMIC WRITE
-# mu/sigma of at least 6 is sigma/mean of at most 1/6 with a positive mean, as for wm.
+# ROWS
+# One template a kind of row, filled per corner; $edges is the corner's timing.
+DYNAMIC_REASONS = {
+    "ss": "the slow corner at 1.08 V and -40 C",
+    "sf": "the write-limited corner at 1.08 V and 85 C",
+}
+RETENTION_CORNERS = ("ff", "fs")
 
+DYNAMIC_ROWS = """
 [[spec]]
-name = "dynamic_margin_ss"
+name = "dynamic_margin_$corner"
 figure = "dynamic.margin_ns"
 max = 0.1666667
 samples = 40
 statistic = "sigma/mean"
-corners = ["ss"]
-at = {nbl_code = 2, $ss}
-reason = "the slow corner at 1.08 V and -40 C, on the macro's own timing there"
+corners = ["$corner"]
+at = {nbl_code = 2, $edges}
+reason = "$reason, on the macro's own timing there"
 about = "Dynamic write time margin (wordline close less flip) sigma/mean, default NBL"
 
 [[spec]]
-name = "dynamic_margin_ss_mean"
+name = "dynamic_margin_${corner}_mean"
 figure = "dynamic.margin_ns"
 min = 0
 unit = "ns"
 samples = 40
 statistic = "mean"
-corners = ["ss"]
-at = {nbl_code = 2, $ss}
-reason = "the slow corner at 1.08 V and -40 C, on the macro's own timing there"
+corners = ["$corner"]
+at = {nbl_code = 2, $edges}
+reason = "$reason, on the macro's own timing there"
 about = "Dynamic write time margin mean, default NBL"
 
 [[spec]]
-name = "dynamic_flipped_ss"
+name = "dynamic_flipped_$corner"
 figure = "dynamic.flipped_at_close"
 min = 1
 samples = 40
-corners = ["ss"]
-at = {nbl_code = 2, $ss}
-reason = "the slow corner at 1.08 V and -40 C, on the macro's own timing there"
+corners = ["$corner"]
+at = {nbl_code = 2, $edges}
+reason = "$reason, on the macro's own timing there"
 about = "Written cell flipped when the wordline closes, every sample, default NBL"
+"""
 
-[[spec]]
-name = "dynamic_margin_sf"
-figure = "dynamic.margin_ns"
-max = 0.1666667
-samples = 40
-statistic = "sigma/mean"
-corners = ["sf"]
-at = {nbl_code = 2, $sf}
-reason = "the write-limited corner at 1.08 V and 85 C, on the macro's own timing there"
-about = "Dynamic write time margin (wordline close less flip) sigma/mean, default NBL"
-
-[[spec]]
-name = "dynamic_margin_sf_mean"
-figure = "dynamic.margin_ns"
-min = 0
-unit = "ns"
-samples = 40
-statistic = "mean"
-corners = ["sf"]
-at = {nbl_code = 2, $sf}
-reason = "the write-limited corner at 1.08 V and 85 C, on the macro's own timing there"
-about = "Dynamic write time margin mean, default NBL"
-
-[[spec]]
-name = "dynamic_flipped_sf"
-figure = "dynamic.flipped_at_close"
-min = 1
-samples = 40
-corners = ["sf"]
-at = {nbl_code = 2, $sf}
-reason = "the write-limited corner at 1.08 V and 85 C, on the macro's own timing there"
-about = "Written cell flipped when the wordline closes, every sample, default NBL"
-
-# Code 00 keeps the clamp on for the whole access; the wordline timing is the same.
-[[spec]]
-name = "dynamic_margin_code00_ss"
+CODE00_ROW = """[[spec]]
+name = "dynamic_margin_code00_$corner"
 figure = "dynamic.margin_ns"
 max = 0.1666667
 samples = 40
 statistic = "sigma/mean"
 stretch = true
-corners = ["ss"]
-at = {nbl_code = 0, $ss}
-reason = "the slow corner at 1.08 V and -40 C with the assist off"
+corners = ["$corner"]
+at = {nbl_code = 0, $edges}
+reason = "$reason with the assist off"
 about = "Dynamic write time margin sigma/mean, NBL off"
+"""
 
+RETENTION_ROWS = """
 [[spec]]
-name = "dynamic_margin_code00_sf"
-figure = "dynamic.margin_ns"
-max = 0.1666667
-samples = 40
-statistic = "sigma/mean"
-stretch = true
-corners = ["sf"]
-at = {nbl_code = 0, $sf}
-reason = "the write-limited corner at 1.08 V and 85 C with the assist off"
-about = "Dynamic write time margin sigma/mean, NBL off"
-
-# BOOSTED-COLUMN RETENTION
-# column_least_mv is the least storage difference over the run of the 15 unselected cells
-# on the boosted column, each holding its high node on the boosted bitline.
-
-[[spec]]
-name = "retention_sigma_ff"
+name = "retention_sigma_$corner"
 figure = "dynamic.column_least_mv"
 max = 0.1666667
 samples = 40
 statistic = "sigma/mean"
-corners = ["ff"]
-at = {nbl_code = 3, temp = 85, $ff}
+corners = ["$corner"]
+at = {nbl_code = 3, temp = 85, $edges}
 reason = "a fast corner at 1.32 V and 85 C, deepest code, on the macro's own timing there"
 about = "Boosted-column least storage difference sigma/mean, code 11"
 
 [[spec]]
-name = "retention_mean_ff"
+name = "retention_mean_$corner"
 figure = "dynamic.column_least_mv"
 min = 0
 unit = "mV"
 samples = 40
 statistic = "mean"
-corners = ["ff"]
-at = {nbl_code = 3, temp = 85, $ff}
+corners = ["$corner"]
+at = {nbl_code = 3, temp = 85, $edges}
 reason = "a fast corner at 1.32 V and 85 C, deepest code, on the macro's own timing there"
 about = "Boosted-column least storage difference mean, code 11"
 
 [[spec]]
-name = "retention_kept_ff"
+name = "retention_kept_$corner"
 figure = "dynamic.column_kept"
 min = 15
 unit = "cells"
 samples = 40
-corners = ["ff"]
-at = {nbl_code = 3, temp = 85, $ff}
-reason = "a fast corner at 1.32 V and 85 C, deepest code, on the macro's own timing there"
-about = "Unselected boosted-column cells that keep their data, every sample, code 11"
-
-[[spec]]
-name = "retention_sigma_fs"
-figure = "dynamic.column_least_mv"
-max = 0.1666667
-samples = 40
-statistic = "sigma/mean"
-corners = ["fs"]
-at = {nbl_code = 3, temp = 85, $fs}
-reason = "a fast corner at 1.32 V and 85 C, deepest code, on the macro's own timing there"
-about = "Boosted-column least storage difference sigma/mean, code 11"
-
-[[spec]]
-name = "retention_mean_fs"
-figure = "dynamic.column_least_mv"
-min = 0
-unit = "mV"
-samples = 40
-statistic = "mean"
-corners = ["fs"]
-at = {nbl_code = 3, temp = 85, $fs}
-reason = "a fast corner at 1.32 V and 85 C, deepest code, on the macro's own timing there"
-about = "Boosted-column least storage difference mean, code 11"
-
-[[spec]]
-name = "retention_kept_fs"
-figure = "dynamic.column_kept"
-min = 15
-unit = "cells"
-samples = 40
-corners = ["fs"]
-at = {nbl_code = 3, temp = 85, $fs}
+corners = ["$corner"]
+at = {nbl_code = 3, temp = 85, $edges}
 reason = "a fast corner at 1.32 V and 85 C, deepest code, on the macro's own timing there"
 about = "Unselected boosted-column cells that keep their data, every sample, code 11"
 """
+
+
+def rows(at):
+    """The fourteen rows, with each corner's edges as the text of an inline table's keys."""
+    def fill(template, corner, **words):
+        return string.Template(template).substitute(corner=corner, edges=at[corner], **words)
+
+    dynamic = "".join(fill(DYNAMIC_ROWS, corner, reason=reason) for corner, reason in DYNAMIC_REASONS.items())
+    code00 = "\n".join(fill(CODE00_ROW, corner, reason=reason) for corner, reason in DYNAMIC_REASONS.items())
+    retention = "".join(fill(RETENTION_ROWS, corner) for corner in RETENTION_CORNERS)
+    return ("\n# DYNAMIC WRITE\n"
+            "# mu/sigma of at least 6 is sigma/mean of at most 1/6 with a positive mean, as for wm.\n"
+            + dynamic
+            + "\n# Code 00 keeps the clamp on for the whole access; the wordline timing is the same.\n"
+            + code00
+            + "\n# BOOSTED-COLUMN RETENTION\n"
+            "# column_least_mv is the least storage difference over the run of the 15 unselected cells\n"
+            "# on the boosted column, each holding its high node on the boosted bitline.\n"
+            + retention)
 
 
 class EdgeError(Exception):
@@ -325,7 +268,7 @@ def render(edges, source):
         commands="\n".join(f"#   {command(corner)}" for corner in SOURCES))
     at = {corner: ", ".join(f"{edge} = {edges[corner][edge]:.{DECIMALS}f}" for edge in timing.EDGES)
           for corner in SOURCES}
-    return header + string.Template(ROWS).substitute(at)
+    return header + rows(at)
 
 
 def parse(path=timing.ROWS):

@@ -84,12 +84,6 @@ def checkerboard_saves():
     return "".join(".save " + " ".join(nodes[i:i + 8]) + "\n" for i in range(0, len(nodes), 8))
 
 
-def sequencer_state():
-    """The sequencer's latches start transparent (clock low, macro idle) and follow their
-    inputs, so they need no start state."""
-    return "* no start state: the sequencer's latches are transparent while the clock is low\n"
-
-
 # vdd pin of each block group in the split top level; the array and precharge stay on vdda
 SPLIT_SUPPLIES = {"sequencer": "vdd_sequencer", "decode": "vdd_decode", "driver": "vdd_driver",
                   "nbl": "vdd_nbl", "sense": "vdd_sense", "replica": "vdd_replica"}
@@ -210,8 +204,6 @@ if __name__ == "__main__":
     (OUT / "leakage_ic.sp").write_text(
         HEADER + initial_state("xarr0.", solid)
         + initial_state("xarr1.", {cell: 1 for cell in solid}))
-    (OUT / "sequencer_ic.sp").write_text(HEADER + sequencer_state())
-    (OUT / "setup_hold_ic.sp").write_text(HEADER + sequencer_state())
     (OUT / "disturb_ic.sp").write_text(
         HEADER + initial_state("xmem.xarray.", disturb_start()) + latches("xmem.", 1))
     (OUT / "checkerboard_saves.sp").write_text(HEADER + checkerboard_saves())
