@@ -73,6 +73,7 @@ test: build
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== ngspice time"; $(PYTHON) scripts/cpu_total.py build/signoff || echo "no ngspice time"; \
 	exit $$status
 
 # LONGER RUNS

@@ -132,5 +132,6 @@ while r < 16
   end
   let r = r + 1
 end
+rusage all
 .endc
 .end

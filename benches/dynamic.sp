@@ -162,5 +162,6 @@ while k < 12
   echo "$cell $&qf $&qbf $&ql $&qbl" >> pairs.txt
   let k = k + 1
 end
+rusage all
 .endc
 .end

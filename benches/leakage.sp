@@ -58,5 +58,6 @@ while a < 2
   end
   let a = a + 1
 end
+rusage all
 .endc
 .end

@@ -25,5 +25,6 @@ let qbl = v(xdut.qb)[last]
 echo "vdd $&vdd" > figures.txt
 echo "# cell q_first qb_first q_last qb_last" > pairs.txt
 echo "xdut $&qf $&qbf $&ql $&qbl" >> pairs.txt
+rusage all
 .endc
 .end

@@ -16,5 +16,6 @@ let unit_ff = 1e6*iunit
 let wire_ff = 1e6*iwire
 echo "unit_ff $&unit_ff" > figures.txt
 echo "wire_ff $&wire_ff" >> figures.txt
+rusage all
 .endc
 .end

@@ -65,4 +65,5 @@ if code > 0
   let depth_lower = -1000*vlow
   echo "depth_lower_mv $&depth_lower" >> figures.txt
 end
+rusage all
 .endc

@@ -90,5 +90,6 @@ let qbf = v(xsa.qb)[0]
 let ql = v(xsa.q)[last]
 let qbl = v(xsa.qb)[last]
 echo "xsa $&qf $&qbf $&ql $&qbl" >> pairs.txt
+rusage all
 .endc
 .end

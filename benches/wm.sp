@@ -41,5 +41,6 @@ while r < 16
   echo "$cell $&qf $&qbf $&ql $&qbl" >> pairs.txt
   let r = r + 1
 end
+rusage all
 .endc
 .end
