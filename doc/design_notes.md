@@ -923,6 +923,12 @@ cells left with the wrong data, as at code 10 (`ss_150mhz` in the pending list).
 lowest bitline and read line at each next edge were at least 0.99999 of `vdda`. Each run
 took 1303 to 1436 CPU seconds (ff 1330, fs 1436).
 
+On the second sequencer (`make random40` on commit 1c70170, five corners at once beside
+other runs) all 20 reads at every corner again gave the right data, and the lowest bitline
+and read line at each next edge were at least 0.99999 of `vdda`. Each run took 1489 to 1599
+s (ff 1513, fs 1579) and 50,411 to 56,161 Newton iterations at reltol 3e-4; the machine was
+shared with up to eight other runs, so the times are high by an unknown share.
+
 ## Whole run after the release mend
 
 The whole `.ci/run` of commit c9ace1a (clean clone, empty HOME, nothing else running) took
