@@ -2094,6 +2094,23 @@ higher at 1e-3 each time. The checkerboard deck now sets reltol 1e-3 for itself 
 once stopped at fs has not been run at 1e-3. The whole CI run's CPU per checkerboard is in
 the README.
 
+The 3e-4 rows above ran on different sequencers. We ran the final one at 3e-4 at every corner
+and both periods in a scratch clone of commit 4582cb7 with the checkerboard's tolerance line
+taken out (`signoff sim signoff/wakram.toml checkerboard --corner tt,ss,ff,sf,fs -j 5`, seven
+runs on the 8 cores at a time).
+
+| Corner | 100 MHz iterations | CPU (s) | 150 MHz iterations | CPU (s) | Write energy (pJ) |
+|---|---|---|---|---|---|
+| tt | 86,121 | 1766 | 85,125 | 1717 | 2.876 |
+| ss | 85,898 | 1786 | 80,399 | 1639 | 2.292 |
+| ff | 82,116 | 1678 | 82,852 | 1743 | 3.629 |
+| sf | 81,310 | 1664 | 73,893 | 1494 | 2.316 |
+| fs | 89,794 | 1861 | 91,632 | 1813 | 3.511 |
+
+All 32 words came out right in every run and none reported a time step too small. Against
+these, reltol 1e-3 takes 37 to 39% fewer Newton iterations at the five corners at 100 MHz,
+and the write energy is 0.6 to 2.1% higher (tt 2.898 against 2.876 pJ).
+
 ## Whole run on the second sequencer
 
 The whole `.ci/run` of commit 22859cd (clean clone, empty HOME, nothing else on the
