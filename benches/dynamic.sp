@@ -10,32 +10,35 @@ rsupa supa vdda 1
 * The row gives the whole macro's edges at its corner, each after the wordline rise at the
 * farthest cell (flip and disturb print them): kick_ns, close_ns, driver_off_ns (wen),
 * mux_off_ns (wsel), clamp_on_ns and precharge_ns. Each source leads its edge by the delay
-* of the block that it drives, taken from this slice at ss, and the slack makes the slice
-* harder than the macro: the kick comes later, the wordline closes earlier (the driver
-* release with it), and the clamp, the write mux and precharge come later.
+* of the block that it drives, and the slack makes the slice harder than the macro: the kick
+* comes later, the wordline closes earlier (the driver release with it), and the clamp, the
+* write mux and precharge come later.
+* The leads are in ns, measured on this slice at ss and 1.08 V. The gate chains of the row
+* driver and the NBL generator slow down at low supply, so a run there gives that supply's
+* leads with --at (scripts/pulse_sweep.py holds them).
 .param tr = 50p
 .param slack = 50p
 .param t_wl = 1.0n
-.param wl_lead = 0.20n
-.param close_lead = 0.31n
-.param kick_lead = 0.40n
-.param driver_lead = 0.03n
-.param mux_lead = 0.03n
-.param clamp_lead = 0.16n
-.param precharge_lead = 0.03n
+.param wl_lead = 0.20
+.param close_lead = 0.31
+.param kick_lead = 0.40
+.param driver_lead = 0.03
+.param mux_lead = 0.03
+.param clamp_lead = 0.16
+.param precharge_lead = 0.03
 .param kick_after = {kick_ns}
 .param close_after = {close_ns}
 .param driver_off_after = {driver_off_ns}
 .param mux_off_after = {mux_off_ns}
 .param clamp_on_after = {clamp_on_ns}
 .param precharge_after = {precharge_ns}
-.param t_wlon = {t_wl - wl_lead}
-.param t_wloff = {t_wl + close_after*1n - slack - close_lead}
-.param t_kick = {t_wl + kick_after*1n + slack - kick_lead}
-.param t_driveroff = {t_wl + driver_off_after*1n - slack - driver_lead}
-.param t_muxoff = {t_wl + mux_off_after*1n + slack - mux_lead}
-.param t_clampon = {t_wl + clamp_on_after*1n + slack - clamp_lead}
-.param t_pre = {t_wl + precharge_after*1n + slack - precharge_lead}
+.param t_wlon = {t_wl - wl_lead*1n}
+.param t_wloff = {t_wl + (close_after - close_lead)*1n - slack}
+.param t_kick = {t_wl + (kick_after - kick_lead)*1n + slack}
+.param t_driveroff = {t_wl + (driver_off_after - driver_lead)*1n - slack}
+.param t_muxoff = {t_wl + (mux_off_after - mux_lead)*1n + slack}
+.param t_clampon = {t_wl + (clamp_on_after - clamp_lead)*1n + slack}
+.param t_pre = {t_wl + (precharge_after - precharge_lead)*1n + slack}
 * The run ends 1 ns after precharge, because at 0.75 V the generator's gate chain releases the
 * kick up to 0.5 ns after precharge returns, and the post needs that edge.
 .param t_stop = {t_pre + 1.0n}
