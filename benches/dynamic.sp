@@ -32,13 +32,20 @@ rsupa supa vdda 1
 .param mux_off_after = {mux_off_ns}
 .param clamp_on_after = {clamp_on_ns}
 .param precharge_after = {precharge_ns}
-.param t_wlon = {t_wl - wl_lead*1n}
-.param t_wloff = {t_wl + (close_after - close_lead)*1n - slack}
-.param t_kick = {t_wl + (kick_after - kick_lead)*1n + slack}
-.param t_driveroff = {t_wl + (driver_off_after - driver_lead)*1n - slack}
-.param t_muxoff = {t_wl + (mux_off_after - mux_lead)*1n + slack}
-.param t_clampon = {t_wl + (clamp_on_after - clamp_lead)*1n + slack}
-.param t_pre = {t_wl + (precharge_after - precharge_lead)*1n + slack}
+.param wl_ahead = {wl_lead*1n}
+.param close_ahead = {close_lead*1n}
+.param kick_ahead = {kick_lead*1n}
+.param driver_ahead = {driver_lead*1n}
+.param mux_ahead = {mux_lead*1n}
+.param clamp_ahead = {clamp_lead*1n}
+.param precharge_ahead = {precharge_lead*1n}
+.param t_wlon = {t_wl - wl_ahead}
+.param t_wloff = {t_wl + close_after*1n - slack - close_ahead}
+.param t_kick = {t_wl + kick_after*1n + slack - kick_ahead}
+.param t_driveroff = {t_wl + driver_off_after*1n - slack - driver_ahead}
+.param t_muxoff = {t_wl + mux_off_after*1n + slack - mux_ahead}
+.param t_clampon = {t_wl + clamp_on_after*1n + slack - clamp_ahead}
+.param t_pre = {t_wl + precharge_after*1n + slack - precharge_ahead}
 * The run ends 1 ns after precharge, because at 0.75 V the generator's gate chain releases the
 * kick up to 0.5 ns after precharge returns, and the post needs that edge.
 .param t_stop = {t_pre + 1.0n}

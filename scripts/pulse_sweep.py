@@ -7,6 +7,11 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from wakram import read_wrdata
+from wakram.dynamic import WORDLINE, crossing
+
 OUT = ROOT / "doc" / "pulse_sweep.tsv"
 RUNS = ROOT / "build" / "pulse_sweep"
 CORNER = "ss"
@@ -27,6 +32,34 @@ MACRO_EDGES = {
     0.75: {"kick_ns": 2.861, "close_ns": 5.519, "driver_off_ns": 4.891, "mux_off_ns": 6.716,
            "clamp_on_ns": 6.190, "precharge_ns": 8.591},
 }
+# SLICE LEADS
+# ns from each source's edge in benches/dynamic.sp to the edge that the dynamic post reports, on
+# the slice at ss and -40 C (python3 scripts/pulse_sweep.py --leads, 4 samples, medians). The
+# deck's own leads are those at 1.08 V. The row driver and the NBL generator are gate chains that
+# slow down at low supply, so the leads of the wordline and the kick grow several times over;
+# those of the driver, the mux and precharge are the 200 ohm input edges and barely move.
+LEADS = {
+    0.80: {"wl_lead": 0.20, "close_lead": 0.31, "kick_lead": 0.40, "driver_lead": 0.03, "mux_lead": 0.03,
+           "clamp_lead": 0.16, "precharge_lead": 0.03},
+    0.75: {"wl_lead": 0.20, "close_lead": 0.31, "kick_lead": 0.40, "driver_lead": 0.03, "mux_lead": 0.03,
+           "clamp_lead": 0.16, "precharge_lead": 0.03},
+}
+# The post's edge for each lead, the macro's edge that it must land on, and the sign of the
+# deck's slack on that edge.
+LEAD_EDGES = {
+    "close_lead": ("close_after_wl_ns", "close_ns", -1),
+    "kick_lead": ("kick_after_wl_ns", "kick_ns", 1),
+    "driver_lead": ("driver_off_after_wl_ns", "driver_off_ns", -1),
+    "mux_lead": ("write_mux_off_after_wl_ns", "mux_off_ns", 1),
+    "clamp_lead": ("clamp_on_after_wl_ns", "clamp_on_ns", 1),
+    "precharge_lead": ("precharge_after_wl_ns", "precharge_ns", 1),
+}
+WORDLINE_AT_NS = 1.0
+SLACK_NS = 0.05
+LEAD_SAMPLES = 4
+SAMPLES = 16
+LEADS_RUNS = ROOT / "build" / "pulse_leads"
+
 # A shorter pulse moves every edge with the close, and the kick keeps its lead before the close.
 # The clamp must not let go before the wordline rises, while the driver still empties the
 # zero-side line into the NBL node; in the slice that is a kick 0.3 ns after the rise.
@@ -70,12 +103,15 @@ def read_post(path):
     return figures
 
 
-def run_point(supply, code, close_ns, samples, cores, runs=RUNS):
+def simulate(supply, code, close_ns, samples, cores, runs):
+    """One point of the bench on every sample; returns the samples' folders."""
     out = runs / f"v{supply:g}_c{code}_p{close_ns:g}"
     command = ["signoff", "sim", "signoff/wakram.toml", "dynamic", "--corner", CORNER,
                "--samples", str(samples), "-j", str(cores), "--out", str(out.relative_to(ROOT)),
                "--at", f"vdd={supply}", "--at", f"temp={TEMPERATURE}", "--at", f"nbl_code={code}"]
     for name, value in timing(supply, close_ns).items():
+        command += ["--at", f"{name}={value:.3f}"]
+    for name, value in LEADS[supply].items():
         command += ["--at", f"{name}={value:.3f}"]
     subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
 
@@ -83,6 +119,11 @@ def run_point(supply, code, close_ns, samples, cores, runs=RUNS):
     folders = sorted((out / "spec" / "dynamic").glob("*sample_*"))
     if len(folders) != samples:
         raise SystemExit(f"{out}: {len(folders)} sample folders, {samples} expected")
+    return folders
+
+
+def run_point(supply, code, close_ns, samples, cores, runs=RUNS):
+    folders = simulate(supply, code, close_ns, samples, cores, runs)
     pulses, kicks, drivers, failures, late, voided = [], [], [], 0, 0, 0
     for folder in folders:
         figures = read_post(folder / "post.log")
@@ -130,13 +171,50 @@ def low_supply(samples, cores):
     return 0
 
 
+def wordline_rise_ns(folder, supply):
+    written = read_wrdata(folder / "written.txt")
+    rise = crossing(written.column(written.scale), written.column(WORDLINE), 0.5 * supply, True)
+    return None if rise is None else 1e9 * rise
+
+
+def measure_leads(samples, cores):
+    """Each lead that lands the slice on the macro's edges at its own close, code 10."""
+    for supply, leads in LEADS.items():
+        macro = MACRO_EDGES[supply]
+        found = {name: [] for name in leads}
+        misses = {name: [] for name in LEAD_EDGES}
+        for folder in simulate(supply, 2, macro["close_ns"], samples, cores, LEADS_RUNS):
+            figures = read_post(folder / "post.log")
+            rise = wordline_rise_ns(folder, supply)
+            if rise is None or any(post not in figures for post, _, _ in LEAD_EDGES.values()):
+                print(f"{folder.name}: voided", flush=True)
+                continue
+            found["wl_lead"].append(leads["wl_lead"] + rise - WORDLINE_AT_NS)
+            for name, (post, edge, sign) in LEAD_EDGES.items():
+                miss = figures[post] - (macro[edge] + sign * SLACK_NS)
+                misses[name].append(miss)
+                found[name].append(leads[name] + rise - WORDLINE_AT_NS + miss)
+        print(f"{supply:g} V, given " + ", ".join(f"{name} {value:.3f}" for name, value in leads.items()))
+        print("  measured " + ", ".join(f"{name} {statistics.median(values):.3f}"
+                                         for name, values in found.items() if values))
+        print("  slice less macro (with slack) " + ", ".join(
+            f"{name.removesuffix('_lead')} {1000 * statistics.median(values):+.0f} ps"
+            for name, values in misses.items() if values), flush=True)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scripts/pulse_sweep.py")
-    parser.add_argument("--samples", type=int, default=16)
+    parser.add_argument("--samples", type=int)
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--low-supply", action="store_true",
                         help="run only the macro's own pulse at 0.8 V at codes 00 and 10, and print the counts")
+    parser.add_argument("--leads", action="store_true",
+                        help="run the macro's own pulse at each supply at code 10 and print the slice's leads")
     args = parser.parse_args(argv)
+    if args.leads:
+        return measure_leads(args.samples or LEAD_SAMPLES, args.cores)
+    args.samples = args.samples or SAMPLES
     if args.low_supply:
         return low_supply(args.samples, args.cores)
 
