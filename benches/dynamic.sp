@@ -15,10 +15,12 @@ rsupa supa vdda 1
 * write mux and precharge come later.
 * The leads are in ns, measured on this slice at ss and 1.08 V. The gate chains of the row
 * driver and the NBL generator slow down at low supply, so a run there gives that supply's
-* leads with --at (scripts/pulse_sweep.py holds them).
+* leads with --at (scripts/pulse_sweep.py holds them). For the same reason such a run sets a
+* later wordline rise (wl_at_ns), because the driver enabled at 0.3 ns needs more time there
+* to bring the zero-side line to ground.
 .param tr = 50p
 .param slack = 50p
-.param t_wl = 1.0n
+.param wl_at_ns = 1.0
 .param wl_lead = 0.20
 .param close_lead = 0.31
 .param kick_lead = 0.40
@@ -32,6 +34,7 @@ rsupa supa vdda 1
 .param mux_off_after = {mux_off_ns}
 .param clamp_on_after = {clamp_on_ns}
 .param precharge_after = {precharge_ns}
+.param t_wl = {wl_at_ns*1n}
 .param wl_ahead = {wl_lead*1n}
 .param close_ahead = {close_lead*1n}
 .param kick_ahead = {kick_lead*1n}

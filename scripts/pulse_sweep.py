@@ -2,6 +2,7 @@
 """Dynamic write failures against wordline pulse width, written to doc/pulse_sweep.tsv."""
 import argparse
 import pathlib
+import re
 import statistics
 import subprocess
 import sys
@@ -13,6 +14,7 @@ from wakram import read_wrdata
 from wakram.dynamic import WORDLINE, crossing
 
 OUT = ROOT / "doc" / "pulse_sweep.tsv"
+DECK = ROOT / "benches" / "dynamic.sp"
 RUNS = ROOT / "build" / "pulse_sweep"
 CORNER = "ss"
 TEMPERATURE = -40
@@ -36,13 +38,16 @@ MACRO_EDGES = {
 # ns from each source's edge in benches/dynamic.sp to the edge that the dynamic post reports, on
 # the slice at ss and -40 C (python3 scripts/pulse_sweep.py --leads, 4 samples, medians). The
 # deck's own leads are those at 1.08 V. The row driver and the NBL generator are gate chains that
-# slow down at low supply, so the leads of the wordline and the kick grow several times over;
-# those of the driver, the mux and precharge are the 200 ohm input edges and barely move.
+# slow down at low supply, so the leads of the wordline and the kick grow several times over.
+# Those of the driver, the mux and precharge are the 200 ohm input edges, 0.026 to 0.027 ns at
+# both supplies, and keep the deck's 0.03 ns. The close lead is set so that the median pulse of
+# the four samples lands on the macro's, because the row driver's rise and fall move together
+# under mismatch.
 LEADS = {
-    0.80: {"wl_lead": 0.20, "close_lead": 0.31, "kick_lead": 0.40, "driver_lead": 0.03, "mux_lead": 0.03,
-           "clamp_lead": 0.16, "precharge_lead": 0.03},
-    0.75: {"wl_lead": 0.20, "close_lead": 0.31, "kick_lead": 0.40, "driver_lead": 0.03, "mux_lead": 0.03,
-           "clamp_lead": 0.16, "precharge_lead": 0.03},
+    0.80: {"wl_lead": 0.609, "close_lead": 0.956, "kick_lead": 1.590, "driver_lead": 0.03, "mux_lead": 0.03,
+           "clamp_lead": 0.840, "precharge_lead": 0.03},
+    0.75: {"wl_lead": 0.864, "close_lead": 1.349, "kick_lead": 2.260, "driver_lead": 0.03, "mux_lead": 0.03,
+           "clamp_lead": 1.210, "precharge_lead": 0.03},
 }
 # The post's edge for each lead, the macro's edge that it must land on, and the sign of the
 # deck's slack on that edge.
@@ -54,29 +59,31 @@ LEAD_EDGES = {
     "clamp_lead": ("clamp_on_after_wl_ns", "clamp_on_ns", 1),
     "precharge_lead": ("precharge_after_wl_ns", "precharge_ns", 1),
 }
-WORDLINE_AT_NS = 1.0
 SLACK_NS = 0.05
 LEAD_SAMPLES = 4
 SAMPLES = 16
 LEADS_RUNS = ROOT / "build" / "pulse_leads"
 
+# The wordline rises this long (ns) after the start of the run. The driver and the write mux are
+# enabled at 0.3 ns, and at low supply they take about 1.5 ns to bring the zero-side line to
+# ground, so the rise comes later there, with the line at ground as in the macro.
+WORDLINE_AT = {0.80: 2.0, 0.75: 3.0}
+
 # A shorter pulse moves every edge with the close, and the kick keeps its lead before the close.
 # The clamp must not let go before the wordline rises, while the driver still empties the
-# zero-side line into the NBL node; in the slice that is a kick 0.3 ns after the rise.
-EARLIEST_KICK = 0.3
+# zero-side line into the NBL node, so the kick comes no earlier than the generator's delay
+# from the clamp pin (its lead) after the rise.
 
 # SWEEP
 # (supply, code, close_ns from long to short); each list starts at the macro's own close and stops
-# at the first pulse that fails or voids every sample. At 0.8 V a close of 0.5 ns, and at 0.75 V
-# one of 0.8 ns, is too short for the row driver (its wordline never reaches half the supply).
-# The slice's leads are set at 1.08 V, so at these supplies its driver lets go 0.4 to 0.7 ns
-# before the macro's. At the shorter closes that is within about 0.1 ns of the wordline rise, and
-# a sample whose driver lets go before the rise has no driver edge and is voided.
+# at the first pulse that fails or voids every sample. The driver lets go 0.51 ns (0.8 V) and
+# 0.68 ns (0.75 V) before the close, so the short closes are those where that release meets the
+# cell's flip. The code 00 lists run first, since the model's pulse term is fitted from them.
 GRID = [
-    (0.80, 0, [3.836, 0.95, 0.8]),
-    (0.80, 2, [3.836, 0.95, 0.8]),
-    (0.75, 0, [5.519, 1.4, 1.1]),
-    (0.75, 2, [5.519, 1.4, 1.1]),
+    (0.80, 0, [3.836, 1.0, 0.85]),
+    (0.75, 0, [5.519, 1.4, 1.2]),
+    (0.80, 2, [3.836, 1.0, 0.85]),
+    (0.75, 2, [5.519, 1.4, 1.2]),
 ]
 LOW_SUPPLY = 0.80
 LOW_SUPPLY_RUNS = ROOT / "build" / "assist_low_supply"
@@ -87,7 +94,8 @@ HEADER = ("supply_v", "temperature_c", "code", "close_ns", "pulse_ns", "kick_ns"
 def timing(supply, close_ns):
     macro = MACRO_EDGES[supply]
     lead = macro["close_ns"] - macro["kick_ns"]
-    edges = {"close_ns": close_ns, "kick_ns": max(EARLIEST_KICK, close_ns - lead)}
+    earliest = LEADS[supply]["kick_lead"] - SLACK_NS
+    edges = {"close_ns": close_ns, "kick_ns": max(earliest, close_ns - lead)}
     for name in ("driver_off_ns", "mux_off_ns", "clamp_on_ns", "precharge_ns"):
         edges[name] = close_ns + macro[name] - macro["close_ns"]
     return edges
@@ -103,6 +111,11 @@ def read_post(path):
     return figures
 
 
+def deck_leads():
+    text = DECK.read_text()
+    return {name: float(value) for name, value in re.findall(r"(?m)^\.param (\w+_lead) = ([0-9.]+)$", text)}
+
+
 def simulate(supply, code, close_ns, samples, cores, runs):
     """One point of the bench on every sample; returns the samples' folders."""
     out = runs / f"v{supply:g}_c{code}_p{close_ns:g}"
@@ -111,8 +124,13 @@ def simulate(supply, code, close_ns, samples, cores, runs):
                "--at", f"vdd={supply}", "--at", f"temp={TEMPERATURE}", "--at", f"nbl_code={code}"]
     for name, value in timing(supply, close_ns).items():
         command += ["--at", f"{name}={value:.3f}"]
+    # A lead equal to the deck's own is left off, because signoff names the run's folder after
+    # every parameter given, and all seven leads take the name past 255 characters.
+    deck = deck_leads()
     for name, value in LEADS[supply].items():
-        command += ["--at", f"{name}={value:.3f}"]
+        if abs(value - deck[name]) > 1e-9:
+            command += ["--at", f"{name}={value:.3f}"]
+    command += ["--at", f"wl_at_ns={WORDLINE_AT[supply]:g}"]
     subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
 
     # Every sample of the point has its own folder; a sample without figures is voided.
@@ -183,23 +201,26 @@ def measure_leads(samples, cores):
         macro = MACRO_EDGES[supply]
         found = {name: [] for name in leads}
         misses = {name: [] for name in LEAD_EDGES}
+        flips = []
         for folder in simulate(supply, 2, macro["close_ns"], samples, cores, LEADS_RUNS):
             figures = read_post(folder / "post.log")
             rise = wordline_rise_ns(folder, supply)
             if rise is None or any(post not in figures for post, _, _ in LEAD_EDGES.values()):
                 print(f"{folder.name}: voided", flush=True)
                 continue
-            found["wl_lead"].append(leads["wl_lead"] + rise - WORDLINE_AT_NS)
+            found["wl_lead"].append(leads["wl_lead"] + rise - WORDLINE_AT[supply])
             for name, (post, edge, sign) in LEAD_EDGES.items():
                 miss = figures[post] - (macro[edge] + sign * SLACK_NS)
                 misses[name].append(miss)
-                found[name].append(leads[name] + rise - WORDLINE_AT_NS + miss)
+                found[name].append(leads[name] + miss)
+            flips.append(figures.get("wl_to_flip_ns", float("nan")))
         print(f"{supply:g} V, given " + ", ".join(f"{name} {value:.3f}" for name, value in leads.items()))
         print("  measured " + ", ".join(f"{name} {statistics.median(values):.3f}"
                                          for name, values in found.items() if values))
         print("  slice less macro (with slack) " + ", ".join(
             f"{name.removesuffix('_lead')} {1000 * statistics.median(values):+.0f} ps"
-            for name, values in misses.items() if values), flush=True)
+            for name, values in misses.items() if values))
+        print("  flip after the rise " + ", ".join(f"{value:.3f}" for value in flips), flush=True)
     return 0
 
 
