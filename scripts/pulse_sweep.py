@@ -80,10 +80,10 @@ WORDLINE_AT = {0.80: 2.0, 0.75: 3.0}
 # 0.68 ns (0.75 V) before the close, so the short closes are those where that release meets the
 # cell's flip. The code 00 lists run first, since the model's pulse term is fitted from them.
 GRID = [
-    (0.80, 0, [3.836, 1.0, 0.85]),
-    (0.75, 0, [5.519, 1.4, 1.2]),
-    (0.80, 2, [3.836, 1.0, 0.85]),
-    (0.75, 2, [5.519, 1.4, 1.2]),
+    (0.80, 0, [3.836, 1.3, 1.15, 1.05, 0.95]),
+    (0.75, 0, [5.519, 1.7, 1.5, 1.4, 1.3]),
+    (0.80, 2, [3.836, 1.3, 1.15, 1.05]),
+    (0.75, 2, [5.519, 1.7, 1.5, 1.4]),
 ]
 LOW_SUPPLY = 0.80
 LOW_SUPPLY_RUNS = ROOT / "build" / "assist_low_supply"
