@@ -17,7 +17,7 @@ from wakram.timing import pulse_ns  # noqa: E402
 
 OUT = ROOT / "doc" / "failure_vs_supply.png"
 TEMPERATURE = -40.0
-SWEEP_PULSE_NS = 1.08           # the pulse sweep's shorter pulse at 0.8 V
+SWEEP_PULSE_NS = 0.88           # the pulse sweep's partly failing pulse at 0.8 V
 FLOOR = -40                     # log10; deeper tails are drawn at the floor
 
 

@@ -157,9 +157,9 @@ def test_pulse_term_needs_the_static_margin():
 
 def test_pulse_records_of_the_project():
     records = model.pulse_records()
-    assert (0.8, -40.0, 1.0808, 15, 8) in records
-    assert (0.75, -40.0, 1.6695, 16, 16) in records
-    assert len(records) == 4          # code 10 left out, the voided point gives nothing
+    assert (0.8, -40.0, 0.8813, 16, 2) in records
+    assert (0.75, -40.0, 1.0811, 16, 12) in records
+    assert len(records) == 10         # code 10 left out
 
 
 @pytest.mark.parametrize("name", ["model_pulse_garbled.tsv", "model_pulse_short_row.tsv",
