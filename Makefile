@@ -48,7 +48,7 @@ pulse-sweep: build
 	$(PYTHON) scripts/pulse_sweep.py
 
 # The dynamic bench at ss, -40 C and 0.8 V on the macro's own edges there, at codes 00 and 10,
-# 16 samples each; prints the cells left unwritten at each code. About 8 CPU minutes on 2 cores.
+# 16 samples each; prints the cells left unwritten at each code. About 9 CPU minutes on 2 cores.
 assist-low-supply: build
 	$(PYTHON) scripts/pulse_sweep.py --low-supply
 

@@ -39,7 +39,7 @@ MACRO_EDGES = {
 # the slice at ss and -40 C (python3 scripts/pulse_sweep.py --leads, 4 samples, medians). The
 # deck's own leads are those at 1.08 V. The row driver and the NBL generator are gate chains that
 # slow down at low supply, so the leads of the wordline and the kick grow several times over.
-# Those of the driver, the mux and precharge are the 200 ohm input edges, 0.026 to 0.027 ns at
+# Those of the driver, the mux and precharge are the 200 ohm input edges, 0.025 to 0.027 ns at
 # both supplies, and keep the deck's 0.03 ns. The close lead is set so that the median pulse of
 # the four samples lands on the macro's, because the row driver's rise and fall move together
 # under mismatch.
@@ -71,8 +71,8 @@ WORDLINE_AT = {0.80: 2.0, 0.75: 3.0}
 
 # A shorter pulse moves every edge with the close, and the kick keeps its lead before the close.
 # The clamp must not let go before the wordline rises, while the driver still empties the
-# zero-side line into the NBL node, so the kick comes no earlier than the generator's delay
-# from the clamp pin (its lead) after the rise.
+# zero-side line into the NBL node, so the kick comes no earlier than its lead, less the slack,
+# after the rise, which puts the clamp pin's fall at the rise.
 
 # SWEEP
 # (supply, code, close_ns from long to short); each list starts at the macro's own close and stops

@@ -1964,95 +1964,171 @@ at code 10, and the same to four digits at code 00; every sample flipped before 
 
 ### Low supply on the macro's edges
 
-`make assist-low-supply` runs `dynamic` at ss, -40 C and 0.8 V with the 0.8 V edges above, at
-codes 00 and 10, 16 samples each with seeds 1 to 16 (484 CPU seconds on 2 cores).
+`make assist-low-supply` runs `dynamic` at ss, -40 C and 0.8 V with the 0.8 V edges above and
+the slice's leads at 0.8 V (next subsection), at codes 00 and 10, 16 samples each with seeds 1
+to 16 (546 CPU seconds on 2 cores, commit e12868f). They are the same runs, with the same
+figures, as the sweep's first points at 0.8 V.
 
 | Code | Not written | Written after the close | Voided | Flip after the rise | Kick after the rise | Depth in the pulse |
 |---|---|---|---|---|---|---|
-| 00 | 0 of 16 | 0 | 0 | 0.551 to 0.862 ns | | 25 to 28 mV |
-| 10 | 0 of 16 | 0 | 0 | 0.551 to 0.862 ns | 2.70 to 2.86 ns | 94 to 104 mV |
+| 00 | 0 of 16 | 0 | 0 | 0.329 to 0.487 ns | | 3 to 36 mV |
+| 10 | 0 of 16 | 0 | 0 | 0.329 to 0.487 ns | 1.92 to 2.08 ns | 93 to 105 mV |
 
 No cell fails without the assist at 0.8 V on the macro's own timing, so there is nothing for
-the assist to rescue. Every flip time is the same at both codes to 0.1 ps, because the kick
-comes 1.8 ns after the slowest flip.
+the assist to rescue. Every flip time is the same at both codes, because the kick comes
+1.4 ns after the slowest flip. The flips lie around the macro's nominal 0.422 ns.
 
-The slice does not land exactly on the macro's edges at this supply. Its leads are the block
-delays at 1.08 V, so at 0.8 V its kick comes 0.80 ns later than the macro's (2.76 against
-1.97 ns), its driver lets go 0.46 ns earlier (2.91 against 3.38 ns), and its wordline pulse is
-0.17 ns longer (4.01 against 3.84 ns). Even the macro's own kick comes 1.1 ns after the
-slowest flip of the 16 samples, so the late kick of the slice does not change the answer.
+### Slice leads at low supply
+
+The sweep first ran on the deck's leads, which are the block delays at 1.08 V. The row driver
+and the NBL generator are gate chains that slow down at low supply, so at 0.8 V the slice's
+kick came 0.80 ns after the macro's and its driver let go 0.46 ns early, and at the short
+pulses the driver let go at the wordline rise, which voided samples and made the fitted pulse
+term pessimistic. The leads are now parameters in ns (`--at wl_lead=0.609`, the deck's values
+by default), and `scripts/pulse_sweep.py` gives each supply's leads beside its edges.
+
+Each lead is the delay from a source's edge to the edge that the post reports, measured on
+the slice at the macro's own close and code 10 (`python3 scripts/pulse_sweep.py --leads`,
+4 samples a supply, 216 CPU seconds, commit 5a047cc).
+
+| Lead | 1.08 V (deck) | 0.80 V | 0.75 V |
+|---|---|---|---|
+| Wordline rise (`wl_lead`) | 0.20 ns | 0.609 ns | 0.864 ns |
+| Wordline close (`close_lead`) | 0.31 ns | 0.956 ns | 1.349 ns |
+| Kick (`kick_lead`) | 0.40 ns | 1.590 ns | 2.260 ns |
+| Clamp on (`clamp_lead`) | 0.16 ns | 0.840 ns | 1.210 ns |
+| Driver off, write mux off, precharge | 0.03 ns | 0.03 ns | 0.03 ns |
+| Wordline rise from the start of the run (`wl_at_ns`) | 1.0 ns | 2.0 ns | 3.0 ns |
+
+- The driver, mux and precharge leads are the 200 ohm input edges, 0.025 to 0.027 ns at both
+  supplies, so the deck's value is kept.
+- The close lead is set from the median pulse rather than the median lead, because the row
+  driver's rise and fall move together under mismatch. The median lead alone left the pulse
+  18 ps (0.8 V) and 28 ps (0.75 V) short.
+- With these leads every median edge of the slice lies within 5 ps of the macro's edge plus
+  the deck's slack, at both supplies (close -2 and -3 ps, kick -2 and -1 ps, driver off -4,
+  mux off and precharge -5, clamp on -2 and -1 ps at 0.8 and 0.75 V).
+
+Once the wordline rose on time, a second fault showed. The driver and the write mux are
+enabled 0.3 ns into the run, and at 0.8 V they need about 1.5 ns to bring the zero-side line
+to ground, against 0.5 ns at 1.08 V. With the wordline at 1.0 ns the line was still at 0.88 V
+at the rise, and the cell flipped 1.02 to 1.25 ns after it. The late wordline of the old leads
+had hidden this. The wordline now rises 2.0 ns into the run at 0.8 V and 3.0 ns at 0.75 V
+(`wl_at_ns`, 1.0 ns by default), with the line at ground, and the flips are 0.34 to 0.49 ns
+and 0.49 to 0.74 ns after the rise, near the macro's nominal 0.422 and 0.610 ns.
+
+CI's rows keep the deck's values. `signoff sim signoff/wakram.toml dynamic --corner ss
+--samples 2 -j 2` gave the same post figures in all 12 runs before the change (commit
+f8d7e70) and after it (commit e12868f). At the ss rows' edges the slice's kick lands
+0.08 to 0.11 ns after the macro's plus slack (0.698 to 0.724 against 0.614 ns), and the
+clamp returns 0.10 ns late. The kick comes 0.57 ns after the slowest flip there, so the rows'
+margins do not depend on it.
 
 ### Pulse sweep
 
-`make pulse-sweep` now takes each supply's edges from the flip runs above. A shorter pulse
-moves every edge with the close, and the kick keeps its lead before the close, but no earlier
-than 0.3 ns after the rise. Each list starts at the macro's own close. Results (16 samples a
-point, 2,304 CPU seconds, 19.7 minutes on 2 cores, on commit 4234966):
+`make pulse-sweep` takes each supply's edges from the flip runs above and its leads from the
+previous subsection. A shorter pulse moves every edge with the close, and the kick keeps its
+lead before the close, but comes no earlier than its own lead less the slack after the rise
+(1.54 ns at 0.8 V, 2.21 ns at 0.75 V), so that the clamp pin falls no earlier than the
+wordline rise. Each list starts at the macro's own close. Results (16 samples a point,
+98 CPU minutes, 51 minutes on 2 cores, on commit 75d8f37):
 
 | Supply | Code | Close given | Pulse | Kick | Driver off | Not written | Voided |
 |---|---|---|---|---|---|---|---|
-| 0.80 V | 00 | 3.836 | 4.005 | | 2.915 | 0 | 0 |
-| 0.80 V | 00 | 0.95 | 1.081 | | 0.030 | 8 | 1 |
-| 0.80 V | 00 | 0.80 | | | | 0 | 16 |
-| 0.80 V | 10 | 3.836 | 4.006 | 2.762 | 2.915 | 0 | 0 |
-| 0.80 V | 10 | 0.95 | 1.080 | 1.106 | 0.030 | 15 | 1 |
-| 0.75 V | 00 | 5.519 | 5.812 | | 4.174 | 0 | 0 |
-| 0.75 V | 00 | 1.40 | 1.670 | | 0.055 | 16 | 0 |
-| 0.75 V | 10 | 5.519 | 5.813 | 4.054 | 4.174 | 0 | 0 |
-| 0.75 V | 10 | 1.40 | 1.670 | 1.497 | 0.055 | 16 | 0 |
+| 0.80 V | 00 | 3.836 | 3.766 | | 3.323 | 0 | 0 |
+| 0.80 V | 00 | 1.30 | 1.219 | | 0.787 | 0 | 0 |
+| 0.80 V | 00 | 1.15 | 1.038 | | 0.637 | 0 | 0 |
+| 0.80 V | 00 | 1.05 | 0.881 | | 0.537 | 2 | 0 |
+| 0.80 V | 00 | 0.95 | 0.660 | | 0.443 | 16 | 0 |
+| 0.75 V | 00 | 5.519 | 5.435 | | 4.837 | 0 | 0 |
+| 0.75 V | 00 | 1.70 | 1.584 | | 1.018 | 0 | 0 |
+| 0.75 V | 00 | 1.50 | 1.300 | | 0.818 | 1 | 0 |
+| 0.75 V | 00 | 1.40 | 1.081 | | 0.718 | 12 | 0 |
+| 0.75 V | 00 | 1.30 | 0.851 | | 0.632 | 16 | 0 |
+| 0.80 V | 10 | 3.836 | 3.766 | 1.980 | 3.323 | 0 | 0 |
+| 0.80 V | 10 | 1.30 | 1.224 | 1.541 | 0.788 | 0 | 1 |
+| 0.80 V | 10 | 1.15 | 1.047 | 1.542 | 0.642 | 0 | 4 |
+| 0.80 V | 10 | 1.05 | 0.887 | 1.529 | 0.542 | 0 | 8 |
+| 0.75 V | 10 | 5.519 | 5.435 | 2.857 | 4.837 | 0 | 0 |
+| 0.75 V | 10 | 1.70 | 1.584 | 2.180 | 1.018 | 0 | 2 |
+| 0.75 V | 10 | 1.50 | 1.300 | 2.172 | 0.817 | 0 | 5 |
+| 0.75 V | 10 | 1.40 | 1.097 | 2.151 | 0.727 | 6 | 8 |
 
 Times are medians in ns after the wordline rise in the slice. Written after the close is 0 at
 every point.
 
 - At the macro's own pulse every cell writes at both supplies and both codes.
-- At the shorter pulses the slice's driver lets go within 0.13 ns of the wordline rise,
-  because its lead is set at 1.08 V. A sample whose driver lets go before the rise gives no
-  driver edge, and the post voids it: every sample at a 0.8 ns close at 0.8 V and one at
-  0.95 ns. These voids are not short wordlines.
-- At 0.8 V and a 1.08 ns pulse, code 10 fails 15 of 15 cells against 8 of 15 at code 00. The
-  clamp lets go near the rise and the kick comes after the close, so the released zero-side
-  bitline floats up while the cell should flip. Its lowest level in the pulse is +412 mV at
-  the median, against +62 mV at code 00. At these points the early clamp harms the write.
-- A first grid of 3.836, 1.6 and 1.2 ns at 0.8 V, code 00, wrote every cell at each close
-  (pulses 4.005, 1.766 and 1.364 ns, driver off 2.915, 0.679 and 0.279 ns), and was stopped
-  for shorter closes (about 15 CPU minutes).
-
-At 0.75 V the slice releases the kick up to 0.46 ns after precharge, which left about 0.1 ns
-of the old run length of 0.6 ns after the precharge source. `dynamic` now runs 1.0 ns past
-it. Two samples at ss with the ss rows' edges, at -40 and 85 C, gave every post figure
-unchanged to the printed digits, at 38.6 CPU seconds against 34.4 for the four runs. The
-code 10 point at 0.75 V, voided on the first sequencer, now gives figures in every sample.
+- With the assist off the failures go from none to all between pulses of 1.04 and 0.66 ns
+  at 0.8 V, and from 1 to all between 1.30 and 0.85 ns at 0.75 V. The driver lets go 0.51 ns (0.8 V) and 0.68 ns (0.75 V) before the close, so at these pulses
+  it lets go while the slower cells are still flipping. Under mismatch the pulse of one
+  close spreads by about 0.2 ns at 0.8 V and 0.4 ns at 0.75 V.
+- No code 00 sample is voided. At code 10 the kick is held at its earliest while the clamp's
+  return moves with the close, so at the short closes the clamp returns before the kick has
+  fallen through 90% in some samples, and the post, which finds no clamp edge after the kick,
+  voids them. Every valid code 10 sample at 0.8 V wrote its cell. The kick there comes after
+  the close and cannot help the write.
+- The code 10 lists end at the grid's last close before any point fails every sample.
 
 ### Pulse term of the model
 
-The pulse term is fitted again from the code 00 records of the new sweep (4.005 and 1.081 ns
-at 0.8 V, 5.812 and 1.670 ns at 0.75 V).
+The pulse term is fitted again from the ten code 00 records of this sweep.
 
 | Fit | A | tau | Penalty at ss (1.173 ns) | Penalty at tt (0.747 ns) |
 |---|---|---|---|---|
 | First sequencer's sweep | 562 mV | 0.531 ns | 62 mV | 138 mV |
-| This sweep | 158 mV | 3.98 ns | 118 mV | 131 mV |
+| Sweep on the 1.08 V leads | 158 mV | 3.98 ns | 118 mV | 131 mV |
+| Sweep on each supply's leads | 422 mV | 0.631 ns | 66 mV | 129 mV |
 
-Both failing records come from points where the slice's driver lets go at the wordline rise,
-so the fitted term describes the slice's release as much as the pulse, and it is pessimistic
-for the macro. `signoff sim signoff/wakram.toml model --corner tt -j 1` on the same clone
-with the new table (414 CPU seconds) printed A = 158.49 mV and tau = 3.981 ns, and
-`wm_error_mv` 12.8 mV (model 481.1 mV against 493.8 mV for the transistors, standard error
-6.3 mV) against the limit of 15 mV. The refit does not move the agreement, which compares
-the static margin.
+The fit against the records it came from (static trip point 109.2 and 23.0 mV at 0.8 V,
+83.1 and 22.5 mV at 0.75 V, from `doc/model_points.tsv`):
 
-The model's plot was drawn again with the new term and the 1.08 ns sweep point (`make
-model-points`, 16 samples a supply, and `make plot-model`, on commit bb5d9c3). Its curves
-with the assist off now lie far above the transistors' trip points, which shows the term's
-pessimism.
+| Supply | Pulse | Penalty | Model | Records |
+|---|---|---|---|---|
+| 0.80 V | 1.219 ns | 61 mV | 0.02 | 0 of 16 |
+| 0.80 V | 1.038 ns | 81 mV | 0.11 | 0 of 16 |
+| 0.80 V | 0.881 ns | 104 mV | 0.42 | 2 of 16 |
+| 0.80 V | 0.660 ns | 148 mV | 0.96 | 16 of 16 |
+| 0.75 V | 1.584 ns | 34 mV | 0.02 | 0 of 16 |
+| 0.75 V | 1.300 ns | 54 mV | 0.10 | 1 of 16 |
+| 0.75 V | 1.081 ns | 76 mV | 0.38 | 12 of 16 |
+| 0.75 V | 0.851 ns | 110 mV | 0.88 | 16 of 16 |
+
+The records at the macro's own pulse take no penalty. The cells fail over a narrower range of
+pulse than the normal static margin with an exponential term can follow, so the model is
+pessimistic where the records show no failure (1.04 ns at 0.8 V) and optimistic at the
+steepest point (1.08 ns at 0.75 V). The term no longer carries the slice's early release, and
+its penalty at ss is close to that of the first sequencer's fit.
+
+`signoff sim signoff/wakram.toml model --corner tt -j 1 --out build/leads/model_tt` and the
+same at ss, on commit d8caabb with the new table (432 and 444 CPU seconds), printed
+A = 421.7 mV and tau = 0.631 ns.
+
+| Figure | tt, 27 C, 1.2 V | ss, -40 C, 1.08 V |
+|---|---|---|
+| Model write margin mean against the transistors' (`wm`, 20 samples) | 481.1 against 493.8 mV | 371.0 against 382.6 mV |
+| `wm_error_mv`, standard error | 12.8 mV, 6.3 mV | 11.6 mV, 6.3 mV |
+| Write failure per cell, static, -log10 | 98.7 | 56.6 |
+| Write failure per cell with the pulse term, -log10 | 53.5 | 38.8 |
+| Read failure per cell, -log10 | 83.3 | 63.0 |
+| Array failure (256 cells), -log10 | 51.1 | 36.4 |
+
+The refit does not move the agreement, which compares the static margin. At ss the write
+failure with the pulse term goes from 1e-27 to 1e-38.8 against the fit on the 1.08 V leads,
+because the penalty at the macro's pulse drops from 118 to 66 mV. At tt it barely moves.
+
+The model's plot was drawn again with the new term and the 0.88 ns sweep point at 0.8 V
+(`make model-points`, 16 CPU minutes, which left `doc/model_points.tsv` unchanged, and `make
+plot-model`, on commit e12868f). The curves with the assist off lie closer to the transistors'
+trip points than with the fit on the 1.08 V leads, but still above them, because the term is
+taken as independent of supply and the curves use the macro's pulse at 1.08 V (1.173 ns) at
+every supply, where the macro's own pulse at 0.8 V is 3.8 ns.
 
 ### What the assist does
 
 At 1.08, 0.95, 0.8 and 0.75 V the kick lands after the farthest cell has flipped on the
 macro's own edges, and no cell in these runs needed it. The assist deepens the static write
 margin (the `wm` rows, a trip point shifted by the depth) but does not shorten or rescue the
-dynamic write, and where a pulse is cut short with the clamp already open it makes the write
-worse. To take part in the flip, the kick must follow the clamp pin sooner than the
+dynamic write. At the short pulses of the sweep the kick comes after the close. To take part in the flip, the kick must follow the clamp pin sooner than the
 generator's three-inverter path allows, and that path must track the cell's flip at low
 supply: a change of the drawn NBL generator, not made here. It stays on the pending list.
 
