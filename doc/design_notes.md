@@ -2059,15 +2059,17 @@ every point.
 
 - At the macro's own pulse every cell writes at both supplies and both codes.
 - With the assist off the failures go from none to all between pulses of 1.04 and 0.66 ns
-  at 0.8 V, and from 1 to all between 1.30 and 0.85 ns at 0.75 V. The driver lets go 0.51 ns (0.8 V) and 0.68 ns (0.75 V) before the close, so at these pulses
-  it lets go while the slower cells are still flipping. Under mismatch the pulse of one
-  close spreads by about 0.2 ns at 0.8 V and 0.4 ns at 0.75 V.
+  at 0.8 V, and from 1 to all between 1.30 and 0.85 ns at 0.75 V. The driver lets go
+  0.51 ns (0.8 V) and 0.68 ns (0.75 V) before the close, so at these pulses it lets go while
+  the slower cells are still flipping. Under mismatch the pulse of one close spreads by
+  about 0.2 ns at 0.8 V and 0.4 ns at 0.75 V.
 - No code 00 sample is voided. At code 10 the kick is held at its earliest while the clamp's
   return moves with the close, so at the short closes the clamp returns before the kick has
   fallen through 90% in some samples, and the post, which finds no clamp edge after the kick,
   voids them. Every valid code 10 sample at 0.8 V wrote its cell. The kick there comes after
   the close and cannot help the write.
-- The code 10 lists end at the grid's last close before any point fails every sample.
+- The code 10 lists reach the grid's last close with no point that fails or voids every
+  sample.
 
 ### Pulse term of the model
 
@@ -2113,8 +2115,9 @@ A = 421.7 mV and tau = 0.631 ns.
 | Array failure (256 cells), -log10 | 51.1 | 36.4 |
 
 The refit does not move the agreement, which compares the static margin. At ss the write
-failure with the pulse term goes from 1e-27 to 1e-38.8 against the fit on the 1.08 V leads,
-because the penalty at the macro's pulse drops from 118 to 66 mV. At tt it barely moves.
+failure with the pulse term goes from 27.0 to 38.8 (-log10) against the fit on the 1.08 V
+leads, because the penalty at the macro's pulse drops from 118 to 66 mV. At tt it moves from
+52.8 to 53.5.
 
 The model's plot was drawn again with the new term and the 0.88 ns sweep point at 0.8 V
 (`make model-points`, 16 CPU minutes, which left `doc/model_points.tsv` unchanged, and `make
@@ -2128,9 +2131,10 @@ every supply, where the macro's own pulse at 0.8 V is 3.8 ns.
 At 1.08, 0.95, 0.8 and 0.75 V the kick lands after the farthest cell has flipped on the
 macro's own edges, and no cell in these runs needed it. The assist deepens the static write
 margin (the `wm` rows, a trip point shifted by the depth) but does not shorten or rescue the
-dynamic write. At the short pulses of the sweep the kick comes after the close. To take part in the flip, the kick must follow the clamp pin sooner than the
-generator's three-inverter path allows, and that path must track the cell's flip at low
-supply: a change of the drawn NBL generator, not made here. It stays on the pending list.
+dynamic write. At the short pulses of the sweep the kick comes after the close. To take part
+in the flip, the kick must follow the clamp pin sooner than the generator's three-inverter
+path allows, and that path must track the cell's flip at low supply: a change of the drawn
+NBL generator, not made here. It stays on the pending list.
 
 ## Checkerboard CPU at two tolerances
 
