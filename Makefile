@@ -42,13 +42,13 @@ netlists: scripts/gen_netlists.py wakram/patterns.py
 	$(PYTHON) scripts/gen_netlists.py
 
 # PULSE SWEEP
-# Dynamic write failures against wordline pulse width at lowered supplies; about 40 CPU
-# minutes on 2 cores. The table is committed.
+# Dynamic write failures against wordline pulse width at lowered supplies; about 100 CPU
+# minutes, 51 minutes on 2 cores. The table is committed.
 pulse-sweep: build
 	$(PYTHON) scripts/pulse_sweep.py
 
 # The dynamic bench at ss, -40 C and 0.8 V on the macro's own edges there, at codes 00 and 10,
-# 16 samples each; prints the cells left unwritten at each code. About 8 CPU minutes on 2 cores.
+# 16 samples each; prints the cells left unwritten at each code. About 9 CPU minutes on 2 cores.
 assist-low-supply: build
 	$(PYTHON) scripts/pulse_sweep.py --low-supply
 
