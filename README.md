@@ -104,7 +104,7 @@ devices.
 | Wrong reads, read after read and write after write | 0 max | 0 | ss; tt, ss, fs | extracted core |
 | Lowest bitline and read line at the next edge | 0.95 of `vdda` min | 1.00 | tt, ss, fs | extracted core |
 | Start from four power-up states, read back right | 1 min | 1 in every case | ss, ff | extracted core |
-| Model write failure per cell, -log10 | 9 min | 27.0 | ss | model |
+| Model write failure per cell, -log10 | 9 min | 38.8 | ss | model |
 | Model read failure per cell, -log10 | 9 min | 63.0 | ss | model |
 
 The project's own rows (from the zero-side bitline down) are not in the locked limits. The
@@ -148,9 +148,10 @@ is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in
 - `make` builds the sequencer netlist and the regular netlists, then runs the checkerboard
   at the typical corner and prints its figures.
 - `make pulse-sweep` runs the `dynamic` bench at lowered supplies and shorter wordline pulses
-  on the macro's edges at those supplies and writes the failure counts to
-  `doc/pulse_sweep.tsv` (about 40 CPU minutes on 2 cores); `make assist-low-supply` counts
-  the failures at 0.8 V with and without the assist on the macro's own edges.
+  on the macro's edges at those supplies, with the slice's block delays measured at each
+  supply, and writes the failure counts to `doc/pulse_sweep.tsv` (about 100 CPU minutes,
+  51 minutes on 2 cores); `make assist-low-supply` counts the failures at 0.8 V with and
+  without the assist on the macro's own edges.
 - `make energy` splits one write at tt into the energy of each block group (about two CPU
   minutes).
 - `make random40`, `make fs-stop`, `make code00-checkerboard` and `make crossings` are

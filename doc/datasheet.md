@@ -268,18 +268,19 @@ Probabilities are given as -log10, so 9 is 1e-9, the normal tail at mu/sigma of 
 |---|---|---|---|---|
 | Model write margin mean against the transistors' (`wm`, 20 samples) | 481.1 against 493.8 mV | 371.0 against 382.6 mV | model, schematic cell with extracted core | CI |
 | Difference (15 mV max at tt) | 12.8 mV | 11.6 mV | model | CI |
-| Write failure per cell at the macro's pulse, -log10 | 52.8 | 27.0 | model | CI |
+| Write failure per cell at the macro's pulse, -log10 | 53.5 | 38.8 | model | CI |
 | Read failure per cell, -log10 | 83.3 | 63.0 | model | CI |
-| Failure of any of the 256 cells, -log10 | 50.4 | 24.6 | model | CI |
+| Failure of any of the 256 cells, -log10 | 51.1 | 36.4 | model | CI |
 
 The specification asks for a difference of at most 15 mV at tt, and part of any difference
 is the sampling of the transistors' 20-sample mean. The plot gives the write failure
 against supply at ss and -40 C, with the `wm` points and the counted failures of the pulse
-sweep at 1.08 ns (0.8 V), drawn by `make model-points` and `make plot-model` on commit
-bb5d9c3. The pulse term is fitted to sweep points at which the slice's driver lets go at the
-wordline rise, so the model's curves with the assist off lie far above the transistors' trip
-points: the term is pessimistic for the macro (design notes, the assist on the second
-sequencer's timing).
+sweep at 0.88 ns (0.8 V), drawn by `make model-points` and `make plot-model` on commit
+e12868f. The pulse term is fitted to the sweep on the slice's own block delays at each
+supply (A = 421.7 mV, tau = 0.631 ns). The curves with the assist off still lie above the
+transistors' trip points, because the term is taken as independent of supply and the curves
+use the 1.08 V pulse at every supply (design notes, the assist on the second sequencer's
+timing).
 
 ![Write failure against supply](failure_vs_supply.png)
 
