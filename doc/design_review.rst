@@ -466,9 +466,10 @@ Cases of the first sequencer's build
      - CI took 66 to 94 minutes; ``make test`` failed on a fresh image for want of pytest.
      - moderate
      - The checkerboard saves only what it reads; the README opens its use with a
-       two-command set-up.
+       two-command set-up; every deck prints its run time, and CI sums them.
      - CI run of 22859cd: 56 min 51 s, the checkerboards 821 to 990 CPU seconds each at
-       reltol 1e-3. The whole run's CPU is not known (pending list).
+       reltol 1e-3. CI run of 53e1664: 61 min 46 s and 392 CPU minutes, the checkerboards
+       1161 to 1382 s each; 200 CPU minutes not met (pending list).
    * - 6
      - The dynamic rows carried one timing tuple typed by hand into fourteen rows.
      - moderate

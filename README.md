@@ -65,7 +65,7 @@ idle, and they need the clock low for 1 ns before an edge that may start an acce
 ## Results
 
 The figures below come from one whole sign-off run, `make test` through `.ci/run` in a clean
-clone of commit 22859cd on 2026-12-25 with an empty HOME (`signoff run
+clone of commit 53e1664 on 2026-12-25 with an empty HOME (`signoff run
 signoff/wakram.toml`, which writes the same table to `build/signoff/wakram/spec/table.md`).
 It ended SIGNOFF OPEN, with its one failure (write energy) on the pending list. The source
 column says what the bench simulates: "extracted core" means the NBL generators, write
@@ -113,13 +113,29 @@ bench splits one write at tt by block group (design notes, second sequencer). Th
 checkerboard runs at reltol 1e-3 and every other whole-macro bench at 3e-4. Open items,
 among them the write energy and the assist's timing, are in `signoff/pending`.
 
-The whole `.ci/run` of commit 22859cd took 56 min 51 s on this machine's 8 cores with
-nothing else running. The seven checkerboards took 821 to 990 CPU seconds each (107 CPU
-minutes in all) and dominate it. ngspice reports its analysis time in 137 of the run's
-1,026 simulations, 160.5 CPU minutes in all (the checkerboards, the start, half-selected,
-read, access-sequence and model runs); the other 889 short runs (write margin, dynamic
-margin, sense offset, NBL and the model's block runs) print none and are not in that sum.
-The planted faults took 514 s and the Python tests 58 s.
+The whole `.ci/run` of commit 53e1664 took 61 min 46 s on this machine's 8 cores with
+nothing else running, and 392 CPU minutes (389.8 user and 2.4 system, which `.ci/run` prints
+at its end). Every ngspice deck prints its run time, and `scripts/cpu_total.py`, which `make
+test` runs last, sums them by bench: 388.7 minutes in 1,021 runs.
+
+| Bench | Runs | Minutes (each run's elapsed time, one core each) |
+|---|---|---|
+| `checkerboard` | 7 | 150.4 |
+| `wm` | 240 | 59.9 |
+| `dynamic` | 240 | 43.5 |
+| `sense` | 120 | 29.7 |
+| `start` | 8 | 17.7 |
+| `model` | 186 | 17.2 |
+| `read` | 16 | 15.1 |
+| `halfsel` | 80 | 11.7 |
+| access sequences, `nbl`, `flip`, `disturb`, `leakage` | 25 | 32.3 |
+| planted faults | 99 | 11.3 |
+
+The checkerboards took 1161 to 1382 s each, against 821 to 990 s in the run of commit 22859cd
+with the same Newton iterations (52,442 against 52,345 at tt), so the machine's speed varies
+between runs by about a third. The planted faults took 400 s and the Python tests 64 s. On a
+machine with 2 cores the run would take at least 196 minutes, so CI is not yet within 120
+minutes there (`signoff/pending`).
 
 ### Drawn core
 

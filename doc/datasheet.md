@@ -14,7 +14,7 @@ Every figure below names its source and the run that made it:
 - "schematic" means no drawn block takes part.
 - "model" means the Python error model, fed from block runs.
 
-Figures marked CI come from the whole sign-off run of commit 22859cd (`signoff run
+Figures marked CI come from the whole sign-off run of commit 53e1664 (`signoff run
 signoff/wakram.toml` through `.ci/run`). The others come from the `signoff sim` commands in
 the table at the end, which names their commit. Every run is on nominal devices unless it
 says "mismatch". The sense-amplifier offset and every margin here are untrimmed: the

@@ -2218,3 +2218,39 @@ long before the clock's fall `stop` comes. Least over the 64 cycles, in ns:
 The seven checkerboards took 821 to 990 CPU seconds each at reltol 1e-3 (107 CPU minutes),
 so one checkerboard is now under 20 CPU minutes. ngspice reports its analysis time in only
 137 of the 1,026 simulations (160.5 CPU minutes), so the run's whole CPU is not known.
+
+## Whole run on each supply's leads
+
+The whole `.ci/run` of commit 53e1664 (clean clone, empty HOME, nothing else on the
+machine) took 61 min 46 s and ended SIGNOFF OPEN with the same one failure, the write energy
+(2.90 pJ at tt). 521 Python tests passed, the drawn core's configuration ended SIGNOFF PASS
+and the four planted faults were caught (400 s). Every row's figure is that of the run of
+22859cd except the model's write failure at ss, 38.8 against 27.0 (-log10), from the pulse
+term refitted on each supply's leads.
+
+### CPU of the whole run
+
+Every deck now ends with `rusage all`, `scripts/cpu_total.py` sums the run time that each
+ngspice run prints, and `.ci/run` prints the CPU of all that it started. The run took 392
+CPU minutes (389.8 user, 2.4 system), of which ngspice took 388.7 minutes in 1,021 runs. The
+split by bench is in the README. ngspice's analysis time counts only the last analysis of a
+deck that runs several, so the sum uses each run's elapsed time, which matches its CPU on a
+core of its own (the sum is within 1% of the whole run's CPU).
+
+| Group | Runs | Minutes now | Budget |
+|---|---|---|---|
+| Checkerboards, five corners at 100 MHz and ss, sf at 150 MHz | 7 | 150.4 | 70 |
+| Mismatch benches (`wm`, `dynamic`, `sense`, `halfsel`, `read`, `model`) | 882 | 177.1 | 80 |
+| Start, access sequences, `nbl`, `flip`, `disturb`, `leakage` | 33 | 50.0 | 35 |
+| Planted faults' ngspice runs | 99 | 11.3 | 10 |
+| Python tests, logic, flow and the rest | | 3.5 | 5 |
+| Whole run | | 392 | 200 |
+
+The budgets are set from this split and are not met yet (`ci_time` on the pending list).
+- A checkerboard at 1e-3 makes 46,000 to 55,000 Newton iterations over its 64 cycles, and
+  took 1161 to 1382 s here against 821 to 990 s with the same iterations in the run of
+  22859cd, so one checkerboard is under 20 CPU minutes on the faster of the two runs only.
+  The per-iteration cost of the merged macro, not the tolerance, now sets its CPU.
+- The mismatch runs spend 77 to 97% of their time in the transient analysis itself, not in
+  parsing (`dynamic` 77%, `sense` 97%): a `sense` run takes 25,670 time points and a `wm` run 4,050. Their sample counts
+  come from the limits, so the saving must come from each run's own time points.
