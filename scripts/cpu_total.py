@@ -14,12 +14,12 @@ def last(pattern, text):
     return float(found[-1]) if found else None
 
 
+# signoff's folders above a bench's: the configuration, then spec or faults
+GROUPS = {"wakram", "core", "spec", "faults"}
+
+
 def bench_of(log, root):
-    """The first folder below the root that is not a group name of signoff's own."""
-    parts = log.relative_to(root).parts[:-1]
-    for part in parts:
-        if part not in ("spec", "bench", "benches", "faults", "wakram", "core"):
-            return part
+    parts = [part for part in log.relative_to(root).parts[:-1] if part not in GROUPS]
     return parts[0] if parts else "."
 
 

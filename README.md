@@ -157,9 +157,9 @@ python3 -m venv .venv && .venv/bin/pip install pytest klayout==0.30.12 matplotli
 ```
 
 `signoff` is a tool that this project needs: it supplies the kit's models and corners to
-every bench and judges each figure against the specification. Only a run whose last line
-is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in
-`signoff/pending`.
+every bench and judges each figure against the specification. Only a `signoff run` whose
+last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in
+`signoff/pending`. `make test` prints that list and the run times after the verdicts.
 
 - `make` builds the sequencer netlist and the regular netlists, then runs the checkerboard
   at the typical corner and prints its figures.
