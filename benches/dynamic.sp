@@ -132,7 +132,10 @@ xload11 vdda vdda wl15 vdda 0 bitcell
 * the code reaches the control section through this source
 vcode code_n 0 {code}
 
-.tran 5p {t_stop}
+* A 10 ps largest step moved the margin by at most 1.1 ps against 5 ps over the 240 runs of
+* the dynamic rows. The bitline's least level after the close, which no row judges, reads up
+* to 12 mV shallower, because the coarser points miss the bottom of its dip.
+.tran 5p {t_stop} 0 10p
 .control
 set wr_singlescale
 set wr_vecnames

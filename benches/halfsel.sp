@@ -16,7 +16,9 @@ rsae sae_s sae 200
 .include netlists/halfsel_ic.sp
 .ic v(xsa.q)={vdd} v(xsa.qb)=0
 
-.tran 5p {t_pre + 0.6n}
+* A 10 ps largest step lowered the least storage difference by under 1 mV against 5 ps over
+* the 80 runs of the halfsel rows.
+.tran 5p {t_pre + 0.6n} 0 10p
 .save v(vdd) v(vdda) v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2)
 + v(xcells.xr15c0.q) v(xcells.xr15c0.qb) v(xcells.xr15c1.q) v(xcells.xr15c1.qb)
 + v(xcells.xr15c2.q) v(xcells.xr15c2.qb) v(xcells.xr15c3.q) v(xcells.xr15c3.qb)

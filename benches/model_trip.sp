@@ -10,7 +10,8 @@ vbl bl_dut 0 pwl(0 {vdd} 20n -0.3)
 xdut bl_dut vdda vdda vdda 0 bitcell
 .ic v(xdut.q)={vdd} v(xdut.qb)=0
 
-.tran 5p 20n
+* the wm bench's largest step
+.tran 5p 20n 0 20p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -2254,3 +2254,44 @@ The budgets are set from this split and are not met yet (`ci_time` on the pendin
 - The mismatch runs spend 77 to 97% of their time in the transient analysis itself, not in
   parsing (`dynamic` 77%, `sense` 97%): a `sense` run takes 25,670 time points and a `wm` run 4,050. Their sample counts
   come from the limits, so the saving must come from each run's own time points.
+
+### Time points of the block benches
+
+`wm` ran its 20 ns bitline ramp at ngspice's default largest step, which is the 5 ps print
+step, so every run took 4,050 points although the slice around the swept cell is idle after
+its first 5 ns. `dynamic` and `halfsel` ran at the same 5 ps over their 3 to 4 ns. Each deck
+now gives its largest step, and we compared the figures with those of the CI run of
+commit 53e1664 on the same seeds (decks of that run with the new step, or `signoff sim` on a
+scratch clone):
+
+| Bench | Largest step | Runs compared | Largest change of a judged figure | Time of the runs |
+|---|---|---|---|---|
+| `wm` | 20 ps | 240 (ss, sf) | trip point 0.30 mV, boosted minimum 1.02 mV, `wm_mv` 0.99 mV | 9,677 to 3,420 iterations a run |
+| `dynamic` | 10 ps | 240 | `margin_ns` 1.1 ps (mean 0.5 ps lower), `column_least_mv` 0.03 mV | 2,609 to 1,818 s |
+| `halfsel` | 10 ps | 80 | `least_mv` 0.82 mV lower | 705 to 355 s |
+
+`model_trip` takes the `wm` step, since the model's trip point is meant to be the same sweep.
+Every row of these benches keeps its verdict. The unjudged least level of the bitline after
+the close in `dynamic` reads up to 12 mV shallower, because the coarser points miss the
+bottom of its dip; the retention rows take that level from `flip`, whose step is unchanged.
+We left two benches as they were. `sense` at 50 and 100 ps moved one sample's switch by a
+whole 2 mV step (ff, sample 12, 11.0 to 9.0 mV), as the 1 ps run had before. `read` at 10 ps
+raised the margin at `sae` by 0.4 mV at ss and 3 mV at ff, in the optimistic direction.
+
+### Time points of the checkerboard
+
+A scratch copy of the tt checkerboard, stopped after its first 20.5 cycles, took 3,344 time
+points (690 rejected) and 16,874 Newton iterations in 419 s, about 22 ms an iteration for
+the macro's 2,747 PSP devices. Of the accepted points, 73% fall in the 4.5 ns after each
+rising edge, 22% in the 1.5 ns around the falling edge (the input latches open and the
+addresses, data and predecoders switch), and 6% in the idle rest of the cycle, which
+already runs at the 0.5 ns largest step. So the idle time that a short write leaves gives
+little more. Over the first 16.5 cycles method=trap took 19% fewer iterations than gear
+(11,027 against 13,653), but trap stopped a read-cycle copy of the first macro (section
+"Time step collapse in the whole-macro runs"), so we did not take it without the seven
+whole runs that would show it safe. Backward Euler (gear, maxord=1) was still running at
+twice gear's time and was stopped. ngspice's OSDI interface evaluates every device at every
+iteration, so the 240 cells of the rows not accessed cost as much as the active ones; the
+checkerboard's CPU is the product of its devices, about 6 iterations an accepted point and
+about 130 points a cycle, and of what we tried only trap, not yet shown safe, lowered one
+of them.
