@@ -2296,8 +2296,8 @@ checkerboard's CPU is the product of its devices, about 6 iterations an accepted
 about 130 points a cycle, and of what we tried only trap, not yet shown safe, lowered one
 of them.
 
-The operating point costs each whole-macro run about 40 s more: 381 Newton iterations at
-about 130 ms each, with dynamic gmin stepping after the direct attempt fails. With
+The operating point costs each whole-macro run 40 to 50 s: 381 Newton iterations at 110 to
+130 ms each, with dynamic gmin stepping after the direct attempt fails. With
 `noopiter` it took 280 iterations and 33 s of load time and gave the same solution at every
 node (tt checkerboard, stopped at 0.2 ns). Over the 25 whole-macro runs of CI that is about
 7 minutes, and we left it out until it has been tried at the other corners.
