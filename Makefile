@@ -122,10 +122,15 @@ datasheet-points:
 
 # SEQUENCER BENCHES AND FLOW
 # The Icarus benches take seconds; the flow about two CPU minutes, under build/flow.
-.PHONY: logic reset flow
+.PHONY: logic logic-seeds reset flow
 
 logic: build/sequencer.v
 	$(PYTHON) scripts/logic_bench.py logic
+
+# The logic bench with the replica model's seeds 2 and 3 on the three netlists; its failures
+# are listed in the design notes and on the pending list, and gate nothing.
+logic-seeds: build/sequencer.v
+	$(PYTHON) scripts/logic_bench.py seeds
 
 reset: build/sequencer.v
 	$(PYTHON) scripts/logic_bench.py reset

@@ -20,6 +20,7 @@ LIBERTY = {
 # The slow corner takes the late end of the derate and the fast corner the early one.
 DERATE_END = {"slow": "late", "typ": "late", "fast": "early"}
 FIGURE = re.compile(r"^(\w+) = (\d+)$", re.M)
+MODEL_SEEDS = (2, 3)  # seed 1 is the logic row's own
 
 
 def run(command, log, env=None):
@@ -55,11 +56,11 @@ def plain_netlist():
     return copy
 
 
-def simulate(name, bench, design, models, sdf=None):
+def simulate(name, bench, design, models, sdf=None, plusargs=()):
     image = BUILD / f"{name}.vvp"
     run(["iverilog", "-g2012", "-gspecify", "-o", str(image), *bench, str(design), str(models),
          str(PRIMITIVES)], BUILD / f"{name}_compile.log")
-    command = ["vvp", "-n", str(image)] + ([f"+sdf={sdf}"] if sdf else [])
+    command = ["vvp", "-n", str(image)] + ([f"+sdf={sdf}"] if sdf else []) + list(plusargs)
     text = run(command, BUILD / f"{name}.log")
     if "SDF ERROR" in text:
         sys.exit(f"logic: {name}: the cell delays were not annotated, see {BUILD / name}.log")
@@ -111,6 +112,18 @@ def main():
         for corner in LIBERTY:
             runs[f"netlist_{corner}"] = simulate(f"netlist_{corner}", bench, netlist,
                                                  plain, sdf[corner])
+        for name, value in bench_figures(runs):
+            print(f"{name} = {value}")
+    elif bench_kind == "seeds":
+        # The same bench with other draws of the replica model's timing; outside CI, recorded
+        # in the design notes.
+        bench = ["benches/logic/sequencer_tb.sv", "benches/logic/array_model.sv"]
+        runs = {}
+        for seed in MODEL_SEEDS:
+            for corner in LIBERTY:
+                runs[f"seed{seed}_netlist_{corner}"] = simulate(
+                    f"seed{seed}_netlist_{corner}", bench, netlist, plain, sdf[corner],
+                    [f"+model_seed={seed}"])
         for name, value in bench_figures(runs):
             print(f"{name} = {value}")
     else:

@@ -16,6 +16,7 @@ module array_model (
   initial begin
     done = 1'b0;
     wdone = 1'b0;
+    void'($value$plusargs("model_seed=%d", seed));
   end
 
   function automatic real uniform(real low, real high);

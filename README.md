@@ -177,7 +177,8 @@ last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is
   and ss (2.7 and 2.8 CPU hours on a loaded machine); its results are in the design notes.
 - `make logic`, `make reset` and `make flow` run the sequencer's Icarus bench, its power-up
   test and its place and route through the PDK's stock OpenROAD flow (seconds, and about
-  two CPU minutes for the flow).
+  two CPU minutes for the flow). `make logic-seeds` runs the Icarus bench with two other
+  seeds of the replica model; its failures are on the pending list as `short_clock_high`.
 - `make datasheet-runs`, `make datasheet-points` and `make datasheet` remake the runs behind
   `doc/datasheet.md`, the table of their figures and its plots; `make model-points` and
   `make plot-model` do the same for the error model's plot. The plots need matplotlib.

@@ -2301,3 +2301,42 @@ The operating point costs each whole-macro run 40 to 50 s: 381 Newton iterations
 `noopiter` it took 280 iterations and 33 s of load time and gave the same solution at every
 node (tt checkerboard, stopped at 0.2 ns). Over the 25 whole-macro runs of CI that is about
 7 minutes, and we left it out until it has been tried at the other corners.
+
+## Short clock high just after ready
+
+The logic bench draws the replica model's timing from a fixed seed (seed 1 for the `logic`
+row). With seeds 2 and 3 the same bench fails on the slow netlist of the second sequencer
+(`make logic-seeds`, on the commit that adds it; before it, the same counts with the seed
+typed into a scratch copy):
+
+| Model seed | Slow | Typical | Fast |
+|---|---|---|---|
+| 2 | 13 failures in 29,745 checks | 0 | 0 |
+| 3 | 25 failures in 29,776 checks | 0 | 0 |
+
+Each failure belongs to an access whose clock is high for only 0.53 to 0.56 ns and rises
+just after `ready`. `busy` then lasts about 0.2 ns, less than the delay between the chain
+taps, so `d1`, `d2` and `d3` become separate pulses. `ready_i` is the NOR of the taps, and it
+rises in the gaps between them and opens the input latches with the clock low. The bench
+sees precharge on with the read phase open, the registered inputs moving during the access,
+and `ready` falling with no access. It is the short-pulse case met on the way to the second
+sequencer, and seed 1 does not draw it. We have not mended it. The sequencer must hold a cut
+access together until its last tap has fallen, for example by keeping `busy` from falling
+before `d3` has risen once the chain has started. That changes the start loop, so it needs
+its own review, the flow and every whole-macro row again. Until then it stands on the
+pending list as `short_clock_high`.
+
+### Ready after a write on the replicas' own precharge
+
+A write holds `ready` low for 5.20 ns at ss against the 4.5 ns of its segment budget. The
+replica column's `done` and the write-line replica's `wdone` fell only after the array's
+precharge, since both replica bitlines took their precharge from `pch`. Commit 7b10ba5 (not
+on main) puts the write-line replica's precharge device on `wen` low and the read
+replica's on the wordline enable low. In `access` the write's `ready` then rose at 4.42 ns
+at ss (2.77 ns at tt) and the read's at 4.62 ns at ss, the edges that time the wordline and
+`sae` moved by 2 ps at most, `setup_hold`, `start` at ss, the flow passed, and both
+checkerboards at ss (100 and 150 MHz) read every word right. The ready delay cell stayed: at ss the input latches settle
+only 12 ps before an edge exactly at `ready` would close them. The logic bench's replica
+model must then let `done` fall as the wordline enable closes (commit cd3e4c7), and with
+that model seed 1 draws the short-clock case above: 14 failures on the slow netlist. The
+change waits for the sequencer's mend, and `ready_after_write` stays on the pending list.
