@@ -2314,14 +2314,18 @@ typed into a scratch copy):
 | 2 | 13 failures in 29,745 checks | 0 | 0 |
 | 3 | 25 failures in 29,776 checks | 0 | 0 |
 
-Each failure belongs to an access whose clock is high for only 0.53 to 0.56 ns and rises
-just after `ready`. `busy` then lasts about 0.2 ns, less than the delay between the chain
-taps, so `d1`, `d2` and `d3` become separate pulses. `ready_i` is the NOR of the taps, and it
-rises in the gaps between them and opens the input latches with the clock low. The bench
-sees precharge on with the read phase open, the registered inputs moving during the access,
-and `ready` falling with no access. It is the short-pulse case met on the way to the second
-sequencer, and seed 1 does not draw it. We have not mended it. The sequencer must hold a cut
-access together until its last tap has fallen, for example by keeping `busy` from falling
+The failures come in clusters, each within 1 ns of one access (one access at seed 2, three
+at seed 3), and the accesses after each cluster pass every check. A scratch copy of the
+bench that prints each high time shows that each of the four accesses had the clock high
+for only 0.545 to 0.589 ns. `busy` then lasts about 0.2 ns, less than the delay
+between the chain taps, so `d1`, `d2` and `d3` become separate pulses. `ready_i` is the NOR
+of the taps, and it rises in the gaps between them and opens the input latches with the
+clock low. The bench sees precharge on with a phase open, the registered inputs moving
+during the access, an access ended before its chains drained, and `ready` falling with no
+access. It is the short-pulse case met on the way to the second sequencer, and seed 1 of
+the shipped model does not draw it. Such a clock is below the datasheet's least high time
+of 3.5 ns, so only a misused clock meets it. We have not mended it. The sequencer must hold a
+cut access together until its last tap has fallen, for example by keeping `busy` from falling
 before `d3` has risen once the chain has started. That changes the start loop, so it needs
 its own review, the flow and every whole-macro row again. Until then it stands on the
 pending list as `short_clock_high`.
