@@ -72,23 +72,26 @@ WORDLINE_AT = {0.80: 2.0, 0.75: 3.0}
 # A shorter pulse moves every edge with the close, and the kick keeps its lead before the close.
 # The clamp must not let go before the wordline rises, while the driver still empties the
 # zero-side line into the NBL node, so the kick comes no earlier than its lead, less the slack,
-# after the rise, which puts the clamp pin's fall at the rise.
+# after the rise, which puts the clamp pin's fall at the rise. The clamp's return still moves
+# with the close, so at the short closes it can come before the kick has landed. The post then
+# scores the write as one without assist and gives no kick edges (clamp_first below).
 
 # SWEEP
 # (supply, code, close_ns from long to short); each list starts at the macro's own close and stops
-# at the first pulse that fails or voids every sample. The driver lets go 0.51 ns (0.8 V) and
-# 0.68 ns (0.75 V) before the close, so the short closes are those where that release meets the
-# cell's flip. The code 00 lists run first, since the model's pulse term is fitted from them.
+# at the first pulse that fails every sample. The driver lets go 0.51 ns (0.8 V) and 0.68 ns
+# (0.75 V) before the close, so the short closes are those where that release meets the cell's
+# flip. The code 00 lists run first, since the model's pulse term is fitted from them. Each code
+# 10 list holds one close past the one where code 00 fails every sample.
 GRID = [
     (0.80, 0, [3.836, 1.3, 1.15, 1.05, 0.95]),
     (0.75, 0, [5.519, 1.7, 1.5, 1.4, 1.3]),
-    (0.80, 2, [3.836, 1.3, 1.15, 1.05]),
-    (0.75, 2, [5.519, 1.7, 1.5, 1.4]),
+    (0.80, 2, [3.836, 1.3, 1.15, 1.05, 0.95, 0.85]),
+    (0.75, 2, [5.519, 1.7, 1.5, 1.4, 1.3, 1.2]),
 ]
 LOW_SUPPLY = 0.80
 LOW_SUPPLY_RUNS = ROOT / "build" / "assist_low_supply"
 HEADER = ("supply_v", "temperature_c", "code", "close_ns", "pulse_ns", "kick_ns", "driver_off_ns", "samples",
-          "failures", "late", "voided")
+          "failures", "late", "voided", "clamp_first")
 
 
 def timing(supply, close_ns):
@@ -98,6 +101,13 @@ def timing(supply, close_ns):
     edges = {"close_ns": close_ns, "kick_ns": max(earliest, close_ns - lead)}
     for name in ("driver_off_ns", "mux_off_ns", "clamp_on_ns", "precharge_ns"):
         edges[name] = close_ns + macro[name] - macro["close_ns"]
+
+    # The deck's clamp pin is one pulse, so it must return after it falls.
+    clamp_falls = edges["kick_ns"] + SLACK_NS - LEADS[supply]["kick_lead"]
+    clamp_returns = edges["clamp_on_ns"] + SLACK_NS - LEADS[supply]["clamp_lead"]
+    if clamp_returns < clamp_falls + 0.1:
+        raise SystemExit(f"{supply:g} V, close {close_ns:g} ns: the clamp pin returns at {clamp_returns:.3f} ns, "
+                         f"before it has fallen at {clamp_falls:.3f} ns")
     return edges
 
 
@@ -142,7 +152,7 @@ def simulate(supply, code, close_ns, samples, cores, runs):
 
 def run_point(supply, code, close_ns, samples, cores, runs=RUNS):
     folders = simulate(supply, code, close_ns, samples, cores, runs)
-    pulses, kicks, drivers, failures, late, voided = [], [], [], 0, 0, 0
+    pulses, kicks, drivers, failures, late, voided, clamp_first = [], [], [], 0, 0, 0, 0
     for folder in folders:
         figures = read_post(folder / "post.log")
         if "margin_ns" not in figures or "flipped_at_close" not in figures:
@@ -152,6 +162,8 @@ def run_point(supply, code, close_ns, samples, cores, runs=RUNS):
         drivers.append(figures["driver_off_after_wl_ns"])
         if "kick_after_wl_ns" in figures:
             kicks.append(figures["kick_after_wl_ns"])
+        if figures.get("kick_landed") == 0:
+            clamp_first += 1
         if "wl_to_flip_ns" not in figures:
             failures += 1
         elif figures["flipped_at_close"] != 1:
@@ -159,7 +171,7 @@ def run_point(supply, code, close_ns, samples, cores, runs=RUNS):
     pulse = round(statistics.median(pulses), 4) if pulses else "-"
     kick = round(statistics.median(kicks), 4) if kicks else "-"
     driver = round(statistics.median(drivers), 4) if drivers else "-"
-    return (supply, TEMPERATURE, code, close_ns, pulse, kick, driver, samples, failures, late, voided)
+    return (supply, TEMPERATURE, code, close_ns, pulse, kick, driver, samples, failures, late, voided, clamp_first)
 
 
 def write_table(rows, samples):
@@ -168,7 +180,8 @@ def write_table(rows, samples):
              "# pulse_ns is the median wordline pulse at the written row (50% to 50%) and kick_ns the median",
              "# kick and driver_off_ns the median driver release after the wordline rise, close_ns the macro's",
              "# close that the bench was given; failures did not end written, late were written after the",
-             "# close, voided gave no figure.",
+             "# close, voided gave no figure, and clamp_first had the clamp back on before the kick landed",
+             "# (written without assist, kick_ns left out).",
              "\t".join(HEADER)]
     lines += ["\t".join(str(value) for value in row) for row in rows]
     OUT.write_text("\n".join(lines) + "\n")
@@ -246,7 +259,7 @@ def main(argv=None):
             rows.append(row)
             write_table(rows, args.samples)
             print("\t".join(str(value) for value in row), flush=True)
-            if row[8] + row[10] == args.samples:
+            if row[8] == args.samples:
                 break
     return 0
 

@@ -80,10 +80,17 @@ def write_figures(data, vdd, code):
              "write_mux_off_after_wl_ns": crossing(times, data.column(WRITE_MUX), 0.5 * vdd, False, rise),
              "precharge_after_wl_ns": crossing(times, data.column(PRECHARGE), 0.5 * vdd, False, rise)}
     if code > 0:
+        clamp_gate = data.column(CLAMP_GATE)
+        clamp_off = crossing(times, clamp_gate, 0.5 * vdd, False)
+        clamp_on = None if clamp_off is None else crossing(times, clamp_gate, 0.5 * vdd, True, clamp_off)
+        edges["clamp_on_after_wl_ns"] = clamp_on
+        # A kick that has not fallen through 90% by the clamp's return lands on a clamped node,
+        # so the write had no assist. Its figures stand, without the kick's edges.
         kick = crossing(times, data.column(KICK), 0.9 * vdd, False, rise)
-        edges["kick_after_wl_ns"] = kick
-        if kick is not None:
-            edges["clamp_on_after_wl_ns"] = crossing(times, data.column(CLAMP_GATE), 0.5 * vdd, True, kick)
+        landed = kick is not None and clamp_on is not None and kick < clamp_on
+        out["kick_landed"] = int(landed)
+        if landed:
+            edges["kick_after_wl_ns"] = kick
             edges["release_after_wl_ns"] = crossing(times, data.column(KICK), 0.1 * vdd, True, kick)
     for name, edge in edges.items():
         if edge is None:
