@@ -48,6 +48,19 @@ def test_bitline_depth_and_isolated_level_keep_their_signs():
     assert figures["at_precharge_mv"] == pytest.approx(-117.0, abs=1.0)
 
 
+def test_clamp_back_before_the_kick_keeps_the_write():
+    figures = written("dynamic_clamp_first.txt")
+    assert figures["kick_landed"] == 0
+    assert figures["margin_ns"] == pytest.approx(1.70, abs=0.005)
+    assert figures["wl_to_flip_ns"] == pytest.approx(0.30, abs=0.005)
+    assert figures["clamp_on_after_wl_ns"] == pytest.approx(1.46, abs=0.003)
+    assert "kick_after_wl_ns" not in figures and "release_after_wl_ns" not in figures
+
+
+def test_kick_before_the_clamp_returns_has_landed():
+    assert written("dynamic_flip_1p30.txt")["kick_landed"] == 1
+
+
 def test_code_00_has_no_kick_edges():
     figures = written("dynamic_flip_1p30.txt", code=0)
     assert "kick_after_wl_ns" not in figures

@@ -21,7 +21,7 @@ def edge(t, middle, before, after, width=40e-12):
     return ramp(t, middle - width / 2, middle + width / 2, before, after)
 
 
-def written_rows(flip=1.3e-9, close=3.0e-9, stop=4.0e-9, start_bit=0, ends_written=True):
+def written_rows(flip=1.3e-9, close=3.0e-9, stop=4.0e-9, start_bit=0, ends_written=True, clamp_on=3.4e-9):
     rows = []
     for k in range(int(round(stop / STEP)) + 1):
         t = k * STEP
@@ -43,7 +43,7 @@ def written_rows(flip=1.3e-9, close=3.0e-9, stop=4.0e-9, start_bit=0, ends_writt
         else:
             bitline = 0.0
         kick = edge(t, 2.5e-9, VDD, 0, 20e-12) if t < 3e-9 else edge(t, 3.5e-9, 0, VDD, 20e-12)
-        clamp = edge(t, 2.4e-9, VDD, 0) if t < 3e-9 else edge(t, 3.4e-9, 0, VDD)
+        clamp = edge(t, 2.4e-9, VDD, 0) if t < (2.4e-9 + clamp_on) / 2 else edge(t, clamp_on, 0, VDD)
         driver = edge(t, 0.3e-9, 0, VDD) if t < 2e-9 else edge(t, 3.3e-9, VDD, 0)
         mux = edge(t, 0.3e-9, 0, VDD) if t < 2e-9 else edge(t, 3.6e-9, VDD, 0)
         precharge = edge(t, 0.2e-9, 0, VDD) if t < 2e-9 else edge(t, 3.8e-9, VDD, 0)
@@ -81,6 +81,7 @@ write("dynamic_never_flips.txt", WRITTEN, written_rows(flip=None))
 write("dynamic_flips_back.txt", WRITTEN, written_rows(flip=1.3e-9, ends_written=False))
 write("dynamic_starts_at_1.txt", WRITTEN, written_rows(start_bit=1))
 write("dynamic_never_closes.txt", WRITTEN, written_rows(stop=2.8e-9))
+write("dynamic_clamp_first.txt", WRITTEN, written_rows(clamp_on=2.46e-9))
 
 # BOOSTED COLUMN
 write("dynamic_column_412_first.txt", COLUMN, column_rows({2: 0.412, 9: 0.600}))
