@@ -141,12 +141,16 @@ def simulate(supply, code, close_ns, samples, cores, runs):
         if abs(value - deck[name]) > 1e-9:
             command += ["--at", f"{name}={value:.3f}"]
     command += ["--at", f"wl_at_ns={WORDLINE_AT[supply]:g}"]
-    subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    # signoff empties its --out folder first, so its own output is kept beside it
+    log = out.with_name(out.name + ".log")
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with log.open("w") as stream:
+        subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
 
     # Every sample of the point has its own folder; a sample without figures is voided.
     folders = sorted((out / "spec" / "dynamic").glob("*sample_*"))
     if len(folders) != samples:
-        raise SystemExit(f"{out}: {len(folders)} sample folders, {samples} expected")
+        raise SystemExit(f"{out}: {len(folders)} sample folders, {samples} expected (see {log})")
     return folders
 
 
