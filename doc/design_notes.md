@@ -2036,32 +2036,36 @@ margins do not depend on it.
 previous subsection. A shorter pulse moves every edge with the close, and the kick keeps its
 lead before the close, but comes no earlier than its own lead less the slack after the rise
 (1.54 ns at 0.8 V, 2.21 ns at 0.75 V), so that the clamp pin falls no earlier than the
-wordline rise. Each list starts at the macro's own close. Results (16 samples a point,
-98 CPU minutes, 51 minutes on 2 cores, on commit 75d8f37):
+wordline rise. Each list starts at the macro's own close and stops at the first close where
+every sample fails. Results (16 samples a point, 320 runs, 91 CPU minutes and 47 minutes on
+2 cores, on commit 75a2c0b):
 
-| Supply | Code | Close given | Pulse | Kick | Driver off | Not written | Voided |
-|---|---|---|---|---|---|---|---|
-| 0.80 V | 00 | 3.836 | 3.766 | | 3.323 | 0 | 0 |
-| 0.80 V | 00 | 1.30 | 1.219 | | 0.787 | 0 | 0 |
-| 0.80 V | 00 | 1.15 | 1.038 | | 0.637 | 0 | 0 |
-| 0.80 V | 00 | 1.05 | 0.881 | | 0.537 | 2 | 0 |
-| 0.80 V | 00 | 0.95 | 0.660 | | 0.443 | 16 | 0 |
-| 0.75 V | 00 | 5.519 | 5.435 | | 4.837 | 0 | 0 |
-| 0.75 V | 00 | 1.70 | 1.584 | | 1.018 | 0 | 0 |
-| 0.75 V | 00 | 1.50 | 1.300 | | 0.818 | 1 | 0 |
-| 0.75 V | 00 | 1.40 | 1.081 | | 0.718 | 12 | 0 |
-| 0.75 V | 00 | 1.30 | 0.851 | | 0.632 | 16 | 0 |
-| 0.80 V | 10 | 3.836 | 3.766 | 1.980 | 3.323 | 0 | 0 |
-| 0.80 V | 10 | 1.30 | 1.224 | 1.541 | 0.788 | 0 | 1 |
-| 0.80 V | 10 | 1.15 | 1.047 | 1.542 | 0.642 | 0 | 4 |
-| 0.80 V | 10 | 1.05 | 0.887 | 1.529 | 0.542 | 0 | 8 |
-| 0.75 V | 10 | 5.519 | 5.435 | 2.857 | 4.837 | 0 | 0 |
-| 0.75 V | 10 | 1.70 | 1.584 | 2.180 | 1.018 | 0 | 2 |
-| 0.75 V | 10 | 1.50 | 1.300 | 2.172 | 0.817 | 0 | 5 |
-| 0.75 V | 10 | 1.40 | 1.097 | 2.151 | 0.727 | 6 | 8 |
+| Supply | Code | Close given | Pulse | Kick | Driver off | Not written | Clamp first | Voided |
+|---|---|---|---|---|---|---|---|---|
+| 0.80 V | 00 | 3.836 | 3.766 | | 3.323 | 0 | | 0 |
+| 0.80 V | 00 | 1.30 | 1.219 | | 0.787 | 0 | | 0 |
+| 0.80 V | 00 | 1.15 | 1.038 | | 0.637 | 0 | | 0 |
+| 0.80 V | 00 | 1.05 | 0.881 | | 0.537 | 2 | | 0 |
+| 0.80 V | 00 | 0.95 | 0.660 | | 0.443 | 16 | | 0 |
+| 0.75 V | 00 | 5.519 | 5.435 | | 4.837 | 0 | | 0 |
+| 0.75 V | 00 | 1.70 | 1.584 | | 1.018 | 0 | | 0 |
+| 0.75 V | 00 | 1.50 | 1.300 | | 0.818 | 1 | | 0 |
+| 0.75 V | 00 | 1.40 | 1.081 | | 0.718 | 12 | | 0 |
+| 0.75 V | 00 | 1.30 | 0.851 | | 0.632 | 16 | | 0 |
+| 0.80 V | 10 | 3.836 | 3.766 | 1.980 | 3.323 | 0 | 0 | 0 |
+| 0.80 V | 10 | 1.30 | 1.219 | 1.541 | 0.787 | 0 | 1 | 0 |
+| 0.80 V | 10 | 1.15 | 1.038 | 1.542 | 0.637 | 0 | 4 | 0 |
+| 0.80 V | 10 | 1.05 | 0.882 | 1.529 | 0.537 | 0 | 8 | 0 |
+| 0.80 V | 10 | 0.95 | 0.660 | 1.541 | 0.443 | 16 | 15 | 0 |
+| 0.75 V | 10 | 5.519 | 5.435 | 2.857 | 4.837 | 0 | 0 | 0 |
+| 0.75 V | 10 | 1.70 | 1.584 | 2.180 | 1.018 | 0 | 2 | 0 |
+| 0.75 V | 10 | 1.50 | 1.300 | 2.172 | 0.818 | 0 | 5 | 0 |
+| 0.75 V | 10 | 1.40 | 1.081 | 2.151 | 0.718 | 12 | 8 | 0 |
+| 0.75 V | 10 | 1.30 | 0.851 | 2.138 | 0.632 | 16 | 14 | 0 |
 
-Times are medians in ns after the wordline rise in the slice. Written after the close is 0 at
-every point.
+Times are medians in ns after the wordline rise in the slice, the kick over the samples where
+it landed. Clamp first counts the samples whose clamp came back on before the kick had landed.
+Written after the close is 0 at every point.
 
 - At the macro's own pulse every cell writes at both supplies and both codes.
 - With the assist off the failures go from none to all between pulses of 1.04 and 0.66 ns
@@ -2069,17 +2073,31 @@ every point.
   0.51 ns (0.8 V) and 0.68 ns (0.75 V) before the close, so at these pulses it lets go while
   the slower cells are still flipping. Under mismatch the pulse of one close spreads by
   about 0.2 ns at 0.8 V and 0.4 ns at 0.75 V.
-- No code 00 sample is voided. At code 10 the kick is held at its earliest while the clamp's
-  return moves with the close, so at the short closes the clamp returns before the kick has
-  fallen through 90% in some samples, and the post, which finds no clamp edge after the kick,
-  voids them. Every valid code 10 sample at 0.8 V wrote its cell. The kick there comes after
-  the close and cannot help the write.
-- The code 10 lists reach the grid's last close with no point that fails or voids every
-  sample.
+- At code 10 the kick is held at its earliest while the clamp's return moves with the close,
+  so at the short closes the clamp gate rises again before the kick has fallen through 90%
+  in 1 to 15 samples a point. The kick then falls on a clamped node after the clamp's return,
+  which comes about 0.6 ns after the close. In the macro the wordline closes a fixed interval
+  after the kick, so a close before the kick has landed is a write without assist, and these
+  samples are scored by their cell like those at code 00.
+- The post used to look for the clamp's return only after the kick, found none in these
+  samples and voided them (1 to 8 a point in the run of commit 75d8f37). It now takes the
+  return from the clamp gate's own fall, reports `kick_landed`, and gives the kick's edges
+  only when the kick landed first. Every other figure is the same as before, and no sample of
+  the sweep is voided.
+- Code 10 reaches a close where every sample fails at both supplies, the same close as code
+  00, since the kick comes after the close at every short pulse. It writes two cells more
+  than code 00 at 0.88 ns (0.8 V) and one more at 1.30 ns (0.75 V). At those points the slower
+  flips come up to 60 ps earlier at code 10, enough for these cells to flip before the
+  driver's release, while the kick is still 0.9 ns or more away. Before the kick the only
+  difference is that the clamp pin has fallen at the rise, so the NBL node is left to the
+  driver and the ballast. We did not trace the effect further. It favours code 10, and the
+  pulse term is fitted from code 00 alone.
 
 ### Pulse term of the model
 
-The pulse term is fitted again from the ten code 00 records of this sweep.
+The pulse term is fitted from the ten code 00 records of the sweep. The run of commit 75a2c0b
+gave the same code 00 records as that of commit 75d8f37 in every digit, so the fit is
+unchanged (A = 421.7 mV, tau = 0.631 ns).
 
 | Fit | A | tau | Penalty at ss (1.173 ns) | Penalty at tt (0.747 ns) |
 |---|---|---|---|---|
@@ -2119,6 +2137,10 @@ A = 421.7 mV and tau = 0.631 ns.
 | Write failure per cell with the pulse term, -log10 | 53.5 | 38.8 |
 | Read failure per cell, -log10 | 83.3 | 63.0 |
 | Array failure (256 cells), -log10 | 51.1 | 36.4 |
+
+The same two runs on commit d9a1267, with the table of the run of commit 75a2c0b (465 and
+482 CPU seconds, `--out build/voids/model_tt` and `model_ss`), printed the same A and tau and
+every figure of this table again. `make plot-model` on that commit drew the same plot.
 
 The refit does not move the agreement, which compares the static margin. At ss the write
 failure with the pulse term goes from 27.0 to 38.8 (-log10) against the fit on the 1.08 V
