@@ -42,8 +42,8 @@ netlists: scripts/gen_netlists.py wakram/patterns.py
 	$(PYTHON) scripts/gen_netlists.py
 
 # PULSE SWEEP
-# Dynamic write failures against wordline pulse width at lowered supplies; about 100 CPU
-# minutes, 51 minutes on 2 cores. The table is committed.
+# Dynamic write failures against wordline pulse width at lowered supplies; about 90 CPU
+# minutes, 47 minutes on 2 cores. The table is committed.
 pulse-sweep: build
 	$(PYTHON) scripts/pulse_sweep.py
 

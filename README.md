@@ -165,8 +165,8 @@ last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is
   at the typical corner and prints its figures.
 - `make pulse-sweep` runs the `dynamic` bench at lowered supplies and shorter wordline pulses
   on the macro's edges at those supplies, with the slice's block delays measured at each
-  supply, and writes the failure counts to `doc/pulse_sweep.tsv` (about 100 CPU minutes,
-  51 minutes on 2 cores); `make assist-low-supply` counts the failures at 0.8 V with and
+  supply, and writes the failure counts to `doc/pulse_sweep.tsv` (about 90 CPU minutes,
+  47 minutes on 2 cores); `make assist-low-supply` counts the failures at 0.8 V with and
   without the assist on the macro's own edges.
 - `make energy` splits one write at tt into the energy of each block group (about two CPU
   minutes).

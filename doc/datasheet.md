@@ -277,7 +277,8 @@ is the sampling of the transistors' 20-sample mean. The plot gives the write fai
 against supply at ss and -40 C, with the `wm` points and the counted failures of the pulse
 sweep at 0.88 ns (0.8 V), drawn by `make model-points` and `make plot-model` on commit
 e12868f. The pulse term is fitted to the sweep on the slice's own block delays at each
-supply (A = 421.7 mV, tau = 0.631 ns). The curves with the assist off still lie above the
+supply (A = 421.7 mV, tau = 0.631 ns); the sweep of commit 75a2c0b, in which no sample is
+voided, gives the same code 00 records and the same fit. The curves with the assist off still lie above the
 transistors' trip points, because the term is taken as independent of supply and the curves
 use the 1.08 V pulse at every supply (design notes, the assist on the second sequencer's
 timing).
