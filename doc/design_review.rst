@@ -439,7 +439,7 @@ Cases of the first sequencer's build
      - serious
      - The kick at a fixed gate delay after the wordline, 0.56 ns after the rise at ss
        (1.61 ns before), 0.61 ns before the close.
-     - ``dynamic`` at ss and sf, 40 samples: mu/sigma 104 and 89 at code 10, and the same
+     - ``dynamic`` at ss and sf, 40 samples (CI run of 32986d7): mu/sigma 104 and 90 at code 10, and the same
        to four digits at code 00, because a nominal cell flips 0.12 ns after the wordline,
        before the kick. The low-supply counts are in the design notes (the assist on the
        second sequencer's timing).
@@ -469,7 +469,8 @@ Cases of the first sequencer's build
        two-command set-up; every deck prints its run time, and CI sums them.
      - CI run of 22859cd: 56 min 51 s, the checkerboards 821 to 990 CPU seconds each at
        reltol 1e-3. CI run of 53e1664: 61 min 46 s and 392 CPU minutes, the checkerboards
-       1161 to 1382 s each; 200 CPU minutes not met (pending list).
+       1161 to 1382 s each. CI run of 32986d7, with the block benches' largest steps given:
+       38 min 24 s and 254 CPU minutes; 200 CPU minutes not met (pending list).
    * - 6
      - The dynamic rows carried one timing tuple typed by hand into fourteen rows.
      - moderate

@@ -65,7 +65,7 @@ idle, and they need the clock low for 1 ns before an edge that may start an acce
 ## Results
 
 The figures below come from one whole sign-off run, `make test` through `.ci/run` in a clean
-clone of commit 53e1664 on 2026-12-25 with an empty HOME (`signoff run
+clone of commit 32986d7 on 2026-12-25 with an empty HOME (`signoff run
 signoff/wakram.toml`, which writes the same table to `build/signoff/wakram/spec/table.md`).
 It ended SIGNOFF OPEN, with its one failure (write energy) on the pending list. The source
 column says what the bench simulates: "extracted core" means the NBL generators, write
@@ -84,7 +84,7 @@ devices.
 | NBL depth, every code | 300 mV max | 207.9 | fs, code 11, -40 C | extracted core |
 | Wordline rise to flip of the farthest cell | 1.5 ns max | 0.125 | ss | extracted core |
 | Write margin mu/sigma, mismatch, 40 samples | 6 min | 12.0 (mean 333 mV) | sf, -40 C | extracted core |
-| Write margin mu/sigma at 0.95 V, mismatch (stretch) | 6 min | 10.2 | ss, -40 C | extracted core |
+| Write margin mu/sigma at 0.95 V, mismatch (stretch) | 6 min | 10.3 | ss, -40 C | extracted core |
 | Half-selected cells kept, code 11 | 12 min | 12 | ff, fs, 85 C | extracted core |
 | Boosted-column cells kept, code 11 | 60 min | 60 | ff, fs, 85 C | extracted core |
 | Array standby leakage | 1 uA max | 0.49 | ff | schematic |
@@ -96,10 +96,10 @@ devices.
 | Zero-side bitline at the precharge edge | 0 mV min | +316 | ss | extracted core |
 | Sense offset sigma, rising and falling sweep, mismatch, 40 samples | 15 mV max | 11.8 | ff | schematic |
 | Read margin mu/sigma, mismatch, 8 samples | 6 min | 19.8 (mean 335 mV) | ss | extracted core |
-| Half-selected storage difference mu/sigma, mismatch, 40 samples | 6 min | 234 (mean 1157 mV) | ff, 85 C | extracted core |
-| Dynamic write time margin mu/sigma, mismatch, 40 samples | 6 min | 89 (mean 0.728 ns) | sf, 85 C | extracted core |
-| Dynamic write time margin mu/sigma at code 00 (stretch) | 6 min | 89 | sf, 85 C | extracted core |
-| Boosted-column storage difference mu/sigma, code 11, mismatch, 40 samples | 6 min | 4678 (mean 1318 mV) | fs, 85 C | extracted core |
+| Half-selected storage difference mu/sigma, mismatch, 40 samples | 6 min | 233 (mean 1156 mV) | ff, 85 C | extracted core |
+| Dynamic write time margin mu/sigma, mismatch, 40 samples | 6 min | 90 (mean 0.728 ns) | sf, 85 C | extracted core |
+| Dynamic write time margin mu/sigma at code 00 (stretch) | 6 min | 90 | sf, 85 C | extracted core |
+| Boosted-column storage difference mu/sigma, code 11, mismatch, 40 samples | 6 min | 4725 (mean 1318 mV) | fs, 85 C | extracted core |
 | Wrong reads, random sequence of 16 accesses | 0 max | 0 | fs | extracted core |
 | Wrong reads, read after read and write after write | 0 max | 0 | ss; tt, ss, fs | extracted core |
 | Lowest bitline and read line at the next edge | 0.95 of `vdda` min | 1.00 | tt, ss, fs | extracted core |
@@ -113,29 +113,33 @@ bench splits one write at tt by block group (design notes, second sequencer). Th
 checkerboard runs at reltol 1e-3 and every other whole-macro bench at 3e-4. Open items,
 among them the write energy and the assist's timing, are in `signoff/pending`.
 
-The whole `.ci/run` of commit 53e1664 took 61 min 46 s on this machine's 8 cores with
-nothing else running, and 392 CPU minutes (389.8 user and 2.4 system, which `.ci/run` prints
+The whole `.ci/run` of commit 32986d7 took 38 min 24 s on this machine's 8 cores with
+nothing else running, and 254 CPU minutes (252.4 user and 1.7 system, which `.ci/run` prints
 at its end). Every ngspice deck prints its run time, and `scripts/cpu_total.py`, which `make
-test` runs last, sums them by bench: 388.7 minutes in 1,021 runs.
+test` runs last, sums them by bench: 249.6 minutes in 1,021 runs.
 
-| Bench | Runs | Minutes (each run's elapsed time, one core each) |
-|---|---|---|
-| `checkerboard` | 7 | 150.4 |
-| `wm` | 240 | 59.9 |
-| `dynamic` | 240 | 43.5 |
-| `sense` | 120 | 29.7 |
-| `start` | 8 | 17.7 |
-| `model` | 186 | 17.2 |
-| `read` | 16 | 15.1 |
-| `halfsel` | 80 | 11.7 |
-| access sequences, `nbl`, `flip`, `disturb`, `leakage` | 25 | 32.3 |
-| planted faults | 99 | 11.3 |
+| Bench | Runs | Minutes (each run's elapsed time, one core each) | In the run of 53e1664 |
+|---|---|---|---|
+| `checkerboard` | 7 | 115.7 | 150.4 |
+| `dynamic` | 240 | 24.9 | 43.5 |
+| `sense` | 120 | 19.3 | 29.7 |
+| `wm` | 240 | 16.8 | 59.9 |
+| `start` | 8 | 14.9 | 17.7 |
+| `read` | 16 | 10.6 | 15.1 |
+| `model` | 186 | 8.1 | 17.2 |
+| `halfsel` | 80 | 5.9 | 11.7 |
+| access sequences, `nbl`, `flip`, `disturb`, `leakage` | 25 | 26.2 | 32.3 |
+| planted faults | 99 | 7.3 | 11.3 |
 
-The checkerboards took 1161 to 1382 s each, against 821 to 990 s in the run of commit 22859cd
-with the same Newton iterations (52,442 against 52,345 at tt), so the machine's speed varies
-between runs by about a third. The planted faults took 400 s and the Python tests 64 s. On a
-machine with 2 cores the run would take at least 196 minutes, so CI is not yet within 120
-minutes there (`signoff/pending`).
+`wm`, `dynamic`, `halfsel` and the model's `wm` runs now give their largest time step
+(design notes, time points of the block benches), which took a `wm` run from 9,677 to 3,254
+to 3,485 Newton iterations. The benches left unchanged also ran 16 to 35% faster than in the
+run of 53e1664 (the checkerboards took 914 to 1045 s each against 1161 to 1382 s, with the
+same decks and 52,442 Newton iterations at tt in both), so this machine's speed varies
+between runs by about a third, and only the iteration counts compare exactly. The planted
+faults took 224 s and the Python tests 63 s.
+On a machine with 2 cores the run would take at least 127 minutes, so CI is not yet within
+120 minutes there (`signoff/pending`).
 
 ### Drawn core
 

@@ -14,7 +14,7 @@ Every figure below names its source and the run that made it:
 - "schematic" means no drawn block takes part.
 - "model" means the Python error model, fed from block runs.
 
-Figures marked CI come from the whole sign-off run of commit 53e1664 (`signoff run
+Figures marked CI come from the whole sign-off run of commit 32986d7 (`signoff run
 signoff/wakram.toml` through `.ci/run`). The others come from the `signoff sim` commands in
 the table at the end, which names their commit. Every run is on nominal devices unless it
 says "mismatch". The sense-amplifier offset and every margin here are untrimmed: the
@@ -195,12 +195,12 @@ Every margin is untrimmed and comes from a fixed-seed mismatch run.
 |---|---|---|---|---|
 | Static write margin, mu/sigma (mean), 40 samples | 13.6 (375 mV) | ss, -40 C | extracted core | `wm_ss` |
 | Static write margin, mu/sigma (mean), worst of the rows | 12.0 (333 mV) | sf, -40 C | extracted core | CI |
-| Static write margin at 0.95 V, mu/sigma (mean) (stretch) | 10.2 (302 mV) | ss, -40 C | extracted core | CI, `wm_ss` |
+| Static write margin at 0.95 V, mu/sigma (mean) (stretch) | 10.3 (302 mV) | ss, -40 C | extracted core | CI, `wm_ss` |
 | Dynamic write time margin, mu/sigma (mean), 40 samples | 104 (1.01 ns) | ss, -40 C | extracted core | `dynamic_ss` |
-| Dynamic write time margin, mu/sigma (mean), worst of the rows | 89 (0.728 ns) | sf, 85 C | extracted core | CI |
+| Dynamic write time margin, mu/sigma (mean), worst of the rows | 90 (0.728 ns) | sf, 85 C | extracted core | CI |
 | Read margin mu/sigma (mean), 8 samples, worst of the rows | 19.8 (335 mV) | ss, -40 C | extracted core | CI |
-| Half-selected storage difference mu/sigma (mean), worst of the rows | 234 (1157 mV) | ff, 85 C | extracted core | CI |
-| Boosted-column storage difference mu/sigma (mean), code 11, worst of the rows | 4678 (1318 mV) | fs, 85 C | extracted core | CI |
+| Half-selected storage difference mu/sigma (mean), worst of the rows | 233 (1156 mV) | ff, 85 C | extracted core | CI |
+| Boosted-column storage difference mu/sigma (mean), code 11, worst of the rows | 4725 (1318 mV) | fs, 85 C | extracted core | CI |
 
 The static margin is the bitline-sweep trip point less the NBL depth in the same sample,
 and the dynamic margin is the time from the flip of the written cell to the wordline close,
@@ -266,9 +266,9 @@ Probabilities are given as -log10, so 9 is 1e-9, the normal tail at mu/sigma of 
 
 | Figure | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C | Source | Run |
 |---|---|---|---|---|
-| Model write margin mean against the transistors' (`wm`, 20 samples) | 481.1 against 493.8 mV | 371.0 against 382.6 mV | model, schematic cell with extracted core | CI |
-| Difference (15 mV max at tt) | 12.8 mV | 11.6 mV | model | CI |
-| Write failure per cell at the macro's pulse, -log10 | 53.5 | 38.8 | model | CI |
+| Model write margin mean against the transistors' (`wm`, 20 samples) | 481.3 against 494.2 mV | 371.1 against 382.2 mV | model, schematic cell with extracted core | CI |
+| Difference (15 mV max at tt) | 12.8 mV | 11.1 mV | model | CI |
+| Write failure per cell at the macro's pulse, -log10 | 53.6 | 38.8 | model | CI |
 | Read failure per cell, -log10 | 83.3 | 63.0 | model | CI |
 | Failure of any of the 256 cells, -log10 | 51.1 | 36.4 | model | CI |
 

@@ -2366,3 +2366,29 @@ only 12 ps before an edge exactly at `ready` would close them. The logic bench's
 model must then let `done` fall as the wordline enable closes (commit cd3e4c7), and with
 that model seed 1 draws the short-clock case above: 14 failures on the slow netlist. The
 change waits for the sequencer's mend, and `ready_after_write` stays on the pending list.
+
+## Whole run with the block benches' largest steps
+
+The whole `.ci/run` of commit 32986d7 (clean clone, empty HOME, nothing else on the
+machine) took 38 min 24 s and 254 CPU minutes (252.4 user, 1.7 system), against 61 min 46 s
+and 392 in the run of 53e1664. Core SIGNOFF PASS, the macro SIGNOFF OPEN with only
+`write_energy` failing (2.898 pJ), 523 Python tests, 4 of 4 planted faults caught. Every
+judged figure of `wm`, `dynamic`, `halfsel` and `model` moved by less than its last printed
+digit in the README's table, or by one in it (the 0.95 V write margin mu/sigma 10.2 to 10.3,
+the dynamic margin 89 to 90).
+
+| Group | Runs | Minutes | Run of 53e1664 | Budget |
+|---|---|---|---|---|
+| Checkerboards | 7 | 115.7 | 150.4 | 70 |
+| Mismatch benches (`wm`, `dynamic`, `sense`, `halfsel`, `read`, `model`) | 882 | 85.6 | 177.1 | 80 |
+| Start, access sequences, `nbl`, `flip`, `disturb`, `leakage` | 33 | 41.1 | 50.0 | 35 |
+| Planted faults' ngspice runs | 99 | 7.3 | 11.3 | 10 |
+| Python tests, logic, flow and the rest | | 4.4 | 3.5 | 5 |
+| Whole run | | 254 | 392 | 200 |
+
+The four benches whose step was given fell by 76.6 of the 138 minutes (`wm` 59.9 to 16.8
+minutes, `dynamic` 43.5 to 24.9, `model` 17.2 to 8.1, `halfsel` 11.7 to 5.9), part of it
+the machine's. The unchanged benches ran 16 to 35% faster with the same iterations (52,442
+at tt in both checkerboards), so on a machine as slow as in the run of 53e1664 the same
+commit would take about 330 CPU minutes. The checkerboards stay the largest part and are not
+within their budget (time points of the checkerboard, above).
