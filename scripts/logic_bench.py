@@ -106,24 +106,20 @@ def main():
     run([sys.executable, "scripts/icarus_models.py", str(MODELS), str(typical), str(sdf["typ"])],
         BUILD / "models_typ.log")
 
-    if bench_kind == "logic":
+    if bench_kind in ("logic", "seeds"):
+        # "seeds" draws the replica model's timing from other seeds, outside CI; its failures
+        # are recorded in the design notes.
         bench = ["benches/logic/sequencer_tb.sv", "benches/logic/array_model.sv"]
-        runs = {"rtl": simulate("rtl", bench, ROOT / "rtl" / "sequencer.sv", typical)}
-        for corner in LIBERTY:
-            runs[f"netlist_{corner}"] = simulate(f"netlist_{corner}", bench, netlist,
-                                                 plain, sdf[corner])
-        for name, value in bench_figures(runs):
-            print(f"{name} = {value}")
-    elif bench_kind == "seeds":
-        # The same bench with other draws of the replica model's timing; outside CI, recorded
-        # in the design notes.
-        bench = ["benches/logic/sequencer_tb.sv", "benches/logic/array_model.sv"]
-        runs = {}
-        for seed in MODEL_SEEDS:
+        if bench_kind == "logic":
+            runs = {"rtl": simulate("rtl", bench, ROOT / "rtl" / "sequencer.sv", typical)}
+            prefixes = {"": []}
+        else:
+            runs = {}
+            prefixes = {f"seed{seed}_": [f"+model_seed={seed}"] for seed in MODEL_SEEDS}
+        for prefix, plusargs in prefixes.items():
             for corner in LIBERTY:
-                runs[f"seed{seed}_netlist_{corner}"] = simulate(
-                    f"seed{seed}_netlist_{corner}", bench, netlist, plain, sdf[corner],
-                    [f"+model_seed={seed}"])
+                name = f"{prefix}netlist_{corner}"
+                runs[name] = simulate(name, bench, netlist, plain, sdf[corner], plusargs)
         for name, value in bench_figures(runs):
             print(f"{name} = {value}")
     else:
