@@ -2339,18 +2339,68 @@ typed into a scratch copy):
 The failures come in clusters, each within 1 ns of one access (one access at seed 2, three
 at seed 3), and the accesses after each cluster pass every check. A scratch copy of the
 bench that prints each high time shows that each of the four accesses had the clock high
-for only 0.545 to 0.589 ns. `busy` then lasts about 0.2 ns, less than the delay
+for only 0.545 to 0.589 ns, and that each came 0.00 to 0.05 ns after `ready` rose (the same
+copy on commit f58fcc1). So the start latch's D had risen just before the latch closed, and
+`armed` rose about 0.3 ns after the edge. In the same runs the clock highs of 0.505 and
+0.515 ns whose edges came 1.8 and 3.5 ns after `ready` passed every check. `busy` then lasts about 0.2 ns, less than the delay
 between the chain taps, so `d1`, `d2` and `d3` become separate pulses. `ready_i` is the NOR
 of the taps, and it rises in the gaps between them and opens the input latches with the
 clock low. The bench sees precharge on with a phase open, the registered inputs moving
 during the access, an access ended before its chains drained, and `ready` falling with no
 access. It is the short-pulse case met on the way to the second sequencer, and seed 1 of
-the shipped model does not draw it. Such a clock is below the datasheet's least high time
-of 3.5 ns, so only a misused clock meets it. We have not mended it. The sequencer must hold a
+the shipped model does not draw it. Such a clock breaks two limits of the datasheet: the least high time of 3.5 ns, and the least
+time of 0.6 ns from `ready` to the next edge. So only a misused clock meets it. We have not mended it. The sequencer must hold a
 cut access together until its last tap has fallen, for example by keeping `busy` from falling
 before `d3` has risen once the chain has started. That changes the start loop, so it needs
 its own review, the flow and every whole-macro row again. Until then it stands on the
 pending list as `short_clock_high`.
+
+### A hold on the opening (trial, not merged)
+
+The cut access falls apart because `busy` ends with the clock while the chain has not yet
+raised `d3`. We tried holding `busy` high from the rise of `d1` until `d3` has risen, in a
+scratch tree of commit f58fcc1 (branch `short-clock-hold`, commit b9f9da3, not merged). A
+hold made of gates alone would keep its unknown power-up state in the four-state simulation
+(the power-up row `logic_reset`), because it is a loop through the chain. So the hold also
+ends once the clock has been low longer than a delay cell: an `a22oi_1` gives `busy_b` =
+NOT(`clk` AND `armed` OR `d1` AND `opening`), with `opening` = NOT `d3` AND NOT (`clk` low and
+the delayed clock low). With the hold in place, the taps overlap, so `pch` needs only `busy`
+or `d3`. That frees the devices that the hold costs.
+
+`make logic`, `make logic-seeds` and `make reset` in the scratch tree (failures on the slow,
+typical and fast netlists; the RTL run is the logic row's fourth):
+
+| Variant | Transistors | Seed 1 | Seed 2 | Seed 3 | RTL | Power-up unknown |
+|---|---|---|---|---|---|---|
+| Main (f58fcc1) | 542 | 0, 0, 0 | 13, 0, 0 | 25, 0, 0 | 0 | 0 |
+| Hold, bound by `dlygate4sd3_1` | 548 | 0, 0, 0 | 11, 0, 0 | 11, 0, 0 | 0 | 0 |
+| Hold, bound by `dlygate4sd2_1` or `dlygate4sd1_1` | 548 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 1 | 0 |
+| `sd2`, clock also in the wordline and `sae` enables, mapped by Yosys | 554 | 196, 0, 222 | 203, 0, 233 | 196, 1, 234 | 0 | 0 |
+| The same with those gates placed by hand | 552 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 1433 | 0 |
+| `sd2`, only the clock's two NANDs placed by hand | 550 | 0, 2, 0 | 0, 0, 0 | 0, 0, 0 | 53 | 0 |
+
+- The delay cell swallows a clock high shorter than its own delay. With `dlygate4sd3_1`
+  (0.58 ns at slow) the 0.549 ns high that seeds 2 and 3 draw made no delayed clock at all,
+  so the hold ended with the clock. A shorter cell passes that high, but the hold must last
+  about eleven inverter stages after the clock's fall. In the traced case at slow, with
+  `sd2`, `d3` rose only about 10 ps before the hold let go. No single delay cell both passes
+  every high that the bench draws (0.5 ns and up) and holds long enough.
+- With the hold, a cut write could open its wordline after the clock had fallen. Its write
+  end then came after `d3` had drained, and `ready_i` rose for a moment between them. That
+  is the RTL's one failure. Taking the clock into the wordline and `sae` enables ends that.
+  Yosys then mapped `busy_b` onto the slow inverted input of a `nand3b_1`, and the clamp
+  came back before the wordline closed. The hand-placed gates mend that, but in the RTL run
+  a kept cell carries its typical delay while an assignment carries none. That order fails
+  in a way the netlists do not. Taking the tap before `d3` into `pch` saves two devices, but
+  it lets the RTL's `ready_i` rise one inverter before `d3` falls.
+- With the replica model of branch `ready-after-write`, the `sd3` variant still failed 11
+  checks at seed 1 on the slow netlist, and 1 in the RTL run.
+
+A chain of about twelve inverters from the clock would not swallow a short high. But it
+costs about 24 devices beyond the 550 of the plan's budget for the sequencer. It also
+toggles every cycle, which adds to the write energy, already over its limit. Nothing here
+was merged. `short_clock_high` stays on the pending list with this trial recorded as its
+first attempt.
 
 ### Ready after a write on the replicas' own precharge
 
