@@ -2395,6 +2395,13 @@ typical and fast netlists; the RTL run is the logic row's fourth):
   it lets the RTL's `ready_i` rise one inverter before `d3` falls.
 - With the replica model of branch `ready-after-write`, the `sd3` variant still failed 11
   checks at seed 1 on the slow netlist, and 1 in the RTL run.
+- Without a loop, the start latch and `busy` can take a held clock instead: `clk` or the clock
+  delayed by a `dlygate4sd2_1`. That is 556 transistors. The logic row's seed failed 10, 1
+  and 4 checks on the netlists and 5 in the RTL run, and seeds 2 and 3 failed 44 in all.
+  Every failure was an edge with `ready` low that started an access, some also with input
+  latches that closed before taking the pins. After an access cut by the clock, a low phase
+  shorter than the delay never opens the start latch, so `armed` still holds the cut
+  access's 1 at the next edge.
 
 A chain of about twelve inverters from the clock would not swallow a short high. But it
 costs about 24 devices beyond the 550 of the plan's budget for the sequencer. It also
