@@ -71,6 +71,15 @@ that edge's inputs, because `ready` and the start latch see the idle state a del
 after the input latches have opened. A system that cannot watch `ready` must keep the
 clock period above the clock-to-`ready` time below plus 0.6 ns.
 
+One case is not handled cleanly. An edge within about 0.05 ns of `ready` rising, followed
+by a high phase shorter than about 0.6 ns, breaks two limits of the timing table. It can
+split the access's release chain into separate pulses. Precharge and the muxes then switch
+out of order, the input latches take new inputs during the access, and `ready` may pulse.
+The logic bench drew four such accesses (model seeds 2 and 3, slow netlist). In them no
+wordline opened, no kick or sense enable fired, and the next access was right. That is
+what those four cases showed, not a proof for every such clock (design notes, short clock
+high just after ready).
+
 ### Start procedure
 
 The macro has no reset pin. At power-up the sequencer's latches and chains and the array
@@ -333,6 +342,10 @@ its extraction replaces those three schematics in every deck above marked "extra
 ## Open items
 
 - Write energy is 2.90 pJ per word at tt against 1.5 pJ.
+- A write holds `ready` low for 5.20 ns at ss, against the 4.5 ns of the write's segment
+  budget (the 150 MHz stretch row is met).
+- An edge just after `ready` followed by a very short high phase can split an access
+  (operation, above).
 - The assist deepens the static write margin only: on the macro's own timing the kick lands
   after the cell has flipped, from 1.08 V down to 0.75 V at ss, -40 C (design notes, the
   assist on the second sequencer's timing).

@@ -2403,6 +2403,16 @@ typical and fast netlists; the RTL run is the logic row's fourth):
   shorter than the delay never opens the start latch, so `armed` still holds the cut
   access's 1 at the next edge.
 
+The trial also turned up a race that main carries too. When the clock cuts a write just as
+its wordline enable rises, the enable can pulse for less than the wordline driver's delay
+(0.17 ns at typical, at 774.7 ns of seed 1 on the typical netlist of the 550-transistor
+variant). The driver swallows the pulse, but the kick gate, which takes the enable before
+the driver, passes it. The clamp then turns off with no wordline open. With the kick gate
+on the driver's output instead, the clamp fell after a short wordline had already closed
+(4, 5 and 0 failures at seed 1, with two `dlygate4sd1_1` as the bound, 560 transistors). On
+main the three seeds draw no such cut, so it is latent there and not on the pending list;
+a cut write needs a kick that fires only while the wordline is open.
+
 A chain of about twelve inverters from the clock would not swallow a short high. But it
 costs about 24 devices beyond the 550 of the plan's budget for the sequencer. It also
 toggles every cycle, which adds to the write energy, already over its limit. Nothing here
