@@ -4,6 +4,10 @@
 * alone, so the slow corners factorise as fast as tt (the sparse solver's fill-in grew
 * eightfold at sf). The design notes keep the runs.
 .options reltol=3e-4 klu
+* The operating point goes straight to gmin stepping: the direct attempt failed after its
+* 100 iterations in every whole-macro run of CI, and skipping it gave the checkerboard at tt
+* the same start and the same figures (design notes, operating point of the whole macro).
+.options noopiter
 
 * SUPPLY
 * 1 ohm of grid and 1 nF of the chip's decoupling beside the macro; a 0 V source at each

@@ -44,12 +44,17 @@ def column_cells():
     return "\n".join(lines) + "\n"
 
 
-def initial_state(prefix, data):
-    """.ic lines that store data[(row, column)] in each cell."""
+def initial_state(prefix, data, both_sides=True):
+    """.ic lines that store data[(row, column)] in each cell. The whole-macro decks hold only
+    q: the cell's own inverter sets qb, and ngspice's operating point under .ic costs about as
+    much again for every held node (design notes, operating point of the whole macro)."""
     lines = []
     for (r, c), bit in sorted(data.items()):
         q, qb = ("vdd", "0") if bit else ("0", "vdd")
-        lines.append(f".ic v({prefix}xr{r}c{c}.q)={{{q}}} v({prefix}xr{r}c{c}.qb)={{{qb}}}")
+        held = f".ic v({prefix}xr{r}c{c}.q)={{{q}}}"
+        if both_sides:
+            held += f" v({prefix}xr{r}c{c}.qb)={{{qb}}}"
+        lines.append(held)
     return "\n".join(lines) + "\n"
 
 
@@ -179,7 +184,7 @@ def sequence_stimulus(accesses, start, latch_bit):
     lines.append("vwe we_s 0 " + pwl([int(write) for _, write, *_ in accesses]))
     lines.append("rwe we_s we 200")
     lines.append("\n* STORAGE START")
-    return ("\n".join(lines) + "\n" + initial_state("xmem.xarray.", start)
+    return ("\n".join(lines) + "\n" + initial_state("xmem.xarray.", start, both_sides=False)
             + latches("xmem.", latch_bit))
 
 
@@ -205,10 +210,12 @@ if __name__ == "__main__":
         HEADER + initial_state("xarr0.", solid)
         + initial_state("xarr1.", {cell: 1 for cell in solid}))
     (OUT / "disturb_ic.sp").write_text(
-        HEADER + initial_state("xmem.xarray.", disturb_start()) + latches("xmem.", 1))
+        HEADER + initial_state("xmem.xarray.", disturb_start(), both_sides=False)
+        + latches("xmem.", 1))
     (OUT / "checkerboard_saves.sp").write_text(HEADER + checkerboard_saves())
     (OUT / "checkerboard_ic.sp").write_text(
-        HEADER + initial_state("xmem.xarray.", checkerboard_start()) + latches("xmem.", 1))
+        HEADER + initial_state("xmem.xarray.", checkerboard_start(), both_sides=False)
+        + latches("xmem.", 1))
     for name in sequences.NAMES:
         accesses, start, latch_bit = sequences.load(name)
         (OUT / f"sequence_{name}.sp").write_text(sequence_stimulus(accesses, start, latch_bit))

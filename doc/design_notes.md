@@ -31,6 +31,45 @@ the master latch of each sequencer flop, against its own input, because the cloc
 the start and the master is transparent. Fix: only the slave latch (net5, net2, net1) is
 set. The operating point then took 85 s with dynamic gmin stepping.
 
+## Operating point of the whole macro under .ic
+
+Each whole-macro run of CI spent 30 to 40 s on its operating point. In every such run of
+the CI of commit 32986d7 the direct attempt failed after its 100 iterations and dynamic gmin
+stepping found the point. We measured this on copies of that run's tt checkerboard deck. The
+runs were 0.2 ns transients, run with ngspice by hand, each beside one other run.
+
+| Copy | Operating point iterations | Analysis time (s) |
+|---|---|---|
+| As in CI (both nodes of 260 cells held by `.ic`) | 381 | 32.6 |
+| `noopiter` | 280 | 24.2 |
+| `noopiter`, only q of each cell held | 282 | 13.8 |
+| `noopiter`, no `.ic` at all (another state, timing only) | 278 | 2.8 |
+
+A held node makes every iteration of the operating point dearer: about 78 ms an iteration
+with 520 held nodes, against 9 ms with none. The start that `noopiter` gave matched CI's at
+every one of the 1,189 nodes that the deck prints, to the printed digit. Holding only q
+moved no printed node by more than 0.15 uV. `.nodeset` in place of `.ic` is no substitute:
+584 of the printed nodes moved by more than 1 mV, among them stored cells and a sense latch
+that ended in the other state.
+
+The whole checkerboard at tt, three runs at a time on the 8 cores:
+
+| Copy | CPU (s) | Newton iterations | Accepted, rejected points | Figures |
+|---|---|---|---|---|
+| As in CI | 597 | 52,442 | 8,347, 2,168 | CI's, every printed digit |
+| `noopiter`, only q held | 568 | 52,344 | 8,347, 2,168 | the same, every printed digit |
+| The same with `itl4=30` | 520 | 52,344 | 8,347, 2,168 | the same |
+| The same with `trtol=9` | 508 | 47,593 | 7,391, 1,604 | write energy 2.919 pJ against 2.898; zero side at clamp off -1.49 mV against -4.85 |
+| The same with `trtol=14` | 361 | 38,044 | 4,987, 930 | one edge not found, write energy 2.942 pJ |
+
+The `itl4=30` run shows that no point was rejected for want of convergence. Every rejection
+came from the truncation error, and `trtol` sets that limit, but it moves the figures. So
+the whole-macro decks now skip the direct attempt (`benches/macro.inc`), and the generated
+start states of those decks hold only q of each cell (`scripts/gen_netlists.py`). `start`
+holds its sequencer latches and chains as before. `trtol` stays at its default. In CI the
+same tt deck took 1,013 s, with eight runs at a time; here it took 597 s with three. So the
+CPU minutes that CI sums rise with the number of runs that share the machine.
+
 ## Time step collapse in the whole-macro runs
 
 The checkerboard at ss stopped with "Timestep too small, trouble with node vdd" (at 541.8 ns
@@ -2311,7 +2350,11 @@ already runs at the 0.5 ns largest step. So the idle time that a short write lea
 little more. Over the first 16.5 cycles method=trap took 19% fewer iterations than gear
 (11,027 against 13,653), but trap stopped a read-cycle copy of the first macro (section
 "Time step collapse in the whole-macro runs"), so we did not take it without the seven
-whole runs that would show it safe. Backward Euler (gear, maxord=1) was still running at
+whole runs that would show it safe. Later we ran the whole checkerboard with method=trap at
+ss, on a scratch clone of commit b26d519 (`.options reltol=1e-3 method=trap` in the deck,
+`signoff sim signoff/wakram.toml checkerboard --corner ss`). Both periods stopped with the
+time step too small at node `dec`: at 128.3 ns at 100 MHz, and at 72.0 ns at 150 MHz.
+Trap is out. Backward Euler (gear, maxord=1) was still running at
 twice gear's time and was stopped. ngspice's OSDI interface evaluates every device at every
 iteration, so the 240 cells of the rows not accessed cost as much as the active ones; the
 checkerboard's CPU is the product of its devices, about 6 iterations an accepted point and
