@@ -52,15 +52,17 @@ moved no printed node by more than 0.15 uV. `.nodeset` in place of `.ic` is no s
 584 of the printed nodes moved by more than 1 mV, among them stored cells and a sense latch
 that ended in the other state.
 
-The whole checkerboard at tt, three runs at a time on the 8 cores:
+The whole checkerboard at tt, in two sets of three runs at a time on the 8 cores. The first
+set ran `noopiter` with only q held (518 s) beside the `itl4=30` and `trtol=14` rows. The
+second set ran the rest, so compare CPU only within a set:
 
 | Copy | CPU (s) | Newton iterations | Accepted, rejected points | Figures |
 |---|---|---|---|---|
 | As in CI | 597 | 52,442 | 8,347, 2,168 | CI's, every printed digit |
 | `noopiter`, only q held | 568 | 52,344 | 8,347, 2,168 | the same, every printed digit |
-| The same with `itl4=30` | 520 | 52,344 | 8,347, 2,168 | the same |
+| The same with `itl4=30` (first set) | 520 | 52,344 | 8,347, 2,168 | the same |
 | The same with `trtol=9` | 508 | 47,593 | 7,391, 1,604 | write energy 2.919 pJ against 2.898; zero side at clamp off -1.49 mV against -4.85 |
-| The same with `trtol=14` | 361 | 38,044 | 4,987, 930 | one edge not found, write energy 2.942 pJ |
+| The same with `trtol=14` (first set) | 361 | 38,044 | 4,987, 930 | one edge not found, write energy 2.942 pJ |
 
 The `itl4=30` run shows that no point was rejected for want of convergence. Every rejection
 came from the truncation error, and `trtol` sets that limit, but it moves the figures. So
