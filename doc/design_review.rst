@@ -470,7 +470,9 @@ Cases of the first sequencer's build
      - CI run of 22859cd: 56 min 51 s, the checkerboards 821 to 990 CPU seconds each at
        reltol 1e-3. CI run of 53e1664: 61 min 46 s and 392 CPU minutes, the checkerboards
        1161 to 1382 s each. CI run of 32986d7, with the block benches' largest steps given:
-       38 min 24 s and 254 CPU minutes; 200 CPU minutes not met (pending list).
+       38 min 24 s and 254 CPU minutes. CI run of 27eaa8f on two of the eight cores
+       (``taskset -c 0,1``), with the whole-macro operating point halved: 107 min 36 s and
+       207 CPU minutes; 200 CPU minutes not met (pending list).
    * - 6
      - The dynamic rows carried one timing tuple typed by hand into fourteen rows.
      - moderate

@@ -65,7 +65,7 @@ idle, and they need the clock low for 1 ns before an edge that may start an acce
 ## Results
 
 The figures below come from one whole sign-off run, `make test` through `.ci/run` in a clean
-clone of commit 32986d7 on 2026-12-25 with an empty HOME (`signoff run
+clone of commit 27eaa8f on 2026-12-25 with an empty HOME, on two of this machine's cores (`signoff run
 signoff/wakram.toml`, which writes the same table to `build/signoff/wakram/spec/table.md`).
 It ended SIGNOFF OPEN, with its one failure (write energy) on the pending list. The source
 column says what the bench simulates: "extracted core" means the NBL generators, write
@@ -92,7 +92,7 @@ devices.
 | Sequencer bench failures | 0 max | 0 | RTL and three Liberty corners | logic |
 | Unknown outputs after the start procedure | 0 max | 0 | RTL and netlist | logic |
 | Routing violations of the sequencer | 0 max | 0 | | flow |
-| Setup and hold slack, 5% derate | 0 ns min | 4.057 and 0.082 (slow), 5.455 and 0.208 (fast) | | flow |
+| Setup and hold slack, 5% derate | 0 ns min | 4.066 and 0.084 (slow), 5.458 and 0.208 (fast) | | flow |
 | Zero-side bitline at the precharge edge | 0 mV min | +316 | ss | extracted core |
 | Sense offset sigma, rising and falling sweep, mismatch, 40 samples | 15 mV max | 11.8 | ff | schematic |
 | Read margin mu/sigma, mismatch, 8 samples | 6 min | 19.8 (mean 335 mV) | ss | extracted core |
@@ -113,33 +113,40 @@ bench splits one write at tt by block group (design notes, second sequencer). Th
 checkerboard runs at reltol 1e-3 and every other whole-macro bench at 3e-4. Open items,
 among them the write energy and the assist's timing, are in `signoff/pending`.
 
-The whole `.ci/run` of commit 32986d7 took 38 min 24 s on this machine's 8 cores with
-nothing else running, and 254 CPU minutes (252.4 user and 1.7 system, which `.ci/run` prints
-at its end). Every ngspice deck prints its run time, and `scripts/cpu_total.py`, which `make
-test` runs last, sums them by bench: 249.6 minutes in 1,021 runs.
+The whole `.ci/run` of commit 27eaa8f ran under `taskset -c 0,1`, on two of this machine's
+eight cores with nothing else running, to stand for a 2-core submitting machine (signoff
+then ran two simulations at a time). It took 107 min 36 s and 207 CPU minutes (205.9 user
+and 1.5 system, which `.ci/run` prints at its end). Every ngspice deck prints its run time,
+and `scripts/cpu_total.py`, which `make test` runs last, sums them by bench: 202.9 minutes
+in 1,021 runs. The last run on all eight cores, of commit 32986d7, took 38 min 24 s and
+254 CPU minutes; between the two commits only the whole-macro decks' operating point
+changed (below).
 
-| Bench | Runs | Minutes (each run's elapsed time, one core each) | In the run of 53e1664 |
+| Bench | Runs | Minutes (each run's elapsed time) | Run of 32986d7 (8 cores) |
 |---|---|---|---|
-| `checkerboard` | 7 | 115.7 | 150.4 |
-| `dynamic` | 240 | 24.9 | 43.5 |
-| `sense` | 120 | 19.3 | 29.7 |
-| `wm` | 240 | 16.8 | 59.9 |
-| `start` | 8 | 14.9 | 17.7 |
-| `read` | 16 | 10.6 | 15.1 |
-| `model` | 186 | 8.1 | 17.2 |
-| `halfsel` | 80 | 5.9 | 11.7 |
-| access sequences, `nbl`, `flip`, `disturb`, `leakage` | 25 | 26.2 | 32.3 |
-| planted faults | 99 | 7.3 | 11.3 |
+| `checkerboard` | 7 | 86.9 | 115.7 |
+| `dynamic` | 240 | 21.8 | 24.9 |
+| `sense` | 120 | 18.1 | 19.3 |
+| `wm` | 240 | 14.0 | 16.8 |
+| `start` | 8 | 11.9 | 14.9 |
+| `read` | 16 | 9.7 | 10.6 |
+| `model` | 186 | 7.7 | 8.1 |
+| `halfsel` | 80 | 5.4 | 5.9 |
+| access sequences, `nbl`, `flip`, `disturb`, `leakage` | 25 | 20.6 | 26.2 |
+| planted faults | 99 | 6.9 | 7.3 |
 
-`wm`, `dynamic`, `halfsel` and the model's `wm` runs now give their largest time step
-(design notes, time points of the block benches), which took a `wm` run from 9,677 to 3,254
-to 3,485 Newton iterations. The benches left unchanged also ran 16 to 35% faster than in the
-run of 53e1664 (the checkerboards took 914 to 1045 s each against 1161 to 1382 s, with the
-same decks and 52,442 Newton iterations at tt in both), so this machine's speed varies
-between runs by about a third, and only the iteration counts compare exactly. The planted
-faults took 224 s and the Python tests 63 s.
-On a machine with 2 cores the run would take at least 127 minutes, so CI is not yet within
-120 minutes there (`signoff/pending`).
+Every figure of the table above is the same as this README gave from the run of 32986d7, to
+the printed digit, except the flow's slacks. Those the README still gave from the run of
+22859cd (4.057 and 0.082 ns at slow, 5.455 ns at fast).
+The whole-macro decks now skip the direct attempt at their operating point and hold only
+one node of each stored cell there (design notes, operating point of the whole macro):
+that took 98 Newton iterations off each checkerboard (52,342 at tt against 52,442) and
+about half of each operating point's time. The rest of the drop comes from fewer runs
+sharing the machine. The same tt checkerboard deck took 1,013 s with eight runs at a time
+in the run of 32986d7 and 597 s with three, so CPU minutes measured in CI depend on the
+load as much as on the decks. The planted faults took 288 s and the Python tests 57 s.
+The run stayed within 120 minutes on two cores, but 207 CPU minutes is still above the 200
+aimed at (`signoff/pending`).
 
 ### Drawn core
 

@@ -2504,3 +2504,29 @@ the machine's. The unchanged benches ran 16 to 35% faster with the same iteratio
 at tt in both checkerboards), so on a machine as slow as in the run of 53e1664 the same
 commit would take about 330 CPU minutes. The checkerboards stay the largest part and are not
 within their budget (time points of the checkerboard, above).
+
+## Whole run on two cores
+
+CI may run on a submitting machine with 2 cores, where a run past 120 minutes does not land.
+The whole `.ci/run` of commit 27eaa8f therefore ran under `taskset -c 0,1` on a clean clone
+with an empty HOME, with nothing else running on the machine. signoff then ran two
+simulations at a time. rc 0 in 107 min 36 s, with 207 CPU minutes (205.9 user, 1.5 system).
+Core ended SIGNOFF PASS, and the macro ended SIGNOFF OPEN with only `write_energy` failing
+(2.898 pJ). 523 tests passed, and 4 of 4 planted faults were caught (288 s).
+
+| Group | Runs | Minutes | Run of 32986d7 (8 cores) | Budget |
+|---|---|---|---|---|
+| Checkerboards | 7 | 86.9 | 115.7 | 70 |
+| Mismatch benches (`wm`, `dynamic`, `sense`, `halfsel`, `read`, `model`) | 882 | 76.7 | 85.6 | 80 |
+| Start, access sequences, `nbl`, `flip`, `disturb`, `leakage` | 33 | 32.5 | 41.1 | 35 |
+| Planted faults' ngspice runs | 99 | 6.9 | 7.3 | 10 |
+| Python tests, logic, flow and the rest | | 4.4 | 4.4 | 5 |
+| Whole run | | 207 | 254 | 200 |
+
+Every figure of the README's results table came out as before, the checkerboards' write
+energies among them (2.898 pJ at tt, 2.310 at ss, 3.706 at ff). The whole-macro decks'
+shorter operating point (section above) accounts for part of the drop. The rest comes from
+running two simulations at a time instead of eight: each checkerboard took 674 to 831 s
+here, against 914 to 1045 s in the run of 32986d7. The run stays within the 2-core limit
+with 12 minutes to spare, but not within the 200 CPU minutes aimed at, and on a slower
+machine it could pass 120 minutes. `ci_time` stays on the pending list.
