@@ -2520,13 +2520,14 @@ Core ended SIGNOFF PASS, and the macro ended SIGNOFF OPEN with only `write_energ
 | Mismatch benches (`wm`, `dynamic`, `sense`, `halfsel`, `read`, `model`) | 882 | 76.7 | 85.6 | 80 |
 | Start, access sequences, `nbl`, `flip`, `disturb`, `leakage` | 33 | 32.5 | 41.1 | 35 |
 | Planted faults' ngspice runs | 99 | 6.9 | 7.3 | 10 |
-| Python tests, logic, flow and the rest | | 4.4 | 4.4 | 5 |
+| Python tests, logic, flow and the rest | | 4.5 | 4.4 | 5 |
 | Whole run | | 207 | 254 | 200 |
 
 Every figure of the README's results table came out as before, the checkerboards' write
 energies among them (2.898 pJ at tt, 2.310 at ss, 3.706 at ff). The whole-macro decks'
-shorter operating point (section above) accounts for part of the drop. The rest comes from
+shorter operating point (section above) accounts for part of the drop. We put the rest down to
 running two simulations at a time instead of eight: each checkerboard took 674 to 831 s
-here, against 914 to 1045 s in the run of 32986d7. The run stays within the 2-core limit
+here, against 914 to 1045 s in the run of 32986d7, and the trials above found the same deck
+1.7 times as long with eight runs at a time as with three. The run stays within the 2-core limit
 with 12 minutes to spare, but not within the 200 CPU minutes aimed at, and on a slower
 machine it could pass 120 minutes. `ci_time` stays on the pending list.
