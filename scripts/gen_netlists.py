@@ -46,8 +46,8 @@ def column_cells():
 
 def initial_state(prefix, data, both_sides=True):
     """.ic lines that store data[(row, column)] in each cell. The whole-macro decks hold only
-    q: the cell's own inverter sets qb, and ngspice's operating point under .ic costs about as
-    much again for every held node (design notes, operating point of the whole macro)."""
+    q: the cell's own inverter sets qb, and each node that .ic holds costs the whole macro's
+    operating point about 40 ms at tt (design notes, operating point of the whole macro)."""
     lines = []
     for (r, c), bit in sorted(data.items()):
         q, qb = ("vdd", "0") if bit else ("0", "vdd")
