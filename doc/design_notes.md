@@ -2458,6 +2458,20 @@ on the driver's output instead, the clamp fell after a short wordline had alread
 main the three seeds draw no such cut, so it is latent there and not on the pending list;
 a cut write needs a kick that fires only while the wordline is open.
 
+What a mend has to meet, from these trials:
+
+- Any hold on the opening is a loop through the chain. In the four-state power-up test only
+  the clock is known, so a term from the clock has to end the hold after a long low. That
+  term must pass a 0.5 ns high and last about eleven inverter stages after the fall.
+- In the RTL run, an assignment takes no time and a kept cell takes its typical delay. So
+  any order between the precharge, phase, wordline and `ready_i` gates must hold with the
+  assignments at zero delay.
+- The wordline and `sae` enables must keep the clock in them. Without it, a held opening
+  lets a cut write open its wordline after the fall, and its end then comes after `ready_i`.
+- A cut write must not turn the clamp off unless the wordline is open. That holds whether
+  the kick gate takes the enable before or after the driver.
+- It must stay within 550 transistors. Each extra device also costs write energy.
+
 A chain of about twelve inverters from the clock would not swallow a short high. But it
 costs about 24 devices beyond the 550 of the plan's budget for the sequencer. It also
 toggles every cycle, which adds to the write energy, already over its limit. Nothing here
