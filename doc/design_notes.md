@@ -2472,10 +2472,14 @@ What a mend has to meet, from these trials:
   the kick gate takes the enable before or after the driver.
 - It must stay within 550 transistors. Each extra device also costs write energy.
 
-A chain of about twelve inverters from the clock would not swallow a short high. But it
-costs about 24 devices beyond the 550 of the plan's budget for the sequencer. It also
+A chain of about twelve inverters from the clock would not swallow a short high. We tried
+it on the same branch (commit f0eef86, precharge on `busy` or `d3` itself): 568
+transistors. The RTL run failed nothing. The slow, typical and fast netlists failed 0, 2 and
+0 at seed 1, 0 at seed 2, and 0, 0 and 1 at seed 3. Every failure was the cut write's
+kick race above. With the bound solved, what is left is the kick race and the budget: the
+chain costs 18 devices beyond the 550 of the plan's budget for the sequencer, and it
 toggles every cycle, which adds to the write energy, already over its limit. Nothing here
-was merged. `short_clock_high` stays on the pending list with this trial recorded as its
+was merged. `short_clock_high` stays on the pending list with these trials recorded as its
 first attempt.
 
 ### Ready after a write on the replicas' own precharge
