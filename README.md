@@ -119,8 +119,9 @@ then ran two simulations at a time). It took 107 min 36 s and 207 CPU minutes (2
 and 1.5 system, which `.ci/run` prints at its end). Every ngspice deck prints its run time,
 and `scripts/cpu_total.py`, which `make test` runs last, sums them by bench: 202.9 minutes
 in 1,021 runs. The last run on all eight cores, of commit 32986d7, took 38 min 24 s and
-254 CPU minutes; between the two commits only the whole-macro decks' operating point
-changed (below).
+254 CPU minutes. Between the two commits the only change to a deck or its generated inputs
+is the whole-macro operating point (below); the rest is documents and the logic bench's
+script, whose figures stayed the same.
 
 | Bench | Runs | Minutes (each run's elapsed time) | Run of 32986d7 (8 cores) |
 |---|---|---|---|
