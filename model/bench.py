@@ -3,16 +3,15 @@ import os
 import pathlib
 import re
 import statistics
-import subprocess
 import sys
 
 from model import wakram_model as equations
 from model.wakram_model import ModelError
 from wakram import MeasureError, timing
+from wakram.ngspice import RunError, simulate
 from wakram.post import BenchError, check_pairs, need, read_figures, read_pairs, wm as wm_figures
 from wakram.read import half_selected, read_margin
-from wakram.storage import check_log
-from wakram.wm_extract import trip_point
+from wakram.write_margin import trip_mv
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -36,10 +35,6 @@ LIB_LINE = re.compile(r"^\.lib\s+(\S+)\s+((mos|res|cap|hbt)_[a-z]+)\s*$", re.IGN
 SEED = re.compile(r"\bseed=\d+", re.IGNORECASE)
 VALUE = re.compile(r"^([0-9.eE+-]+)([a-zA-Z]*)$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-class RunError(Exception):
-    """A simulation of the model's parameters failed."""
 
 
 # HEADER AND DECKS
@@ -67,35 +62,6 @@ def with_code(header, code):
     if count != 1:
         raise RunError("the header sets nbl_code on no line, or on more than one")
     return text
-
-
-def spiceinit(header):
-    match = re.search(r"^\.lib\s+(\S+)/models/cornerMOSlv\.lib", header, re.MULTILINE)
-    if not match:
-        raise RunError("no cornerMOSlv.lib in the header, so the kit's OSDI folder is unknown")
-    osdi = pathlib.Path(match.group(1)) / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
-    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    return "\n".join(lines) + "\n"
-
-
-def simulate(folder, deck, header, netlist):
-    """One ngspice run of a project deck under the given header, in its own folder."""
-    folder.mkdir(parents=True, exist_ok=True)
-    title, _, body = (ROOT / deck).read_text().partition("\n")
-    (folder / "run.sp").write_text(f"{title}\n{header}.include {netlist}\n{body}")
-    (folder / ".spiceinit").write_text(spiceinit(header))
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise RunError(f"{folder}: ngspice exited with {status}")
-    try:
-        check_log(folder / "run.log")
-    except MeasureError as error:
-        raise RunError(str(error)) from None
-    return folder
 
 
 def measure(function, folder):
@@ -206,15 +172,6 @@ def nbl_depths(folder, header, netlist):
     return depths
 
 
-def trip_run(run):
-    """Trip point in mV of the cell alone; it must start holding 1."""
-    vdd = read_figures(run / "figures.txt")["vdd"]
-    cell, q_first, qb_first, *_ = read_pairs(run / "pairs.txt")[0]
-    if q_first - qb_first < 0.8 * vdd:
-        raise BenchError(f"{cell} does not start holding 1")
-    return 1000 * trip_point(run / "sweep.txt", "v(bl_dut)", "v(xdut.q)", "v(xdut.qb)")
-
-
 def samples(folder, name, deck, function, count, header, netlist):
     values = []
     for seed in range(1, count + 1):
@@ -284,7 +241,7 @@ def main():
         node = boosted_node(pathlib.Path(netlist).read_text())
         unit_ff, wire_ff = unit_capacitances(folder, header, netlist)
         depths = nbl_depths(folder, header, netlist)
-        trip = mean_sigma(samples(folder, "trip", "benches/model_trip.sp", trip_run, TRIP_SAMPLES,
+        trip = mean_sigma(samples(folder, "trip", "benches/model_trip.sp", trip_mv, TRIP_SAMPLES,
                                   header, netlist), "trip point")
         transistors = mean_sigma([f["wm_mv"] for f in samples(folder, "wm", "benches/wm.sp", wm_figures,
                                                               WM_SAMPLES, header, netlist)], "wm")
