@@ -9,15 +9,16 @@ from model import wakram_model as equations
 from model.wakram_model import ModelError
 from wakram import MeasureError, timing
 from wakram.ngspice import RunError, simulate
-from wakram.post import BenchError, check_pairs, need, read_figures, read_pairs, wm as wm_figures
+from wakram.post import BenchError, check_pairs, need, read_figures, read_pairs
 from wakram.read import half_selected, read_margin
-from wakram.write_margin import trip_mv
+from wakram import write_margin
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # RUN COUNTS
-# CPU at ss, one core: trip 0.46 s, wm 12 s, read 54 s, halfsel 8 s a sample, and 17 s for
-# the nbl run. The 93 runs take about 8 CPU minutes at tt and at ss.
+# CPU at ss, one core: trip 0.25 to 0.53 s, wm 3.5 to 4.6 s (its trip and boosted decks),
+# read 47 to 49 s, halfsel 5 to 7 s a sample, and 17 s for the nbl run. The 113 runs take
+# about 5 CPU minutes at tt and at ss.
 TRIP_SAMPLES = 64
 WM_SAMPLES = 20
 READ_SAMPLES = 3
@@ -180,6 +181,23 @@ def samples(folder, name, deck, function, count, header, netlist):
     return values
 
 
+def transistor_margins(folder, header, netlist):
+    """Mean wm_mv of the wm bench's samples and the deviation of their boosted level.
+
+    Sample n runs the same trip deck under the same seed as the trip point's sample n, so the
+    two means share their first WM_SAMPLES trip points.
+    """
+    margins, boosted = [], []
+    for seed in range(1, WM_SAMPLES + 1):
+        try:
+            figures = write_margin.wm(folder / f"wm_seed{seed}", mismatch_header(header, seed), netlist)
+        except (BenchError, MeasureError) as error:
+            raise RunError(f"wm sample {seed}: {error}") from None
+        margins.append(figures["wm_mv"])
+        boosted.append(figures["boosted_min_mv"])
+    return mean_sigma(margins, "wm")[0], mean_sigma(boosted, "boosted level")[1]
+
+
 def mean_sigma(values, what):
     if len(values) < 2:
         raise RunError(f"{what}: {len(values)} samples, two or more needed")
@@ -205,7 +223,8 @@ def figures_at(corner, vdd, code, unit_ff, wire_ff, node, depths, trip, transist
         "wm_error_mv": abs(margin - transistors[0]),
         "wm_model_mv": margin,
         "wm_transistors_mv": transistors[0],
-        "wm_error_se_mv": math.hypot(trip_sigma / math.sqrt(TRIP_SAMPLES), transistors[1] / math.sqrt(WM_SAMPLES)),
+        "wm_error_se_mv": math.sqrt(trip_sigma**2 * (1 / WM_SAMPLES - 1 / TRIP_SAMPLES)
+                                    + transistors[1]**2 / WM_SAMPLES),
         "trip_mv": trip_mu,
         "trip_sigma_mv": trip_sigma,
         "depth_model_mv": depth,
@@ -241,10 +260,9 @@ def main():
         node = boosted_node(pathlib.Path(netlist).read_text())
         unit_ff, wire_ff = unit_capacitances(folder, header, netlist)
         depths = nbl_depths(folder, header, netlist)
-        trip = mean_sigma(samples(folder, "trip", "benches/model_trip.sp", trip_mv, TRIP_SAMPLES,
+        trip = mean_sigma(samples(folder, "trip", write_margin.SWEEP, write_margin.trip_mv, TRIP_SAMPLES,
                                   header, netlist), "trip point")
-        transistors = mean_sigma([f["wm_mv"] for f in samples(folder, "wm", "benches/wm.sp", wm_figures,
-                                                              WM_SAMPLES, header, netlist)], "wm")
+        transistors = transistor_margins(folder, header, netlist)
         read = mean_sigma([f["margin_mv"] for f in samples(folder, "read", "benches/read.sp", read_margin,
                                                            READ_SAMPLES, header, netlist)], "read margin")
         half = mean_sigma([f["least_mv"] for f in samples(folder, "halfsel", "benches/halfsel.sp", half_selected,

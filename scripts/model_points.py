@@ -36,7 +36,7 @@ def collect():
         match = FOLDER.search(folder.name)
         if not match or float(match.group(1)) != TEMPERATURE:
             continue
-        samples.setdefault(float(match.group(2)), []).append(read_post(folder / "post.log"))
+        samples.setdefault(float(match.group(2)), []).append(read_post(folder / "command.log"))
     rows = []
     for supply in SUPPLIES:
         runs = samples.get(supply, [])

@@ -58,11 +58,13 @@ def collect(runs, out):
         spec = runs / name / "spec"
         if not spec.is_dir():
             raise SystemExit(f"plots: {spec} missing; run: {command(name)}")
-        folders = sorted(log.parent for log in spec.glob("*/*/run.log"))
+        # A deck's run prints its figures to post.log, a command's to command.log.
+        folders = sorted({log.parent for log in (*spec.glob("*/*/run.log"), *spec.glob("*/*/command.log"))})
         if not folders:
             raise SystemExit(f"plots: {spec} holds no run; run: {command(name)}")
         for folder in folders:
-            bench, run, log = folder.parent.name, folder.name, folder / "post.log"
+            printed = "command.log" if (folder / "command.log").is_file() else "post.log"
+            bench, run, log = folder.parent.name, folder.name, folder / printed
             figures = read_post(log) if log.is_file() else {}
             if not figures:
                 raise SystemExit(f"plots: {log} holds no figure, so that run was voided")

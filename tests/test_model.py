@@ -234,7 +234,7 @@ def bench_figures(transistors_mv):
     ideal = model.ideal_depth_mv(1.08, 2, 2.17, 4 * 2.17 + 20.0 + 4.0)
     depths = {2: 0.6 * ideal, 3: 0.6 * ideal * 5 / 4}
     return bench.figures_at("ss", 1.08, 2, 2.17, 1.0, (4, 20.0, 4.0), depths, (200.0, 20.0),
-                            (transistors_mv, 20.0), (300.0, 10.0), (1000.0, 5.0), (562.0, 0.53)), ideal
+                            (transistors_mv, 2.0), (300.0, 10.0), (1000.0, 5.0), (562.0, 0.53)), ideal
 
 
 @pytest.mark.parametrize("offset", [+15.0, -15.0])

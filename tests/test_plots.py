@@ -59,12 +59,13 @@ def test_draw_writes_small_pictures(tmp_path):
     assert all(0 < p.stat().st_size < 100_000 for p in written)
 
 
-def recorded_run(runs, name, bench, run, post):
+def recorded_run(runs, name, bench, run, post, printed="post.log"):
     folder = runs / name / "spec" / bench / run
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text("")
+    if printed == "post.log":
+        (folder / "run.log").write_text("")
     if post is not None:
-        (folder / "post.log").write_text(post)
+        (folder / printed).write_text(post)
 
 
 def test_collect_keeps_the_plotted_figures(tmp_path, monkeypatch):
@@ -73,6 +74,15 @@ def test_collect_keeps_the_plotted_figures(tmp_path, monkeypatch):
     out = tmp_path / "points.tsv"
     assert plots.collect(tmp_path, out) == 1
     assert plots.read_points(out) == [("nbl", "ss_nbl_code_2.0", "depth_mv", 138.0)]
+
+
+def test_collect_reads_a_command_bench_from_its_command_log(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "COMMANDS", {"wm_ss": "wm --corner ss"})
+    recorded_run(tmp_path, "wm_ss", "wm", "ss_temp_-40_sample_1", "wm_mv = 420\ntrip_mv = 280\n",
+                 printed="command.log")
+    out = tmp_path / "points.tsv"
+    assert plots.collect(tmp_path, out) == 1
+    assert plots.read_points(out) == [("wm", "ss_temp_-40_sample_1", "wm_mv", 420.0)]
 
 
 @pytest.mark.parametrize("post", [None, "", "no figure here\n"])

@@ -140,25 +140,11 @@ def wrdata(names, rows):
     return "\n".join(lines) + "\n"
 
 
-def wm_case(trip=0.3085, lowest=-0.1329):
-    # v(q) - v(qb) is linear around the trip point, so the interpolated crossing is exact
-    sweep = []
-    for index in range(151):
-        bitline = VDD - 0.01 * index
-        q = min(VDD, max(0.0, VDD / 2 + 5 * (bitline - trip)))
-        sweep.append((index * 1.333e-10, bitline, q, VDD - q))
-    boost = [(0.0, VDD), (1.0e-9, 0.0), (1.5e-9, lowest), (2.0e-9, lowest / 2), (4.0e-9, 0.0)]
-    column = {(row, 0): 0 for row in range(patterns.ROWS)}
-    return Case({"vdd": VDD}, array_pairs(column, column, "xcolumn."),
-                {"sweep.txt": wrdata(("time", "v(bl_dut)", "v(xdut.q)", "v(xdut.qb)"), sweep),
-                 "boost.txt": wrdata(("time", "v(blb3)"), boost)})
-
-
 CLEAN = {"nbl": nbl_case, "leakage": leakage_case, "checkerboard": checkerboard_case,
-         "flip": flip_case, "disturb": disturb_case, "wm": wm_case}
+         "flip": flip_case, "disturb": disturb_case}
 BENCHES = sorted(CLEAN)
 HEADLINE = {"nbl": "depth_mv", "leakage": "array_ua", "checkerboard": "words_ok",
-            "flip": "wl_to_flip_ns", "disturb": "half_selected_kept", "wm": "wm_mv"}
+            "flip": "wl_to_flip_ns", "disturb": "half_selected_kept"}
 
 
 def bench(name, case, folder):
@@ -502,19 +488,6 @@ def test_leakage_missing_pattern_fails(tmp_path, missing):
     del case.figures[missing]
     with pytest.raises(post.BenchError, match=f"figure {missing} missing"):
         bench("leakage", case, tmp_path)
-
-
-def test_wm_is_trip_point_less_boosted_minimum(tmp_path):
-    figures = bench("wm", wm_case(trip=0.3085, lowest=-0.1329), tmp_path)
-    assert figures["trip_mv"] == pytest.approx(308.5, abs=1e-6)
-    assert figures["boosted_min_mv"] == pytest.approx(-132.9, abs=1e-6)
-    assert figures["wm_mv"] == pytest.approx(441.4, abs=1e-6)
-
-
-def test_wm_missing_sweep_fails(tmp_path):
-    case = wm_case()
-    del case.files["sweep.txt"]
-    assert_no_figure(command("wm", "--dir", str(case.write(tmp_path))), "sweep.txt")
 
 
 # COMMAND LINE

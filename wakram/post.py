@@ -12,7 +12,6 @@ import sys
 
 from wakram import Parser, patterns
 from wakram.storage import check_log
-from wakram.wm_extract import boosted_min, trip_point, write_margin_mv
 
 UNIT_FF = 2.17                 # one 1.15 um cap_cmim boost unit with its edge
 NODE_FF = 46.0                 # boosted node without the boost units, as planned
@@ -240,17 +239,7 @@ def disturb(run):
     return out
 
 
-def wm(run):
-    figures = read_figures(run / "figures.txt")
-    vdd, = need(figures, "vdd")
-    check_pairs(read_pairs(run / "pairs.txt"), vdd)
-    trip = trip_point(run / "sweep.txt", "v(bl_dut)", "v(xdut.q)", "v(xdut.qb)")
-    lowest = boosted_min(run / "boost.txt", "time", "v(blb3)")
-    return {"wm_mv": write_margin_mv(trip, lowest), "trip_mv": 1000 * trip,
-            "boosted_min_mv": 1000 * lowest}
-
-
-BENCHES = {"wm": wm, "nbl": nbl, "leakage": leakage, "checkerboard": checkerboard,
+BENCHES = {"nbl": nbl, "leakage": leakage, "checkerboard": checkerboard,
            "flip": flip, "disturb": disturb}
 
 

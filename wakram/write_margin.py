@@ -1,13 +1,14 @@
-"""Trip point of the lone bitcell on the project's bitline sweep, and its lag behind a static sweep."""
+"""Write margin of the bitcell: the lone cell's trip point less the boosted column's lowest level."""
 import sys
 
 from wakram import MeasureError
 from wakram.ngspice import RunError, signoff_run, simulate
-from wakram.post import BenchError, read_figures, read_pairs
-from wakram.wm_extract import trip_point
+from wakram.post import BenchError, check_pairs, need, read_figures, read_pairs
+from wakram.wm_extract import boosted_min, trip_point
 
-SWEEP = "benches/model_trip.sp"         # the sweep of the model's trip run and of wm
+SWEEP = "benches/trip.sp"               # the sweep of wm and of the model's trip run
 STATIC = "benches/trip_static.sp"
+BOOST = "benches/wm.sp"
 
 
 def trip_mv(run):
@@ -19,6 +20,20 @@ def trip_mv(run):
     return 1000 * trip_point(run / "sweep.txt", "v(bl_dut)", "v(xdut.q)", "v(xdut.qb)")
 
 
+def boosted_mv(run):
+    """Lowest level in mV of the boosted column; every cell of it must stay resolved."""
+    vdd, = need(read_figures(run / "figures.txt"), "vdd")
+    check_pairs(read_pairs(run / "pairs.txt"), vdd)
+    return 1000 * boosted_min(run / "boost.txt", "time", "v(blb3)")
+
+
+def wm(folder, header, netlist):
+    """Trip point and boosted level of one sample, each from its own deck under the same header."""
+    trip = trip_mv(simulate(folder / "trip", SWEEP, header, netlist))
+    lowest = boosted_mv(simulate(folder / "boost", BOOST, header, netlist))
+    return {"wm_mv": trip - lowest, "trip_mv": trip, "boosted_min_mv": lowest}
+
+
 def lag(folder, header, netlist):
     """The sweep's trip point against the static one of the same cell."""
     swept = trip_mv(simulate(folder / "sweep", SWEEP, header, netlist))
@@ -26,7 +41,7 @@ def lag(folder, header, netlist):
     return {"lag_mv": abs(static - swept), "trip_mv": swept, "static_mv": static}
 
 
-BENCHES = {"lag": lag}
+BENCHES = {"wm": wm, "lag": lag}
 
 
 def main(argv=None):
