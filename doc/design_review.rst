@@ -351,6 +351,11 @@ and the macro its full-array run, each with the run that now covers it.
      - None; the cause is not found (design notes, full array).
      - ``make full-array`` on the final sequencer: 128 of 128 reads right at tt and at ss,
        with no stop. Which change moved the stop away is not known.
+   * - 7
+     - The trip sweep of ``wm`` and the model, a 20 ns ramp, flipped the cell 24 to 32 mV
+       below its static trip point.
+     - A DC sweep of the lone cell.
+     - ``trip_lag``: 0.16 mV at tt, 0.28 mV at ss.
 
 Second sequencer
 ----------------

@@ -202,17 +202,18 @@ Every margin is untrimmed and comes from a fixed-seed mismatch run.
 
 | Figure | Value | Where | Source | Run |
 |---|---|---|---|---|
-| Static write margin, mu/sigma (mean), 40 samples | 13.6 (375 mV) | ss, -40 C | extracted core | `wm_ss` |
-| Static write margin, mu/sigma (mean), worst of the rows | 12.0 (333 mV) | sf, -40 C | extracted core | CI |
-| Static write margin at 0.95 V, mu/sigma (mean) (stretch) | 10.3 (302 mV) | ss, -40 C | extracted core | CI, `wm_ss` |
+| Static write margin, mu/sigma (mean), 40 samples | 16.5 (398 mV) | ss, -40 C | extracted core | `wm_ss` |
+| Static write margin, mu/sigma (mean), worst of the rows | 14.7 (351 mV) | sf, -40 C | extracted core | `wm_rows` |
+| Static write margin at 0.95 V, mu/sigma (mean) (stretch) | 12.8 (330 mV) | ss, -40 C | extracted core | `wm_ss` |
 | Dynamic write time margin, mu/sigma (mean), 40 samples | 104 (1.01 ns) | ss, -40 C | extracted core | `dynamic_ss` |
 | Dynamic write time margin, mu/sigma (mean), worst of the rows | 90 (0.728 ns) | sf, 85 C | extracted core | CI |
 | Read margin mu/sigma (mean), 8 samples, worst of the rows | 19.8 (335 mV) | ss, -40 C | extracted core | CI |
 | Half-selected storage difference mu/sigma (mean), worst of the rows | 233 (1156 mV) | ff, 85 C | extracted core | CI |
 | Boosted-column storage difference mu/sigma (mean), code 11, worst of the rows | 4725 (1318 mV) | fs, 85 C | extracted core | CI |
 
-The static margin is the bitline-sweep trip point less the NBL depth in the same sample,
-and the dynamic margin is the time from the flip of the written cell to the wordline close,
+The static margin is the trip point of the cell alone in a DC sweep of its bitline, less
+the lowest level of the boosted column in a write, both in the same mismatch sample. The
+dynamic margin is the time from the flip of the written cell to the wordline close,
 with the macro's own timing at ss (the edges of the row `dynamic_margin_ss`, taken from the
 whole-macro `flip` run at ss). There the wordline closes 1.17 ns after it reaches the
 farthest cell, which flips 0.12 ns after it.
@@ -275,22 +276,22 @@ Probabilities are given as -log10, so 9 is 1e-9, the normal tail at mu/sigma of 
 
 | Figure | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C | Source | Run |
 |---|---|---|---|---|
-| Model write margin mean against the transistors' (`wm`, 20 samples) | 481.3 against 494.2 mV | 371.1 against 382.2 mV | model, schematic cell with extracted core | CI |
-| Difference (15 mV max at tt) | 12.8 mV | 11.1 mV | model | CI |
-| Write failure per cell at the macro's pulse, -log10 | 53.6 | 38.8 | model | CI |
-| Read failure per cell, -log10 | 83.3 | 63.0 | model | CI |
-| Failure of any of the 256 cells, -log10 | 51.1 | 36.4 | model | CI |
+| Model write margin mean against the transistors' (`wm`, 20 samples) | 506.8 against 509.9 mV | 400.4 against 399.2 mV | model, schematic cell with extracted core | `model` |
+| Difference (15 mV max at tt) | 3.1 mV | 1.2 mV | model | `model` |
+| Write failure per cell at the macro's pulse, -log10 | 46.6 | 36.0 | model | `model` |
+| Read failure per cell, -log10 | 83.3 | 63.0 | model | `model` |
+| Failure of any of the 256 cells, -log10 | 44.2 | 33.6 | model | `model` |
 
-The specification asks for a difference of at most 15 mV at tt, and part of any difference
-is the sampling of the transistors' 20-sample mean. The plot gives the write failure
-against supply at ss and -40 C, with the `wm` points and the counted failures of the pulse
-sweep at 0.88 ns (0.8 V), drawn by `make model-points` and `make plot-model` on commit
-e12868f. The pulse term is fitted to the sweep on the slice's own block delays at each
-supply (A = 421.7 mV, tau = 0.631 ns); the sweep of commit 75a2c0b, in which no sample is
-voided, gives the same code 00 records and the same fit. The curves with the assist off still lie above the
-transistors' trip points, because the term is taken as independent of supply and the curves
-use the 1.08 V pulse at every supply (design notes, the assist on the second sequencer's
-timing).
+The specification asks for a difference of at most 15 mV at tt. The transistors' 20 samples
+share their trip points with the first 20 of the model's 64, so the difference is the
+sampling of the other 44 trip points and the model's depth against the boosted column's. The
+plot gives the write failure against supply at ss and -40 C, with the `wm` points and the
+counted failures of the pulse sweep at 0.88 ns (0.8 V), drawn by `make model-points` and
+`make plot-model` on commit ddcd1fb. The pulse term is fitted to the sweep of commit 75a2c0b
+on the slice's own block delays at each supply (A = 446.7 mV, tau = 0.794 ns). The curves
+with the assist off still lie above the transistors' trip points, because the term is taken
+as independent of supply and the curves use the 1.08 V pulse at every supply (design notes,
+the assist on the second sequencer's timing).
 
 ![Write failure against supply](failure_vs_supply.png)
 
@@ -358,25 +359,25 @@ Each run below is `signoff sim signoff/long/wakram.toml` with the arguments show
 The runs' figures are in `datasheet_points.tsv`, written by `scripts/plots.py collect`
 (`make datasheet-points`), and the plots are drawn from that table by `make datasheet`.
 
-Every run was made by `make datasheet-runs` (2 cores), started on commit d0ca8d8 with no
-uncommitted change in the files that the runs read. While they ran, the change of commit
-54bcc60 to `benches/dynamic.sp` (the run ends 1 ns after precharge) came into the tree, and
-`dynamic_ss` ran with it. No other file that the runs read differs between d0ca8d8 and
-a5977f4, so every run stands for commit a5977f4. The `dynamic_ss` run takes the edges of
-the row `dynamic_margin_ss` (kick 0.564, close 1.173, driver off 1.016, mux off 1.426,
-clamp on 1.255 and precharge 1.776 ns after the wordline rise, code 10). The flow's figures
-come from `python3 scripts/flow.py` on commit d0ca8d8, whose inputs did not change up to
-a5977f4, and the power-up test from `make reset` on a5977f4. The `model` and `start`
-figures come from the CI run.
+Every run was made on commit ddcd1fb with the commands of `make datasheet-runs`, four
+commands at a time, each on 2 cores. The `dynamic_ss` run takes the edges of the row
+`dynamic_margin_ss` (kick 0.564, close 1.173, driver off 1.016, mux off 1.426, clamp on
+1.255 and precharge 1.776 ns after the wordline rise, code 10). The `wm_rows` and `model`
+runs are `signoff sim signoff/wakram.toml` on the same commit, outside `make
+datasheet-runs`. The flow's figures come from `python3 scripts/flow.py` on commit d0ca8d8
+and the power-up test from `make reset` on a5977f4, and neither was run again for this
+table. The `start` figures come from the CI run.
 
 | Run | Arguments |
 |---|---|
 | `nbl_ss` | `nbl --corner ss --at nbl_code=0,1,2,3 --at temp=-40` |
 | `nbl_fast` | `nbl --corner ff,fs --at nbl_code=0,1,2,3 --at temp=-40` |
 | `wm_ss` | `wm --corner ss --samples 40` |
+| `wm_rows` | `wm --corner ss,sf` |
 | `dynamic_ss` | `dynamic --corner ss --samples 40` with the timing of the row `dynamic_margin_ss` |
 | `leakage` | `leakage --corner tt,ff` |
 | `standby` | `standby --corner tt,ff` |
 | `access_tt`, `access_ss` | `access --corner tt`, `access --corner ss` |
 | `setup_hold` | `setup_hold --corner tt,ss` |
 | `sense_noise` | `sense_noise --corner tt,ss,ff` |
+| `model` | `model --corner tt`, `model --corner ss` |

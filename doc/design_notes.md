@@ -132,15 +132,32 @@ orders the matrix from its structure alone and spent 70 s factorising in 632 s o
 with it every corner costs about the same, and the device evaluation (about 18 ms a Newton
 iteration for the 2,959 PSP devices) is what is left.
 
-## Write-margin sweep left in the wrong state
+## Write-margin sweep
 
-The write-margin bench first swept the bitline with `.dc`. In 66 of 80 mismatch samples at ss
-the swept cell started at the other state or at its metastable point. Cause: the deck's DC
-operating point needs gmin stepping because of the slice around it, and stepping drops the
-cell's `.nodeset`; alone, the same cell kept its nodeset. Fix: the sweep is a 20 ns ramp of
-the bitline inside the transient, with the cell set by `.ic`. The cell settles in tens of
-picoseconds, so the ramp lags a static sweep by under 2 mV. Run: `signoff sim
-signoff/wakram.toml wm --corner ss`, mu/sigma 13.1 at -40 C.
+The `wm` figure is the trip point of the cell alone less the lowest level of the boosted
+column in a write, both in the same mismatch sample. `benches/trip.sp` sweeps the bitline
+of the lone cell with `.dc` in 1 mV steps (wordline and `blb` at `vdda`), and
+`benches/wm.sp` runs the slice's write at the default code into the column. The bench is a
+command, `python3 -m wakram.write_margin wm`, which runs both decks under the sample's
+header. The model's trip samples run the same sweep deck.
+
+- Sweep beside the slice left in the wrong state. The first bench swept the bitline with
+  `.dc` in the slice's deck, and in 66 of 80 mismatch samples at ss the swept cell started
+  at the other state or at its metastable point. Cause: that deck's operating point needs
+  gmin stepping because of the slice around the cell, and stepping drops the cell's
+  `.nodeset`. Fix: the lone cell is swept in a deck of its own, where it keeps its nodeset.
+- Trip point below the static one. The sweep was then a 20 ns ramp of the bitline inside the
+  slice's transient, and the model's trip run took the same ramp. Near its trip point the
+  cell regenerates slowly, so on the ramp the nominal cell flipped 25.3 mV below its static
+  trip point at tt and 28.9 mV at ss (24 to 32 mV over tt, ss and sf at -40 and 85 C), and
+  both sides of the model's agreement carried the lag. Fix: the DC sweep above. The
+  project's row `trip_sweep_static` holds the sweep within 2 mV of a DC sweep in 0.1 mV
+  steps (`benches/trip_static.sp`): 0.16 mV at tt and 0.28 mV at ss (`signoff sim
+  signoff/wakram.toml trip_lag --corner tt`, and `ss`, on commit ddcd1fb).
+
+The boosted column's transient stays 20 ns long. Stopped 1 ns after precharge, it gave the
+same lowest level to 0.0005 mV in 120 samples at ss and sf, but at 0.75 V the written cell
+was still unresolved at that stop in 11 of 16 samples.
 
 ## NBL droop larger than budgeted
 
@@ -1288,28 +1305,15 @@ lies far below what a float holds (past mu/sigma = 30 the tail series replaces e
   written cell.
 - Pulse width: a pulse of tp takes A*exp(-tp/tau) off the static margin, so a long pulse
   tends to the static figure and a short one fails more often. A and tau are the
-  maximum-likelihood fit of the binomial failure counts of the four code 00 records of the
-  pulse sweep with valid samples (0.8 V at 0.82 and 0.40 ns, 0.75 V at 1.34 and 0.82 ns),
-  each against the static trip point at its supply, ss and -40 C from `doc/model_points.tsv`.
-  The code 10 records are left out because their kick lands at the wordline close, so the
-  static shift does not apply to them, and the code 10 point at 0.75 V is voided. The fit
-  gives A = 562 mV and tau = 0.531 ns. The term is taken as independent of supply, which is
-  pessimistic above 0.8 V, where the cell flips sooner.
+  maximum-likelihood fit of the binomial failure counts of the code 00 records of the pulse
+  sweep (`doc/pulse_sweep.tsv`), each against the static trip point at its supply, ss and
+  -40 C, from `doc/model_points.tsv`. The code 10 records are left out because their kick
+  lands after the flip or after the close, so the static shift does not apply to them. The
+  term is taken as independent of supply, which is pessimistic above 0.8 V, where the cell
+  flips sooner. The fit and its records are under the pulse term of the model, below.
 - Read: a wrong decision (read margin of the `read` bench) or a flip while half-selected
   (`halfsel`), whichever happens, and the array figure is the chance that any of the 256
   cells fails.
-
-The pulse fit against the records it came from:
-
-| Supply | Pulse | Static trip mean, sigma | Penalty | Model | Records |
-|---|---|---|---|---|---|
-| 0.80 V | 0.82 ns | 109.2, 23.0 mV | 120 mV | 0.68 | 10 of 16 |
-| 0.80 V | 0.40 ns | 109.2, 23.0 mV | 264 mV | 1.00 | 1 of 1 |
-| 0.75 V | 1.34 ns | 81.8, 22.4 mV | 45 mV | 0.05 | 1 of 16 |
-| 0.75 V | 0.82 ns | 81.8, 22.4 mV | 119 mV | 0.95 | 16 of 16 |
-
-At the macro's own wordline pulse the penalty is 37 mV at tt (1.446 ns, from `flip` at tt)
-and 11 mV at ss (2.086 ns).
 
 ### Model bench
 
@@ -1319,51 +1323,46 @@ fails on any run that fails or that its measurement code refuses. Because the ro
 samples, signoff hands the command the nominal header, so the command switches the kit's
 model sections to their mismatch variants and sets seeds 1 to N, as signoff does for the
 samples of a deck. The transistors' figure is the mean `wm_mv` of 20 samples of the `wm`
-bench itself, and the model's trip point comes from 64 samples of the cell alone
-(`benches/model_trip.sp`), which draw other mismatch than the cell in the `wm` deck.
+bench itself, and the model's trip point comes from 64 samples of the cell alone on the same
+sweep deck (`benches/trip.sp`). Sample n of both runs that deck under the same seed, so the
+20 `wm` samples hold the first 20 of the model's trip points, and the standard error printed
+beside the difference counts that.
 
 | Runs | Count | CPU each (ss) |
 |---|---|---|
 | MIM unit and wire load (`benches/model_unit.sp`) | 1 | 0.2 s |
-| `nbl` at code 11, which also runs code 10 | 1 | 17 to 22 s |
-| Trip point of the cell alone | 64 | 0.46 to 0.71 s |
-| `wm`, the transistors' figure | 20 | 12 to 14.5 s |
-| `read` | 3 | 54 to 58 s |
-| `halfsel` | 4 | 8 to 10.4 s |
+| `nbl` at code 11, which also runs code 10 | 1 | 17 s |
+| Trip point of the cell alone | 64 | 0.25 to 0.53 s |
+| `wm`, the transistors' figure (trip and boosted decks) | 20 | 3.5 to 4.6 s |
+| `read` | 3 | 47 to 49 s |
+| `halfsel` | 4 | 5 to 7 s |
 
-The CPU time of a run moves by about 20% with the load on the machine's shared cores. With
-four read samples the bench took 531 CPU seconds at tt and 539 at ss, and 631 s at tt in a
-rerun beside a parallel pytest run, over the 10 minutes a corner. The read count was cut to
-three, and the 93 runs then took 559 s at tt and 571 s at ss on a loaded machine (about 480 s
-by the light-load figures above). Three read samples give a loose sigma; the read rows hold
-by a wide margin either way.
+The CPU time of a run moves by about 20% with the load on the machine's shared cores. The
+113 runs took 4.9 CPU minutes at tt and 4.8 at ss, with five other simulations running.
+Three read samples give a loose sigma; the read rows hold by a wide margin either way.
 
-Results (`signoff sim signoff/wakram.toml model --corner tt -j 1` and `--corner ss`):
+Results (`signoff sim signoff/wakram.toml model --corner tt` and `--corner ss`, on commit
+ddcd1fb):
 
 | Figure | tt, 27 C, 1.2 V | ss, -40 C, 1.08 V |
 |---|---|---|
-| Model write margin mean (trip plus depth) | 480.5 mV | 369.6 mV |
-| Transistors' `wm_mv` mean, 20 samples | 493.9 mV | 382.7 mV |
-| `wm_error_mv` | 13.4 mV | 13.1 mV |
-| Standard error of that difference | 6.3 mV | 6.3 mV |
-| Trip point of the cell alone, mean and sigma | 333.9, 22.8 mV | 233.2, 23.3 mV |
-| Model depth at code 10, worst fit residual | 146.6 mV, 1.9 mV | 136.4 mV, 1.6 mV |
-| Write mu'/sigma | 21.1 | 15.9 |
-| Write failure per cell, static, -log10 | 98.4 | 56.2 |
-| Write failure per cell with the pulse term, -log10 | 84.1 | 53.0 |
-| Read margin mu/sigma (3 samples), half-selected mu/sigma (4) | 31.4, 258 | 29.6, 229 |
-| Read failure per cell, -log10 | 216.0 | 192.7 |
-| Array failure (256 cells), -log10 | 81.7 | 50.6 |
+| Model write margin mean (trip plus depth) | 506.8 mV | 400.4 mV |
+| Transistors' `wm_mv` mean, 20 samples | 509.9 mV | 399.2 mV |
+| `wm_error_mv` | 3.1 mV | 1.2 mV |
+| Standard error of that difference | 4.3 mV | 4.4 mV |
+| Trip point of the cell alone, mean and sigma | 359.6, 23.1 mV | 262.6, 23.7 mV |
+| Model depth at code 10, worst fit residual | 147.2 mV, 2.0 mV | 137.8 mV, 1.8 mV |
+| Write mu'/sigma | 22.0 | 16.9 |
+| Write failure per cell, static, -log10 | 106.4 | 63.8 |
+| Write failure per cell with the pulse term, -log10 | 46.6 | 36.0 |
+| Read margin mu/sigma (3 samples), half-selected mu/sigma (4) | 19.4, 260 | 16.8, 229 |
+| Read failure per cell, -log10 | 83.3 | 63.0 |
+| Array failure (256 cells), -log10 | 44.2 | 33.6 |
 
-The locked agreement row (15 mV at tt) is met at 13.4 mV, but not at the 5 mV we aimed at.
-Of the 13.4 mV, 10.8 mV is the trip point (344.7 mV in the 20 `wm` samples against 333.9 mV
-for the cell alone) and 2.6 mV the depth (149.2 mV in `wm` against 146.6 mV). The trip part
-is the sampling of the transistors' 20-sample mean: seeds 21 to 40 of the same `wm` deck at
-tt (a scratch run, not committed) gave a trip mean of 332.5 mV and a `wm_mv` mean of
-480.9 mV, so over 40 samples the difference would be 6.9 mV. At ss the depth agrees with the
-`nbl` bench rows (137.9 mV at code 10, 169.2 mV at code 11, against 136.4 and 170.5 mV from
-the model). Forty `wm` samples would cost about 4 more CPU minutes a corner, over the bench's
-budget, so the bench keeps 20 and prints the standard error beside the figure.
+The locked agreement row (15 mV at tt) is met at 3.1 mV. Of it, 1.7 mV is the trip point
+(359.6 mV over the model's 64 samples against 361.3 mV over the first 20) and 1.4 mV the
+depth (147.2 mV from the model against 148.6 mV in the 20 `wm` samples). At ss the two parts
+are -0.4 and 1.6 mV.
 
 The project's own rows `model_write_ss` and `model_read_ss` hold the model's write failure
 (with the pulse term at the macro's pulse) and read failure at ss to at most 1e-9 per cell
@@ -1373,9 +1372,9 @@ The project's own rows `model_write_ss` and `model_read_ss` hold the model's wri
 
 `tests/faults/bitcell_pullup_decimal.patch` enters the bitcell's pull-ups at 1.50 um
 instead of 0.15 um, and `model_write_ss` catches it. Pull-ups of 0.40, 0.80 and 1.00 um
-(nominal trip points at ss of 176, 65 and 18 mV in scratch runs of the cell alone, against
-232 mV) would keep the assisted margin above 6 sigma with the sound cell's 136 mV of depth,
-so a real bound would not catch them. The model bench was not run on them.
+(nominal trip points at ss of 205.6, 94.6 and 48.6 mV on `benches/trip.sp` in scratch runs,
+against 260.6 mV) would keep the assisted margin above 6 sigma with the sound cell's 138 mV
+of depth, so a real bound would not catch them. The model bench was not run on them.
 
 The first run with the patch stopped after 19 s: the command measured its nbl run with the
 nbl bench's own post, whose code-step check refused a code 11 that was no deeper than code
@@ -1384,20 +1383,20 @@ the kick, so the nbl deck reads no depth at any code. The command now takes the 
 of the deck (with its log and storage pairs checked), and the droop share may be 0, since a
 kick of no depth is an input of the model, not a failed run.
 
-Both runs are `signoff sim signoff/wakram.toml model --corner ss -j 1`, the second in a copy
-of the worktree with the patch applied, both with four read samples (before the cut to three):
+Both runs are `signoff sim signoff/wakram.toml model --corner ss` on commit ddcd1fb, the
+second in a worktree of that commit with the patch applied:
 
 | Figure at ss | Without the patch | With the patch |
 |---|---|---|
-| Trip point of the cell alone, mean and sigma | 233.2, 23.3 mV | -85.7, 31.6 mV |
-| Model depth at code 10 | 136.4 mV | 0 mV |
-| Write mu'/sigma | 15.9 | -2.7 |
-| Write failure per cell with the pulse term, -log10 | 53.0 | 0.0005 |
-| `wm_error_mv` | 13.1 mV | 17.3 mV |
-| Read failure per cell, -log10 | 276.3 | 275.6 |
+| Trip point of the cell alone, mean and sigma | 262.6, 23.7 mV | -50.1, 31.6 mV |
+| Model depth at code 10 | 137.8 mV | 0 mV |
+| Write mu'/sigma | 16.9 | -1.6 |
+| Write failure per cell with the pulse term, -log10 | 36.0 | 3.3e-7 |
+| `wm_error_mv` | 1.2 mV | 1.3 mV |
+| Read failure per cell, -log10 | 63.0 | 63.4 |
 
-The write failure per cell goes from about 1e-53 to nearly 1, so `model_write_ss` fails,
-and the read figure does not move. The run with the patch took 521 CPU seconds.
+The write failure per cell goes from about 1e-36 to 1, so `model_write_ss` fails, and the
+read figure barely moves. The run with the patch took 5.0 CPU minutes.
 
 The fault was also planted by signoff itself, with `signoff run --only faults -j 2` on a
 scratch copy of `signoff/wakram.toml` that held this fault alone: in its copy
@@ -1410,11 +1409,11 @@ verdict.
 `scripts/plot_model.py` draws the model's write failure against supply at ss and -40 C into
 `doc/failure_vs_supply.png`, with the transistor points of `doc/model_points.tsv`
 (`scripts/model_points.py`, which runs `signoff sim signoff/wakram.toml wm --corner ss
---samples 16 --at vdd=0.75,0.8,0.9,0.95,1.08 --at temp=-40`, 80 runs, about 16 CPU minutes)
-and the counted failures of the pulse sweep at 0.82 ns. At 0.75 and 0.8 V the slice's
-edges, set at 1.08 V, leave the boosted column above ground on average (+535 and +69 mV), so
-the `wm` points there are left off the plot. The depth of the code 10 curve is taken as linear in VDD from its
-value at 1.08 V.
+--samples 16 --at vdd=0.75,0.8,0.9,0.95,1.08 --at temp=-40`, 80 samples of two ngspice
+runs each, 5.6 CPU minutes on commit ddcd1fb) and the counted failures of the pulse sweep at
+0.88 ns. At 0.75 V the slice's edges, set at 1.08 V, leave the boosted column above ground
+on average (+68 mV), so the `wm` point there is left off the plot. The depth of the code 10
+curve is taken as linear in VDD from its value at 1.08 V.
 
 ![Write failure against supply](failure_vs_supply.png)
 
@@ -2136,64 +2135,33 @@ Written after the close is 0 at every point.
 
 ### Pulse term of the model
 
-The pulse term is fitted from the ten code 00 records of the sweep. The run of commit 75a2c0b
-gave the same code 00 records as that of commit 75d8f37 in every digit, so the fit is
-unchanged (A = 421.7 mV, tau = 0.631 ns).
-
-| Fit | A | tau | Penalty at ss (1.173 ns) | Penalty at tt (0.747 ns) |
-|---|---|---|---|---|
-| First sequencer's sweep | 562 mV | 0.531 ns | 62 mV | 138 mV |
-| Sweep on the 1.08 V leads | 158 mV | 3.98 ns | 118 mV | 131 mV |
-| Sweep on each supply's leads | 422 mV | 0.631 ns | 66 mV | 129 mV |
-
-The fit against the records it came from (static trip point 109.2 and 23.0 mV at 0.8 V,
-83.1 and 22.5 mV at 0.75 V, from `doc/model_points.tsv`):
+The pulse term is fitted from the ten code 00 records of the sweep, each against the DC trip
+point at its supply from `doc/model_points.tsv` (145.5 and 26.7 mV at 0.8 V, 125.3 and
+26.5 mV at 0.75 V, made by `make model-points` on commit ddcd1fb). The fit gives A = 446.7 mV
+and tau = 0.794 ns, a penalty of 102 mV at the macro's pulse at ss (1.173 ns) and 174 mV at
+tt (0.747 ns).
 
 | Supply | Pulse | Penalty | Model | Records |
 |---|---|---|---|---|
-| 0.80 V | 1.219 ns | 61 mV | 0.02 | 0 of 16 |
-| 0.80 V | 1.038 ns | 81 mV | 0.11 | 0 of 16 |
-| 0.80 V | 0.881 ns | 104 mV | 0.42 | 2 of 16 |
-| 0.80 V | 0.660 ns | 148 mV | 0.96 | 16 of 16 |
-| 0.75 V | 1.584 ns | 34 mV | 0.02 | 0 of 16 |
-| 0.75 V | 1.300 ns | 54 mV | 0.10 | 1 of 16 |
-| 0.75 V | 1.081 ns | 76 mV | 0.38 | 12 of 16 |
-| 0.75 V | 0.851 ns | 110 mV | 0.88 | 16 of 16 |
+| 0.80 V | 1.218 ns | 96 mV | 0.03 | 0 of 16 |
+| 0.80 V | 1.038 ns | 121 mV | 0.18 | 0 of 16 |
+| 0.80 V | 0.881 ns | 147 mV | 0.53 | 2 of 16 |
+| 0.80 V | 0.659 ns | 195 mV | 0.97 | 16 of 16 |
+| 0.75 V | 1.583 ns | 61 mV | 0.01 | 0 of 16 |
+| 0.75 V | 1.300 ns | 87 mV | 0.07 | 1 of 16 |
+| 0.75 V | 1.081 ns | 115 mV | 0.34 | 12 of 16 |
+| 0.75 V | 0.851 ns | 153 mV | 0.85 | 16 of 16 |
 
 The records at the macro's own pulse take no penalty. The cells fail over a narrower range of
 pulse than the normal static margin with an exponential term can follow, so the model is
-pessimistic where the records show no failure (1.04 ns at 0.8 V) and optimistic at the
-steepest point (1.08 ns at 0.75 V). The term no longer carries the slice's early release, and
-its penalty at ss is close to that of the first sequencer's fit.
+pessimistic where the records show few or no failures (1.04 and 0.88 ns at 0.8 V) and
+optimistic at the steepest point (1.08 ns at 0.75 V). The model's figures with this term are
+under the model bench, above.
 
-`signoff sim signoff/wakram.toml model --corner tt -j 1 --out build/leads/model_tt` and the
-same at ss, on commit d8caabb with the new table (432 and 444 CPU seconds), printed
-A = 421.7 mV and tau = 0.631 ns.
-
-| Figure | tt, 27 C, 1.2 V | ss, -40 C, 1.08 V |
-|---|---|---|
-| Model write margin mean against the transistors' (`wm`, 20 samples) | 481.1 against 493.8 mV | 371.0 against 382.6 mV |
-| `wm_error_mv`, standard error | 12.8 mV, 6.3 mV | 11.6 mV, 6.3 mV |
-| Write failure per cell, static, -log10 | 98.7 | 56.6 |
-| Write failure per cell with the pulse term, -log10 | 53.5 | 38.8 |
-| Read failure per cell, -log10 | 83.3 | 63.0 |
-| Array failure (256 cells), -log10 | 51.1 | 36.4 |
-
-The same two runs on commit d9a1267, with the table of the run of commit 75a2c0b (465 and
-482 CPU seconds, `--out build/voids/model_tt` and `model_ss`), printed the same A and tau and
-every figure of this table again. `make plot-model` on that commit drew the same plot.
-
-The refit does not move the agreement, which compares the static margin. At ss the write
-failure with the pulse term goes from 27.0 to 38.8 (-log10) against the fit on the 1.08 V
-leads, because the penalty at the macro's pulse drops from 118 to 66 mV. At tt it moves from
-52.8 to 53.5.
-
-The model's plot was drawn again with the new term and the 0.88 ns sweep point at 0.8 V
-(`make model-points`, 16 CPU minutes, which left `doc/model_points.tsv` unchanged, and `make
-plot-model`, on commit e12868f). The curves with the assist off lie closer to the transistors'
-trip points than with the fit on the 1.08 V leads, but still above them, because the term is
-taken as independent of supply and the curves use the macro's pulse at 1.08 V (1.173 ns) at
-every supply, where the macro's own pulse at 0.8 V is 3.8 ns.
+`make plot-model` on commit ddcd1fb drew the plot with this term. The curves with the assist
+off lie above the transistors' trip points, because the term is taken as independent of
+supply and the curves use the macro's pulse at 1.08 V (1.173 ns) at every supply, where the
+macro's own pulse at 0.8 V is 3.8 ns.
 
 ### What the assist does
 
@@ -2333,7 +2301,8 @@ scratch clone):
 | `dynamic` | 10 ps | 240 | `margin_ns` 1.1 ps (mean 0.5 ps lower), `column_least_mv` 0.03 mV | 2,609 to 1,818 s |
 | `halfsel` | 10 ps | 80 | `least_mv` 0.82 mV lower | 705 to 355 s |
 
-`model_trip` takes the `wm` step, since the model's trip point is meant to be the same sweep.
+The trip point of `wm` and of the model now comes from a DC sweep of the lone cell
+(write-margin sweep, above), so of `wm` only the boosted column's transient keeps this step.
 Every row of these benches keeps its verdict. The unjudged least level of the bitline after
 the close in `dynamic` reads up to 12 mV shallower, because the coarser points miss the
 bottom of its dip; the retention rows take that level from `flip`, whose step is unchanged.
