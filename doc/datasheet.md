@@ -146,10 +146,13 @@ next edge of a 10 ns clock. At 150 MHz (6.67 ns, high for 3.5 ns) the margin is 
 more than the 0.6 ns that the next edge needs.
 
 Setup and hold apply to every input latch at once (`addr`, `din`, `we` and `nbl`), each
-moving in both directions in the same run. They are the least times, from the data pin's
-50% point to the clock pin's, at which every latch holds the new value both when the
-phases open (`d1`, one inverter pair after the access starts) and 2 ns later. The latches
-close a gate and a buffer after the clock edge, so the data must be held after the edge.
+moving in both directions in the same run. Each is the least time, from the data pin's 50%
+point to the clock pin's, at which every latch holds the new value both when the phases
+open (`d1`, one inverter pair after the access starts) and 2 ns later, measured with the
+other input edge at least 1.5 ns away: the setup with the data held 2 ns after the clock,
+and the hold with the data set up 1.5 ns before it. The two used together lose latches at
+tt and at ss, so they are not a window. The latches close a gate and a buffer after the
+clock edge, so the data must be held after the edge.
 The figures come from the sequencer alone with 10 fF on each output, by bisection in ten
 runs to 8 ps. Source: schematic (kit standard cells), bench `setup_hold` (run
 `setup_hold`).
@@ -169,8 +172,11 @@ them.
 
 ## NBL depth
 
-The depth is how far the zero-side bitline at the farthest cell goes below ground during a
-write, in mV. Source: extracted core, bench `nbl` at -40 C (runs `nbl_ss` and `nbl_fast`).
+The depth is how far the zero-side bitline at the farthest cell goes below ground from the
+kick to the fall of the wordline enable in a write, in mV. The write driver's release, which
+comes after that window in the bench and before the wordline closes in the macro, takes the
+zero side below ground at every code, code 00 included, and the table does not give that
+dip. Source: extracted core, bench `nbl` at -40 C (runs `nbl_ss` and `nbl_fast`).
 
 | Code | ss, 1.08 V | ff, 1.32 V | fs, 1.32 V |
 |---|---|---|---|
