@@ -65,8 +65,9 @@ idle, and they need the clock low for 1 ns before an edge that may start an acce
 ## Results
 
 The figures below come from one whole sign-off run, `make test` through `.ci/run` in a clean
-clone of commit 27eaa8f on 2026-12-25 with an empty HOME, on two of this machine's cores (`signoff run
-signoff/wakram.toml`, which writes the same table to `build/signoff/wakram/spec/table.md`).
+clone of commit 4532877 on 2026-12-26 with an empty HOME, on all eight of this machine's
+cores (`signoff run signoff/wakram.toml`, which writes the same table to
+`build/signoff/wakram/spec/table.md`).
 It ended SIGNOFF OPEN, with its one failure (write energy) on the pending list. The source
 column says what the bench simulates: "extracted core" means the NBL generators, write
 drivers and column muxes are extracted from the drawing (capacitance only) and every other
@@ -83,17 +84,18 @@ devices.
 | NBL depth at code 10 | 120 mV min | 129.2 | sf, -40 C | extracted core |
 | NBL depth, every code | 300 mV max | 207.9 | fs, code 11, -40 C | extracted core |
 | Wordline rise to flip of the farthest cell | 1.5 ns max | 0.125 | ss | extracted core |
-| Write margin mu/sigma, mismatch, 40 samples | 6 min | 12.0 (mean 333 mV) | sf, -40 C | extracted core |
-| Write margin mu/sigma at 0.95 V, mismatch (stretch) | 6 min | 10.3 | ss, -40 C | extracted core |
+| Write margin mu/sigma, mismatch, 40 samples | 6 min | 14.7 (mean 351 mV) | sf, -40 C | extracted core |
+| Write margin mu/sigma at 0.95 V, mismatch (stretch) | 6 min | 12.8 | ss, -40 C | extracted core |
 | Half-selected cells kept, code 11 | 12 min | 12 | ff, fs, 85 C | extracted core |
 | Boosted-column cells kept, code 11 | 60 min | 60 | ff, fs, 85 C | extracted core |
 | Array standby leakage | 1 uA max | 0.49 | ff | schematic |
-| Model write-margin mean against the transistors | 15 mV max | 12.8 | tt | model |
+| Model write-margin mean against the transistors | 15 mV max | 3.1 | tt | model |
 | Sequencer bench failures | 0 max | 0 | RTL and three Liberty corners | logic |
 | Unknown outputs after the start procedure | 0 max | 0 | RTL and netlist | logic |
 | Routing violations of the sequencer | 0 max | 0 | | flow |
 | Setup and hold slack, 5% derate | 0 ns min | 4.066 and 0.084 (slow), 5.458 and 0.208 (fast) | | flow |
 | Zero-side bitline at the precharge edge | 0 mV min | +316 | ss | extracted core |
+| Trip point of the bitline sweep against a DC sweep in 0.1 mV steps | 2 mV max | 0.28 | ss | schematic |
 | Sense offset sigma, rising and falling sweep, mismatch, 40 samples | 15 mV max | 11.8 | ff | schematic |
 | Read margin mu/sigma, mismatch, 8 samples | 6 min | 19.8 (mean 335 mV) | ss | extracted core |
 | Half-selected storage difference mu/sigma, mismatch, 40 samples | 6 min | 233 (mean 1156 mV) | ff, 85 C | extracted core |
@@ -104,7 +106,7 @@ devices.
 | Wrong reads, read after read and write after write | 0 max | 0 | ss; tt, ss, fs | extracted core |
 | Lowest bitline and read line at the next edge | 0.95 of `vdda` min | 1.00 | tt, ss, fs | extracted core |
 | Start from four power-up states, read back right | 1 min | 1 in every case | ss, ff | extracted core |
-| Model write failure per cell, -log10 | 9 min | 38.8 | ss | model |
+| Model write failure per cell, -log10 | 9 min | 36.0 | ss | model |
 | Model read failure per cell, -log10 | 9 min | 63.0 | ss | model |
 
 The project's own rows (from the zero-side bitline down) are not in the locked limits. The
@@ -113,41 +115,37 @@ bench splits one write at tt by block group (design notes, second sequencer). Th
 checkerboard runs at reltol 1e-3 and every other whole-macro bench at 3e-4. Open items,
 among them the write energy and the assist's timing, are in `signoff/pending`.
 
-The whole `.ci/run` of commit 27eaa8f ran under `taskset -c 0,1`, on two of this machine's
-eight cores with nothing else running, to stand for a 2-core submitting machine (signoff
-then ran two simulations at a time). It took 107 min 36 s and 207 CPU minutes (205.9 user
-and 1.5 system, which `.ci/run` prints at its end). Every ngspice deck prints its run time,
-and `scripts/cpu_total.py`, which `make test` runs last, sums them by bench: 202.9 minutes
-in 1,021 runs. The last run on all eight cores, of commit 32986d7, took 38 min 24 s and
-254 CPU minutes. Between the two commits the only change to a deck or its generated inputs
-is the whole-macro operating point (below); the rest is documents and the logic bench's
-script, whose figures stayed the same.
+The whole `.ci/run` of commit 4532877 ran on all eight of this machine's cores with nothing
+else running. It took 44 min 25 s and 285 CPU minutes (282.8 user and 2.3 system, which
+`.ci/run` prints at its end). Every ngspice deck prints its run time, and
+`scripts/cpu_total.py`, which `make test` runs last, sums them by bench: 279.3 minutes in
+1,325 runs. The last run on two cores, of commit 27eaa8f under `taskset -c 0,1` to stand
+for a 2-core submitting machine (signoff then ran two simulations at a time), took
+107 min 36 s and 207 CPU minutes.
 
-| Bench | Runs | Minutes (each run's elapsed time) | Run of 32986d7 (8 cores) |
-|---|---|---|---|
-| `checkerboard` | 7 | 86.9 | 115.7 |
-| `dynamic` | 240 | 21.8 | 24.9 |
-| `sense` | 120 | 18.1 | 19.3 |
-| `wm` | 240 | 14.0 | 16.8 |
-| `start` | 8 | 11.9 | 14.9 |
-| `read` | 16 | 9.7 | 10.6 |
-| `model` | 186 | 7.7 | 8.1 |
-| `halfsel` | 80 | 5.4 | 5.9 |
-| access sequences, `nbl`, `flip`, `disturb`, `leakage` | 25 | 20.6 | 26.2 |
-| planted faults | 99 | 6.9 | 7.3 |
+| Bench | Runs | Minutes (each run's elapsed time) | Run of 27eaa8f (2 cores) | Run of 32986d7 (8 cores) |
+|---|---|---|---|---|
+| `checkerboard` | 7 | 126.9 | 86.9 | 115.7 |
+| `dynamic` | 240 | 28.4 | 21.8 | 24.9 |
+| `sense` | 120 | 23.0 | 18.1 | 19.3 |
+| `wm` | 480 | 18.3 | 14.0 | 16.8 |
+| `start` | 8 | 15.1 | 11.9 | 14.9 |
+| `read` | 16 | 13.4 | 9.7 | 10.6 |
+| `model` | 226 | 9.2 | 7.7 | 8.1 |
+| `halfsel` | 80 | 6.8 | 5.4 | 5.9 |
+| access sequences, `nbl`, `flip`, `disturb`, `leakage`, `trip_lag` | 29 | 28.1 | 20.6 | 26.2 |
+| planted faults | 119 | 10.2 | 6.9 | 7.3 |
 
-Every figure of the table above is the same as this README gave from the run of 32986d7, to
-the printed digit, except the flow's slacks. Those the README still gave from the run of
-22859cd (4.057 and 0.082 ns at slow, 5.455 ns at fast).
-The whole-macro decks now skip the direct attempt at their operating point and hold only
-one node of each stored cell there (design notes, operating point of the whole macro):
-that took 98 Newton iterations off each checkerboard (52,342 at tt against 52,442) and
-about half of each operating point's time. The rest of the drop comes from fewer runs
-sharing the machine. The same tt checkerboard deck took 1,013 s with eight runs at a time
-in the run of 32986d7 and 597 s with three, so CPU minutes measured in CI depend on the
-load as much as on the decks. The planted faults took 288 s and the Python tests 57 s.
-The run stayed within 120 minutes on two cores, but 207 CPU minutes is still above the 200
-aimed at (`signoff/pending`).
+Since 27eaa8f the trip point of `wm` and of the model comes from a DC sweep of the lone cell
+in a deck of its own, so each `wm` sample runs two decks. The trip decks took 1.4 minutes
+of `wm` and 1.0 minute of `model`. The checkerboards took 126.9 minutes against 115.7 in
+the 8-core run of 32986d7, although their operating point has lost work since, so CPU
+minutes measured with eight runs at a time vary by at least 10% between runs; the same tt
+checkerboard deck took 597 s with three runs at a time in the run of 27eaa8f. Every figure
+of the table above that the trip sweep does not bear on is the same as in the run of
+27eaa8f, to the printed digit. The planted faults took 311 s and the Python tests 77 s. The
+2-core time of this commit was not measured; 207 CPU minutes on two cores before was above
+the 200 aimed at (`signoff/pending`).
 
 ### Drawn core
 
