@@ -7,11 +7,10 @@ import sys
 
 from model import wakram_model as equations
 from model.wakram_model import ModelError
-from wakram import MeasureError, timing
+from wakram import MeasureError, timing, write_margin
 from wakram.ngspice import RunError, simulate
 from wakram.post import BenchError, check_pairs, need, read_figures, read_pairs
 from wakram.read import half_selected, read_margin
-from wakram import write_margin
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
